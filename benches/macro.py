@@ -1,0 +1,456 @@
+#!/usr/bin/env python3
+"""Whole-macro benches of pufquadlc: the macro in its user's harness, run by ngspice at one corner."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import trim as trim_procedure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+EN_TIME = 5e-9
+EDGE = 0.2e-9
+TMAX = "5p"
+CODE_1P65 = 100  # near 1.65 GHz at tt, vtune mid-range
+TRIM_DEFAULT = 8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ENVIRONMENT
+
+def corner():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+# STIMULUS
+
+def pwl(levels, edge=EDGE):
+    """PWL text for a list of (time, value) steps, each held until the next."""
+    points = [(0.0, levels[0][1])]
+    for time, value in levels[1:]:
+        points.append((time, points[-1][1]))
+        points.append((time + edge, value))
+    return "pwl(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in points) + ")"
+
+
+def bit_levels(states, bit, vdd, key):
+    return [(time, vdd if (state[key] >> bit) & 1 else 0.0) for time, state in states]
+
+
+def sources(states, vdd, en_time=EN_TIME):
+    """Bench sources for a list of (time, {'code', 'trim', 'vtune'}) states."""
+    lines = [
+        f"vsup vdd 0 {vdd}",
+        f"ven en_drive 0 {pwl([(0.0, 0.0), (en_time, vdd)])}",
+        f"vvt vtune_drive 0 {pwl([(time, state['vtune']) for time, state in states], edge=1e-9)}",
+    ]
+    for bit in range(8):
+        lines.append(f"vc{bit} code_drive{bit} 0 {pwl(bit_levels(states, bit, vdd, 'code'))}")
+    for bit in range(4):
+        lines.append(f"vt{bit} trim_drive{bit} 0 {pwl(bit_levels(states, bit, vdd, 'trim'))}")
+    return lines
+
+
+PINS = "iref en vtune code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3 out_ip out_in out_qp out_qn div2 div4 div8 div16"
+DRIVES = "en_drive vtune_drive " + " ".join(f"code_drive{bit}" for bit in range(8)) + " " + " ".join(f"trim_drive{bit}" for bit in range(4))
+
+
+def kit_cells(env, names=("sky130_fd_sc_hd__inv_2",)):
+    """The standard cells that the harness loads the pins with, taken from the kit at run time."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    library = pathlib.Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    parts = []
+    for name in names:
+        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not found:
+            raise BenchError(f"{name} not found in {library}")
+        parts.append(found.group(0))
+    path = env["dir"] / "kit_cells.spice"
+    path.write_text("\n".join(parts) + "\n")
+    return str(path)
+
+
+def preamble(env, title, header=None):
+    return [
+        title,
+        f".include {header or env['header']}",
+        f".include {env['netlist']}",
+        f".include {kit_cells(env)}",
+        f".include {ROOT / 'netlist' / 'pufquadlc.spice'}",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
+    ]
+
+
+def i_kick(start=EN_TIME + 1e-9):
+    """A differential current pulse into tank I alone, so that the coupling, not the kick, picks the rotation."""
+    return [
+        f"ikip 0 xdut.ip pulse(0 100u {start:.4g} 20p 20p 100p 1)",
+        f"ikin xdut.in 0 pulse(0 100u {start:.4g} 20p 20p 100p 1)",
+    ]
+
+
+def deck(env, states, stop, vectors, extra=None, header=None, name="run"):
+    """A transient deck of the whole macro; vectors are written to NAME.dat."""
+    if extra is None:
+        extra = i_kick()
+    lines = preamble(env, f"pufquadlc {name}", header)
+    lines += sources(states, env["vdd"] if header is None else 1.8)
+    lines.append(f"xuser vdd 0 {DRIVES} {PINS} qlc_user")
+    lines.append(f"xdut vdd 0 {PINS} pufquadlc")
+    lines += list(extra)
+    lines += [
+        ".option num_threads=1",
+        ".control",
+        "save " + " ".join(vectors),
+        f"tran 2p {stop:.4g} 0 {TMAX}",
+        f"wrdata {name}.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(env, text, name="run"):
+    path = env["dir"] / f"{name}.sp"
+    path.write_text(text)
+    log = env["dir"] / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exit {result.returncode} on {name}, see {log}")
+    bad = [line for line in output.splitlines() if re.search(r"\b(error|singular|too small)\b", line, re.IGNORECASE)]
+    if bad:
+        raise BenchError(f"ngspice reported on {name}: {bad[0].strip()}")
+    return env["dir"] / f"{name}.dat"
+
+
+# WAVEFORMS
+
+TANK = ["v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)"]
+BUFFERED = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
+
+
+def differential(path, vectors):
+    time, data = measure.read_wrdata(str(path), vectors)
+    i_wave = data[vectors[0]] - data[vectors[1]]
+    q_wave = data[vectors[2]] - data[vectors[3]]
+    return time, i_wave, q_wave, data
+
+
+def state(code, vtune, trim=TRIM_DEFAULT):
+    return {"code": code, "vtune": vtune, "trim": trim}
+
+
+def emit(name, value):
+    measure.report(name, value)
+
+
+# BENCHES
+
+def bench_freq(env, args):
+    vdd = env["vdd"]
+    for label, code, vtune in (("f_code0_ghz", 0, 0.1), ("f_code255_ghz", 255, vdd - 0.1)):
+        stop = args.settle
+        text = deck(env, [(0.0, state(code, vtune))], stop, TANK, name=label)
+        time, i_wave, _, _ = differential(run(env, text, label), TANK)
+        emit(label, measure.frequency(time, i_wave, stop - args.window, stop) / 1e9)
+
+
+def bench_span(env, args):
+    """Varactor span in bank steps at codes 0, 127 and 255, states chained in one run per code."""
+    vdd = env["vdd"]
+    low, high = 0.1, vdd - 0.1
+    for code, neighbour in ((0, 1), (127, 128), (255, 254)):
+        plan = [state(code, low), state(code, high), state(neighbour, high)]
+        times = [0.0] + [args.settle + index * args.hold for index in range(1, len(plan))]
+        stop = times[-1] + args.hold
+        label = f"span_{code}"
+        text = deck(env, list(zip(times, plan)), stop, TANK[:2], name=label)
+        time, data = measure.read_wrdata(str(run(env, text, label)), TANK[:2])
+        wave = data[TANK[0]] - data[TANK[1]]
+        ends = times[1:] + [stop]
+        freqs = [measure.frequency(time, wave, end - args.window, end) for end in ends]
+        span = freqs[0] - freqs[1]
+        step = abs(freqs[1] - freqs[2])
+        if step <= 0:
+            raise BenchError(f"no bank step at code {code}")
+        print(f"# code {code}: f_low_vt {freqs[0]/1e9:.5f} GHz, f_high_vt {freqs[1]/1e9:.5f} GHz, neighbour {freqs[2]/1e9:.5f} GHz")
+        emit("span_steps", span / step)
+
+
+def noise_sources(env, args):
+    """Noise currents on the four tank nodes, sized from a .noise run of the idle tank.
+
+    trrandom draws from the run's seed, so a run repeats exactly.
+    """
+    density = tank_noise_density(env)
+    step = 10e-12
+    sigma = density * math.sqrt(1.0 / (2.0 * step))
+    print(f"# tank noise current {density:.3e} A/rtHz, {sigma:.3e} A rms at 10 ps steps")
+    return [f"inoise_{node} 0 xdut.{node} dc 0 trrandom(2 {step:g} 0 {sigma:.4e} 0)" for node in ("ip", "in", "qp", "qn")]
+
+
+def tank_noise_density(env):
+    """Equivalent noise current density at one tank node from .noise with the macro disabled."""
+    lines = preamble(env, "pufquadlc tank noise")
+    lines += sources([(0.0, state(CODE_1P65, env["vdd"] / 2))], env["vdd"], en_time=1.0)
+    lines.append(f"xuser vdd 0 {DRIVES} {PINS} qlc_user")
+    lines.append(f"xdut vdd 0 {PINS} pufquadlc")
+    lines.append("itest 0 xdut.ip dc 0 ac 1")
+    lines += [
+        ".control",
+        "ac lin 41 1.0e9 2.2e9",
+        "let zmag = mag(v(xdut.ip))",
+        "noise v(xdut.ip) itest lin 41 1.0e9 2.2e9",
+        "setplot noise1",
+        "let vn = onoise_spectrum",
+        "wrdata tanknoise.dat vn",
+        "setplot ac1",
+        "wrdata tankz.dat zmag",
+        ".endc",
+        ".end",
+    ]
+    run(env, "\n".join(lines) + "\n", "tanknoise")
+    noise = np.loadtxt(env["dir"] / "tanknoise.dat", ndmin=2)
+    impedance = np.loadtxt(env["dir"] / "tankz.dat", ndmin=2)
+    if noise.shape[0] != impedance.shape[0] or noise.shape[0] < 3:
+        raise BenchError("noise and impedance sweeps do not line up")
+    peak = int(np.argmax(impedance[:, 1]))
+    return float(noise[peak, 1] / impedance[peak, 1])
+
+
+def bench_startup(env, args):
+    vdd = env["vdd"]
+    plan = [(0.0, state(CODE_1P65, vdd / 2))]
+    # from noise: enable with seeded noise on the tanks
+    text = deck(env, plan, args.settle, TANK, extra=noise_sources(env, args), name="noise")
+    report_startup(env, run(env, text, "noise"), args)
+    # from a reversed kick: Q is pushed a quarter period before I, the rotation that must die
+    period = 1.0 / 1.65e9
+    kick_q = EN_TIME + 1e-9
+    kick_i = kick_q + period / 4
+    extra = [
+        f"ikq 0 xdut.qp pulse(0 200u {kick_q:.4g} 20p 20p 60p 1)",
+        f"ikqn xdut.qn 0 pulse(0 200u {kick_q:.4g} 20p 20p 60p 1)",
+        f"ikip 0 xdut.ip pulse(0 200u {kick_i:.4g} 20p 20p 60p 1)",
+        f"ikin xdut.in 0 pulse(0 200u {kick_i:.4g} 20p 20p 60p 1)",
+    ]
+    text = deck(env, plan, args.settle, TANK, extra=extra, name="kick")
+    report_startup(env, run(env, text, "kick"), args)
+
+
+def report_startup(env, path, args):
+    time, i_wave, q_wave, _ = differential(path, TANK)
+    stop = args.settle
+    emit("t90_ns", 1e9 * measure.settle_time(time, i_wave, EN_TIME, stop - args.window, stop))
+    emit("i_lead_deg", measure.lead_deg(time, i_wave, q_wave, stop - args.window, stop))
+
+
+def tank_amplitudes(env, args, codes, trim, header=None, label="amp"):
+    """Differential tank amplitude of I at each code, chained in one run."""
+    vtune = (1.8 if header else env["vdd"]) / 2
+    times = [0.0] + [args.settle + index * args.hold for index in range(1, len(codes))]
+    stop = times[-1] + args.hold
+    plan = [state(code, vtune, trim) for code in codes]
+    text = deck(env, list(zip(times, plan)), stop, TANK[:2], header=header, name=label)
+    time, data = measure.read_wrdata(str(run(env, text, label)), TANK[:2])
+    wave = data[TANK[0]] - data[TANK[1]]
+    ends = times[1:] + [stop]
+    return [measure.amplitude(time, wave, end - args.window, end) for end in ends]
+
+
+def nominal_header(env):
+    """The corner's header at 1.8 V and 27 C, where the trim of each process is chosen."""
+    text = pathlib.Path(env["header"]).read_text()
+    text = re.sub(r"^\.temp .*$", ".temp 27", text, flags=re.MULTILINE)
+    text = re.sub(r"^\.param vdd=.*$", ".param vdd=1.8", text, flags=re.MULTILINE)
+    if ".temp 27" not in text or ".param vdd=1.8" not in text:
+        raise BenchError("header has no .temp or vdd line to set")
+    path = env["dir"] / "header_nominal.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def bench_amplitude(env, args):
+    header = nominal_header(env)
+    table = {}
+    for trim in (0, 15):
+        table[trim] = tank_amplitudes(env, args, [0, 255], trim, header=header, label=f"trim{trim}")
+    chosen = trim_procedure.choose_trim(table, target=0.78)
+    print(f"# trim table at 1.8 V, 27 C: {table}; chosen trim {chosen}")
+    amplitudes = tank_amplitudes(env, args, [0, 127, 255], chosen, label="corner")
+    for code, value in zip((0, 127, 255), amplitudes):
+        print(f"# code {code}: {value:.4f} V, margin to 0.55 V {value - 0.55:+.4f}, to 1.1 V {1.1 - value:+.4f}")
+        emit("amp_vpk", value)
+
+
+def bench_mismatch(env, args):
+    text = deck(env, [(0.0, state(CODE_1P65, env["vdd"] / 2))], args.settle, TANK, name="mismatch")
+    time, i_wave, q_wave, _ = differential(run(env, text, "mismatch"), TANK)
+    stop = args.settle
+    print(f"# frequency {measure.frequency(time, i_wave, stop - args.window, stop) / 1e9:.4f} GHz")
+    emit("iq_error_deg", measure.lead_deg(time, i_wave, q_wave, stop - args.window, stop) - 90.0)
+
+
+def bench_power(env, args):
+    vectors = ["i(vsup)"] + TANK[:2] + ["v(div16)"]
+    text = deck(env, [(0.0, state(127, env["vdd"] / 2))], args.settle, vectors, name="power")
+    time, data = measure.read_wrdata(str(run(env, text, "power")), vectors)
+    stop = args.settle
+    wave = data[TANK[0]] - data[TANK[1]]
+    measure.frequency(time, wave, stop - args.window, stop)
+    measure.frequency(time, data["v(div16)"], stop - args.window, stop, level=env["vdd"] / 2)
+    keep = (time >= stop - args.window) & (time <= stop)
+    current = -np.trapezoid(data["i(vsup)"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    emit("power_mw", 1e3 * current * env["vdd"])
+
+
+def bench_top(env, args):
+    vectors = BUFFERED + ["v(div16)"]
+    text = deck(env, [(0.0, state(CODE_1P65, env["vdd"] / 2))], args.settle, vectors, name="top")
+    time, i_wave, q_wave, data = differential(run(env, text, "top"), vectors)
+    stop = args.settle
+    emit("i_lead_deg", measure.lead_deg(time, i_wave, q_wave, stop - args.window, stop))
+    f_q = measure.frequency(time, q_wave, stop - args.window, stop)
+    f_div = measure.frequency(time, data["v(div16)"], stop - args.window, stop, level=env["vdd"] / 2)
+    emit("div_ratio", f_q / f_div)
+
+
+def search_lines(env, target, window_log2, start):
+    """The band search RTL in d_cosim between the reference clock, div16 and the code pins."""
+    image = ROOT / "build" / "rtl" / "band_search.vvp"
+    if not image.is_file():
+        raise BenchError(f"{image} is missing: run make rtl")
+    vdd = env["vdd"]
+    window_bits = " ".join("vdd" if (window_log2 >> bit) & 1 else "0" for bit in range(3, -1, -1))
+    target_bits = " ".join("vdd" if (target >> bit) & 1 else "0" for bit in range(12, -1, -1))
+    codes = " ".join(f"d_code{bit}" for bit in range(7, -1, -1))
+    lines = [
+        # 50 MHz reference from the lane's clock buffer: 100 ps edges through 100 ohm
+        f"vrefsrc ref_drive 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)",
+        "rref ref_drive clk_ref 100",
+        "cref clk_ref 0 10f",
+        f"vrst rst_drive 0 pwl(0 0 40n 0 40.2n {vdd})",
+        "rrst rst_drive rst_n 2k",
+        f"vstart start_drive 0 pwl(0 0 {start:.4g} 0 {start + 0.2e-9:.4g} {vdd} {start + 40e-9:.4g} {vdd} {start + 40.2e-9:.4g} 0)",
+        "rstart start_drive start 2k",
+        "asin [clk_ref rst_n start div16] [d_clk_ref d_rst_n d_start d_clk_div] search_in",
+        f"aswin [{window_bits}] [d_w3 d_w2 d_w1 d_w0] search_in",
+        f"astgt [{target_bits}] [" + " ".join(f"d_t{bit}" for bit in range(12, -1, -1)) + "] search_in",
+        "asearch [d_clk_ref d_rst_n d_start d_clk_div d_w3 d_w2 d_w1 d_w0 "
+        + " ".join(f"d_t{bit}" for bit in range(12, -1, -1))
+        + f"] [{codes} d_busy d_done d_error] band_search_rtl",
+        f"asout [{codes} d_busy d_done d_error] ["
+        + " ".join(f"code_drive{bit}" for bit in range(7, -1, -1))
+        + " busy done error] search_out",
+        f".model band_search_rtl d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay=300p",
+        f".model search_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p",
+        f".model search_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p",
+    ]
+    return lines
+
+
+def bench_search(env, args):
+    """First two decisions of the search on the whole macro, 16-cycle windows."""
+    vdd = env["vdd"]
+    period = 20e-9
+    start = 155e-9
+    first_edge = 165e-9
+    # decision times of the RTL in reference cycles after the edge that samples start
+    windows = [(21, 37, 41), (45, 61, 65)]
+    stop = first_edge + (windows[-1][2] + 3) * period
+    states = [(0.0, state(0, vdd / 2))]
+    text = deck(env, states, stop, TANK[2:] + ["v(code7)", "v(code6)", "v(code5)", "v(busy)", "v(error)"],
+                extra=i_kick() + search_lines(env, args.target, 4, start), name="search")
+    # the dac bridges drive the code pins, so the bench's own code sources go
+    text = "\n".join(line for line in text.splitlines() if not re.match(r"^vc\d ", line)) + "\n"
+    vectors = TANK[2:] + ["v(code7)", "v(code6)", "v(code5)", "v(busy)", "v(error)"]
+    time, data = measure.read_wrdata(str(run(env, text, "search")), vectors)
+    q_wave = data[TANK[2]] - data[TANK[3]]
+
+    def level(name, at):
+        return bool(np.interp(at, time, data[name]) > vdd / 2)
+
+    if not level("v(busy)", first_edge + 10 * period):
+        raise BenchError("the search never went busy")
+    if level("v(error)", stop - period):
+        raise BenchError("the search raised error")
+    kept = []
+    correct = 0
+    for index, (open_cycle, close_cycle, decide_cycle) in enumerate(windows):
+        begin = first_edge + (open_cycle + 1) * period
+        end = first_edge + (close_cycle - 1) * period
+        f_q = measure.frequency(time, q_wave, begin, end)
+        expected_count = 2.0 * (f_q / 16.0) * 16 * period
+        expected = expected_count >= args.target
+        after = first_edge + (decide_cycle + 2) * period
+        bit = level(f"v(code{7 - index})", after)
+        trial_next = level(f"v(code{6 - index})", after)
+        if not trial_next:
+            raise BenchError(f"decision {index + 1}: the next trial bit is not set, so the timing is not the RTL's")
+        kept.append(bit)
+        print(f"# decision {index + 1}: f_Q {f_q / 1e9:.4f} GHz, expected count {expected_count:.2f} "
+              f"against target {args.target}, bit kept {bit}, expected {expected}")
+        if abs(expected_count - args.target) < 1.0:
+            print(f"# decision {index + 1} lies within one count of the target, so either outcome is right")
+            correct += 1
+        elif bit == expected:
+            correct += 1
+    emit("correct_decisions", correct)
+
+
+BENCHES = {
+    "search_tran": bench_search,
+    "freq": bench_freq,
+    "span": bench_span,
+    "startup": bench_startup,
+    "amplitude": bench_amplitude,
+    "mismatch": bench_mismatch,
+    "power": bench_power,
+    "top": bench_top,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--settle", type=float, default=250e-9, help="time from t=0 to the first measurement's end")
+    parser.add_argument("--hold", type=float, default=80e-9, help="time in each later state")
+    parser.add_argument("--window", type=float, default=25e-9, help="measurement window at the end of a state")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--target", type=int, default=66, help="search_tran: target count of both div16 edges")
+    args = parser.parse_args(argv)
+    try:
+        env = corner()
+        BENCHES[args.bench](env, args)
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"macro: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

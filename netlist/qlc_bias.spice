@@ -1,0 +1,45 @@
+* qlc_bias: reference mirror, enable, replica gate biases and rails for the bank and varactor
+.subckt qlc_bias iref en nbias vbn vbc vsw vvar vdd vss
+
+* REFERENCE
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* 10 kohm with the mirror gates filters the reference's noise, and lets enable pull nbias down
+* without shorting the user's source
+xrnb iref nbias vss sky130_fd_pr__res_high_po w=0.35 l=9.2
+
+* ENABLE
+xmeni enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmepi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* pulls every mirror gate to vss while en is low, the bench's source keeps its current
+xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* PMOS SOURCES
+* 50 uA sinks mirrored up to three 50 uA sources
+xmsp pg nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
+xmp1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
+xmp2 vbc pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
+xmp3 vvar pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
+
+* NMOS PAIR REPLICA
+* one pair device scaled to 50 uA at its 1.1 mA share, on 5 kohm, puts the tail drain near 0.25 V
+xmrn vbn vbn rn vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.8 ps=4.8
+xrrn rn vss vss sky130_fd_pr__res_high_po w=0.35 l=4.3
+
+* COUPLING PAIR REPLICA
+* one coupling device scaled to 50 uA at its 0.4 mA share
+xmrc vbc vbc rc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xrrc rc vss vss sky130_fd_pr__res_high_po w=0.35 l=4.3
+
+* VARACTOR CHANNEL BIAS
+* 50 uA into 6 kohm
+xrvv vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=5.3
+xcvv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* BANK OFF-STATE RAIL
+* 0.6 vdd, so that an off switch node swings inside the rails
+xrsw1 vdd vsw vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrsw2 vsw vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+* 2 pF holds vsw while bit 7 switches off and draws about 7 pC
+xcsw vsw vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+.ends qlc_bias

@@ -1,0 +1,58 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "band_search.sv"
+BENCH = ROOT / "tests" / "logic" / "band_search_tb.sv"
+COSIM_DECK = ROOT / "tests" / "cases" / "cosim_band_search.sp"
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def require(tool):
+    path = shutil.which(tool)
+    assert path, f"{tool} is not on PATH, so the logic checks cannot run"
+    return path
+
+
+def test_band_search_bench(tmp_path):
+    image = tmp_path / "band_search_tb.vvp"
+    subprocess.run([require("iverilog"), "-g2012", "-s", "band_search_tb", "-o", str(image),
+                    str(RTL), str(BENCH)], check=True, cwd=ROOT)
+    run = subprocess.run([require("vvp"), "-n", str(image)], capture_output=True, text=True,
+                         cwd=ROOT, timeout=600)
+    print(run.stdout)
+
+    summary = re.search(r"^(\d+) passed, (\d+) failed$", run.stdout, re.MULTILINE)
+    assert summary, "the bench did not reach its summary"
+    values = figures(run.stdout)
+    assert run.returncode == 0
+    assert int(summary.group(1)) > 100
+    assert int(summary.group(2)) == 0
+    assert "MISS " not in run.stdout
+    assert values["failures"] == 0
+    assert values["unknown_outputs"] == 0
+    assert 4000 < values["ref_cycles"] <= 4200
+
+
+def test_cosim_deck():
+    subprocess.run(["make", "-f", "mk/logic.mk", "rtl"], check=True, cwd=ROOT)
+    run = subprocess.run([require("ngspice"), "-b", str(COSIM_DECK)], capture_output=True,
+                         text=True, cwd=ROOT, timeout=600)
+    print(run.stdout[-2000:])
+    assert run.returncode == 0
+    values = figures(run.stdout)
+
+    # Start is sampled on the reference edge at 125 ns.
+    assert 125.0 < values["busy_rise_ns"] < 126.0
+    # 208 reference cycles for 16-cycle windows.
+    assert 4280.0 < values["done_rise_ns"] < 4300.0
+    assert values["done_v"] > 1.7
+    assert values["error_v"] < 0.1
+    # The first four decisions are certain (code 176 to 191), the rest depend on edge phase.
+    assert int(values["code"]) >> 4 == 0b1011
