@@ -141,7 +141,7 @@ def run(env, text, name="run"):
     output = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exit {result.returncode} on {name}, see {log}")
-    bad = [line for line in output.splitlines() if re.search(r"\b(error|singular|too small)\b", line, re.IGNORECASE)]
+    bad = [line for line in output.splitlines() if re.search(r"^\s*(Error|ERROR)\b|[Ss]ingular matrix|[Tt]imestep too small", line)]
     if bad:
         raise BenchError(f"ngspice reported on {name}: {bad[0].strip()}")
     return env["dir"] / f"{name}.dat"

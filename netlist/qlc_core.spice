@@ -36,8 +36,9 @@ xrgp gp vbn vss sky130_fd_pr__res_high_po w=0.35 l=19
 xrgn gn vbn vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * tail mirror, l=0.5 from the 100 uA reference at w=4
-* fixed part 0.85 of 2.2 mA, trim adds 2% of 2.2 mA per LSB
-xmt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=74 l=0.5 nf=4 ad=21.46 as=21.46 pd=76.3 ps=76.3
+* fixed part 1.5 mA, trim adds 44 uA per LSB, so code 8 is about 1.9 mA
+* The fixed part was cut from 1.87 mA after the tt trim search ended at code 0.
+xmt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=61 l=0.5 nf=4 ad=17.69 as=17.69 pd=63.3 ps=63.3
 xmt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.5 ad=0.51 as=0.51 pd=4.1 ps=4.1
 xmt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.5 ad=1.02 as=1.02 pd=7.6 ps=7.6
 xmt3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=7.04 l=0.5 ad=2.04 as=2.04 pd=14.7 ps=14.7
