@@ -357,7 +357,13 @@ def search_lines(env, target, window_log2, start):
         "rrst rst_drive rst_n 2k",
         f"vstart start_drive 0 pwl(0 0 {start:.4g} 0 {start + 0.2e-9:.4g} {vdd} {start + 40e-9:.4g} {vdd} {start + 40.2e-9:.4g} 0)",
         "rstart start_drive start 2k",
-        "asin [clk_ref rst_n start div16] [d_clk_ref d_rst_n d_start d_clk_div] search_in",
+        # div16 reaches the RTL through a 2 GHz sampling flop of XSPICE's own: taken straight
+        # from the analog crossing, d_cosim lost its edges and the search timed out
+        f"vsample sample_drive 0 pulse(0 {vdd} 0 20p 20p 230p 500p)",
+        "asample [sample_drive div16] [d_sample d_div16] search_in",
+        "adiv16 d_div16 d_sample null null d_clk_div null div16_sampler",
+        ".model div16_sampler d_dff clk_delay=10p set_delay=10p reset_delay=10p",
+        "asin [clk_ref rst_n start] [d_clk_ref d_rst_n d_start] search_in",
         f"aswin [{window_bits}] [d_w3 d_w2 d_w1 d_w0] search_in",
         f"astgt [{target_bits}] [" + " ".join(f"d_t{bit}" for bit in range(12, -1, -1)) + "] search_in",
         "asearch [d_clk_ref d_rst_n d_start d_clk_div d_w3 d_w2 d_w1 d_w0 "
@@ -396,9 +402,6 @@ def bench_search(env, args):
 
     if not level("v(busy)", first_edge + 10 * period):
         raise BenchError("the search never went busy")
-    if level("v(error)", stop - period):
-        raise BenchError("the search raised error")
-    kept = []
     correct = 0
     for index, (open_cycle, close_cycle, decide_cycle) in enumerate(windows):
         begin = first_edge + (open_cycle + 1) * period
@@ -407,13 +410,15 @@ def bench_search(env, args):
         expected_count = 2.0 * (f_q / 16.0) * 16 * period
         expected = expected_count >= args.target
         after = first_edge + (decide_cycle + 2) * period
+        print(f"# window {index + 1}: f_Q {f_q / 1e9:.4f} GHz, expected count {expected_count:.2f} against target {args.target}")
+        if level("v(error)", after):
+            # a search that gave up made no decision here
+            print(f"# decision {index + 1}: error is high, no decision was made")
+            break
         bit = level(f"v(code{7 - index})", after)
-        trial_next = level(f"v(code{6 - index})", after)
-        if not trial_next:
+        if not level(f"v(code{6 - index})", after):
             raise BenchError(f"decision {index + 1}: the next trial bit is not set, so the timing is not the RTL's")
-        kept.append(bit)
-        print(f"# decision {index + 1}: f_Q {f_q / 1e9:.4f} GHz, expected count {expected_count:.2f} "
-              f"against target {args.target}, bit kept {bit}, expected {expected}")
+        print(f"# decision {index + 1}: bit kept {bit}, expected {expected}")
         if abs(expected_count - args.target) < 1.0:
             print(f"# decision {index + 1} lies within one count of the target, so either outcome is right")
             correct += 1

@@ -34,12 +34,12 @@ Plan review
      - Trimming for 0.78 V at code 127 left code 0 above 1.1 V at tt and code 255 below 0.55 V at ss_hot.
      - high
      - Trim is chosen per process at 1.8 V and 27 C from the amplitudes at codes 0 and 255, centring their geometric mean on 0.78 V.
-     - ``amplitude`` bench (trim search, then codes 0, 127, 255 at the corner, with the margin to both window edges) and ``tests/test_trim.py`` on an asymmetric table. The bank Q of 150 at ss_hot is not met (55, see the bank notes).
+     - ``amplitude`` bench (trim search, then codes 0, 127, 255 at the corner, with the margin to both window edges) and ``tests/test_trim.py`` on an asymmetric table. Full run of 2026-12-22: still open, 0.413 V at ss_hot code 255 and 1.148 V at ff_cold code 0. The bank Q at code 255 is 71 at ss_hot against 150.
    * - 5
      - A 70 degree lead at 2 GHz left too little gate drive to switch the coupling pair at 1.27 GHz.
      - medium
      - Lead of about 60 degrees at 2.05 GHz, coupling pair at about 0.35 of the tail.
-     - ``coupling`` bench after the reference's Section VI, three C_h values from 1.2 to 2.2 GHz. The fundamental of the coupling current at codes 0 and 255 is not yet run, because the amplitude bench does not yet probe it.
+     - ``coupling`` bench after the reference's Section VI, three C_h values from 1.2 to 2.2 GHz: 61.3 deg at 2.05 GHz at tt, but 53.6 at ss_hot and 56.6 at ss_cold, so row ``coupling_lead_2g05`` is open. The fundamental of the coupling current at codes 0 and 255 is not yet run, because the amplitude bench does not yet probe it.
    * - 6
      - One count at 512 cycles was coarser than the smallest bank step, so a search could end two codes off.
      - medium
@@ -88,3 +88,26 @@ Second review
      - high
      - Off switch nodes are biased at vsw (about 0.6 vdd) through a driver on that rail, and vsw is bypassed by 2 pF in the bias block.
      - ``bank`` bench large-signal run at code 0, 1.1 V peak: switch nodes 0.52 to 1.65 V, peak Vdg and Vdb 1.65 V at ff_cold against 1.95 V (rows ``bank_peak_*``).
+
+Own findings
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - At the major carry the 127 to 128 step is about 23 MHz (some 15 LSB) in large signal, where the bank bench's small-signal step is 1.06 LSB, so the varactor covers only 0.36 steps at code 127.
+     - high
+     - vsw is now a diode-connected PMOS instead of a divider, which halved the step in one tt run (span 0.72). The rest is open.
+     - ``span`` bench at every corner; row ``varactor_span`` is pending.
+   * - 14
+     - A bank with one switch per unit (510 devices with body nodes) made each whole-macro transient five times slower.
+     - medium
+     - Bits 3 to 7 use one 96 um switch per 8 units.
+     - ``bank`` bench gave the same steps and C(0); whole-macro benches at every corner in the full run.

@@ -37,9 +37,10 @@ xrvv vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=5.3
 xcvv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * BANK OFF-STATE RAIL
-* 0.6 vdd, so that an off switch node swings inside the rails
-xrsw1 vdd vsw vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrsw2 vsw vss vss sky130_fd_pr__res_high_po w=0.35 l=60
-* 2 pF holds vsw while bit 7 switches off and draws about 7 pC
+* vdd less one Vsg, about 1.0 V at tt. A diode-connected PMOS sources the charge that
+* bits switching off draw at a major carry, which a resistor divider could not.
+xmsw vsw vsw vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
+xmsk vsw nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* 2 pF holds vsw through the first nanoseconds of a code change
 xcsw vsw vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends qlc_bias
