@@ -34,7 +34,7 @@ Plan review
      - Trimming for 0.78 V at code 127 left code 0 above 1.1 V at tt and code 255 below 0.55 V at ss_hot.
      - high
      - Trim is chosen per process at 1.8 V and 27 C from the amplitudes at codes 0 and 255, centring their geometric mean on 0.78 V.
-     - ``amplitude`` bench (trim search, then codes 0, 127, 255 at the corner, with the margin to both window edges) and ``tests/test_trim.py`` on an asymmetric table. Full run of 2026-12-22: still open, 0.413 V at ss_hot code 255 and 1.148 V at ff_cold code 0. The bank Q at code 255 is 71 at ss_hot against 150.
+     - ``amplitude`` bench (trim search, then codes 0, 127, 255 at the corner, with the margin to both window edges) and ``tests/test_trim.py`` on an asymmetric table. Clean-clone CI run of 2026-12-22: still open, 0.296 V at ss_hot code 255 and 1.159 V at ff_cold code 0. The bank Q at code 255 is 71 at ss_hot against 150.
    * - 5
      - A 70 degree lead at 2 GHz left too little gate drive to switch the coupling pair at 1.27 GHz.
      - medium
@@ -102,12 +102,17 @@ Own findings
      - Fix
      - Test or run
    * - 13
-     - At the major carry the 127 to 128 step is about 23 MHz (some 15 LSB) in large signal, where the bank bench's small-signal step is 1.06 LSB, so the varactor covers only 0.36 steps at code 127.
+     - At the major carry the 127 to 128 step is about 23 MHz (some 15 LSB) in large signal, where the bank bench's small-signal step is 1.06 LSB, so the varactor covered only 0.36 steps at code 127.
      - high
-     - vsw is now a diode-connected PMOS instead of a divider, which halved the step in one tt run (span 0.72). The rest is open.
-     - ``span`` bench at every corner; row ``varactor_span`` is pending.
+     - vsw is now a diode-connected PMOS instead of a divider, which doubled the span at tt (0.72). The rest is open.
+     - ``span`` bench at every corner, clean-clone CI run: 0.38 (ss_cold) to 1.39 (ff_cold) steps at code 127; row ``varactor_span`` is pending.
    * - 14
      - A bank with one switch per unit (510 devices with body nodes) made each whole-macro transient five times slower.
      - medium
      - Bits 3 to 7 use one 96 um switch per 8 units.
      - ``bank`` bench gave the same steps and C(0); whole-macro benches at every corner in the full run.
+   * - 15
+     - With div16 taken straight from the macro's analog output, the band search RTL in d_cosim lost its edges and timed out at the first collection.
+     - medium
+     - The bench samples div16 into the RTL with an XSPICE flip-flop at 2 GHz.
+     - ``search_tran`` at tt: 2 correct decisions in the clean-clone CI run.
