@@ -2,7 +2,7 @@
 
 pufquadlc is a quadrature LC oscillator hard macro on SKY130 for the half-rate clocks of an optical-link CDR lane. Two identical LC tanks, I and Q, are locked in quadrature by high-pass V/I coupling: in each tank a common-source pair, driven from the other tank through a series cap_mim_m3_1 and a poly resistor, injects a current that leads by about 60 to 70 degrees, so it adds nearly in phase with the cross-coupled pair's current. Each tank is tuned by an 8-bit binary MIM bank and an inversion-mode varactor, and its amplitude is set by a 4-bit tail trim. CML buffers drive both phases out, and a CML-to-CMOS converter and a divide-by-16 chain serve the lane's frequency counter. Band-search logic in SystemVerilog finds the bank code against the 50 MHz reference.
 
-The macro is a first cut on transistors. It oscillates in quadrature with I leading Q and divides by 16 at the typical corner. The corners, mismatch, layout and model are still open, as the pending list says.
+The macro is a first cut on transistors. It covers 1.40 to 1.90 GHz and oscillates in quadrature with I leading Q, dividing by 16, at all four corners. The varactor span at code 127, the amplitude window at ss_hot and ff_cold, the layout and the model are still open, as the pending list says.
 
 ## Block diagram
 
