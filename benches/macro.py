@@ -389,11 +389,10 @@ def bench_search(env, args):
     windows = [(21, 37, 41), (45, 61, 65)]
     stop = first_edge + (windows[-1][2] + 3) * period
     states = [(0.0, state(0, vdd / 2))]
-    text = deck(env, states, stop, TANK[2:] + ["v(code7)", "v(code6)", "v(code5)", "v(busy)", "v(error)"],
-                extra=i_kick() + search_lines(env, args.target, 4, start), name="search")
+    vectors = TANK[2:] + ["v(code7)", "v(code6)", "v(code5)", "v(busy)", "v(error)"]
+    text = deck(env, states, stop, vectors, extra=i_kick() + search_lines(env, args.target, 4, start), name="search")
     # the dac bridges drive the code pins, so the bench's own code sources go
     text = "\n".join(line for line in text.splitlines() if not re.match(r"^vc\d ", line)) + "\n"
-    vectors = TANK[2:] + ["v(code7)", "v(code6)", "v(code5)", "v(busy)", "v(error)"]
     time, data = measure.read_wrdata(str(run(env, text, "search")), vectors)
     q_wave = data[TANK[2]] - data[TANK[3]]
 
@@ -420,9 +419,9 @@ def bench_search(env, args):
             raise BenchError(f"decision {index + 1}: the next trial bit is not set, so the timing is not the RTL's")
         print(f"# decision {index + 1}: bit kept {bit}, expected {expected}")
         if abs(expected_count - args.target) < 1.0:
-            print(f"# decision {index + 1} lies within one count of the target, so either outcome is right")
-            correct += 1
-        elif bit == expected:
+            # one count either way is within the counter's resolution, so the decision proves nothing
+            raise BenchError(f"decision {index + 1} lies within one count of the target: choose another target")
+        if bit == expected:
             correct += 1
     emit("correct_decisions", correct)
 
