@@ -87,7 +87,7 @@ Second review
      - Off bank switches with their nodes at vdd swung to about 2.4 V across 1.8 V devices at 1.98 V and 1.1 V differential peak.
      - high
      - Off switch nodes are biased at vsw (about 0.6 vdd) through a driver on that rail, and vsw is bypassed by 2 pF in the bias block.
-     - ``bank`` bench large-signal run at code 0, 1.1 V peak: switch nodes 0.52 to 1.65 V, peak Vdg and Vdb 1.65 V at ff_cold against 1.95 V (rows ``bank_peak_*``). The bench feeds vsw from its own 0.6 vdd source through 20 kohm; with the bias block's PMOS rail, vsw at ff_cold is estimated near 1.2 V against 1.19 V in the bench, which was not simulated.
+     - ``bank`` bench large-signal run at code 0, 1.1 V peak: switch nodes 0.52 to 1.65 V, peak Vdg and Vdb 1.65 V at ff_cold against 1.95 V (rows ``bank_peak_*``). The bench feeds vsw from its own 0.6 vdd source through 20 kohm; with the bias block's PMOS rail, vsw at ff_cold is estimated from the gm/ID table near 1.1 V against 1.19 V in the bench, which was not simulated.
 
 Own findings
 ------------
