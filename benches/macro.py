@@ -18,7 +18,6 @@ import trim as trim_procedure  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EN_TIME = 5e-9
 EDGE = 0.2e-9
-TMAX = "5p"
 CODE_1P65 = 100  # near 1.65 GHz at tt, vtune mid-range
 TRIM_DEFAULT = 8
 
@@ -124,7 +123,7 @@ def deck(env, states, stop, vectors, extra=None, header=None, name="run"):
         ".option num_threads=1",
         ".control",
         "save " + " ".join(vectors),
-        f"tran 2p {stop:.4g} 0 {TMAX}",
+        f"tran 2p {stop:.4g} 0 {env['tmax']}",
         f"wrdata {name}.dat " + " ".join(vectors),
         ".endc",
         ".end",
@@ -170,35 +169,66 @@ def emit(name, value):
 
 # BENCHES
 
+def chain(env, plan, args, vectors, name, header=None, extra=None):
+    """One transient through a list of states, each held args.hold after args.settle for the first.
+
+    Returns the time, the vectors, the times of the code changes and the end of each state.
+    """
+    changes = [args.settle + index * args.hold for index in range(len(plan) - 1)]
+    ends = changes + [changes[-1] + args.hold if changes else args.settle]
+    states = list(zip([0.0] + changes, plan))
+    text = deck(env, states, ends[-1], vectors, extra=extra, header=header, name=name)
+    time, data = measure.read_wrdata(str(run(env, text, name)), vectors)
+    return time, data, changes, ends
+
+
+def settled_frequency(time, wave, end, span, tolerance):
+    """Frequency over the last span before end, failing if it still drifts by more than tolerance (Hz)."""
+    final = measure.frequency(time, wave, end - span, end)
+    earlier = measure.frequency(time, wave, end - 2 * span, end - span)
+    if abs(final - earlier) > tolerance:
+        raise BenchError(f"frequency still moving at {end:g} s: {earlier / 1e9:.5f} then {final / 1e9:.5f} GHz")
+    return final
+
+
 def bench_freq(env, args):
     vdd = env["vdd"]
-    for label, code, vtune in (("f_code0_ghz", 0, 0.1), ("f_code255_ghz", 255, vdd - 0.1)):
-        stop = args.settle
-        text = deck(env, [(0.0, state(code, vtune))], stop, TANK, name=label)
-        time, i_wave, _, _ = differential(run(env, text, label), TANK)
-        emit(label, measure.frequency(time, i_wave, stop - args.window, stop) / 1e9)
+    plan = [state(0, 0.1), state(255, vdd - 0.1)]
+    time, data, _, ends = chain(env, plan, args, TANK[:2], "freq")
+    wave = data[TANK[0]] - data[TANK[1]]
+    for label, end in zip(("f_code0_ghz", "f_code255_ghz"), ends):
+        measure.settled(time, wave, end, args.window)
+        value = settled_frequency(time, wave, end, args.window, 1e-3 * 1.4e9)
+        emit(label, value / 1e9)
 
 
 def bench_span(env, args):
-    """Varactor span in bank steps at codes 0, 127 and 255, states chained in one run per code."""
+    """Varactor span in bank steps at codes 0, 127 and 255, all states chained in one run."""
     vdd = env["vdd"]
     low, high = 0.1, vdd - 0.1
+    plan = [
+        state(0, low), state(0, high), state(1, high),
+        state(128, high), state(127, high), state(127, low),
+        state(255, low), state(255, high), state(254, high),
+    ]
+    time, data, _, ends = chain(env, plan, args, TANK[:2], "span")
+    wave = data[TANK[0]] - data[TANK[1]]
+    ending = {}
+    for entry, end in zip(plan, ends):
+        measure.settled(time, wave, end, args.window)
+        ending[(entry["code"], entry["vtune"])] = end
+    freqs = {key: measure.frequency(time, wave, end - args.window, end) for key, end in ending.items()}
     for code, neighbour in ((0, 1), (127, 128), (255, 254)):
-        plan = [state(code, low), state(code, high), state(neighbour, high)]
-        times = [0.0] + [args.settle + index * args.hold for index in range(1, len(plan))]
-        stop = times[-1] + args.hold
-        label = f"span_{code}"
-        text = deck(env, list(zip(times, plan)), stop, TANK[:2], name=label)
-        time, data = measure.read_wrdata(str(run(env, text, label)), TANK[:2])
-        wave = data[TANK[0]] - data[TANK[1]]
-        ends = times[1:] + [stop]
-        freqs = [measure.frequency(time, wave, end - args.window, end) for end in ends]
-        span = freqs[0] - freqs[1]
-        step = abs(freqs[1] - freqs[2])
+        keys = [(code, low), (code, high), (neighbour, high)]
+        f_low, f_high, f_next = (freqs[key] for key in keys)
+        step = abs(f_high - f_next)
         if step <= 0:
             raise BenchError(f"no bank step at code {code}")
-        print(f"# code {code}: f_low_vt {freqs[0]/1e9:.5f} GHz, f_high_vt {freqs[1]/1e9:.5f} GHz, neighbour {freqs[2]/1e9:.5f} GHz")
-        emit("span_steps", span / step)
+        # a drift of a fifth of a step moves the figure by as much, so it fails the bench
+        for key in keys:
+            settled_frequency(time, wave, ending[key], args.window, 0.2 * step)
+        print(f"# code {code}: f_low_vt {f_low/1e9:.5f} GHz, f_high_vt {f_high/1e9:.5f} GHz, neighbour {f_next/1e9:.5f} GHz")
+        emit("span_steps", (f_low - f_high) / step)
 
 
 def noise_sources(env, args):
@@ -269,19 +299,6 @@ def report_startup(env, path, args):
     emit("i_lead_deg", measure.lead_deg(time, i_wave, q_wave, stop - args.window, stop))
 
 
-def tank_amplitudes(env, args, codes, trim, header=None, label="amp"):
-    """Differential tank amplitude of I at each code, chained in one run."""
-    vtune = (1.8 if header else env["vdd"]) / 2
-    times = [0.0] + [args.settle + index * args.hold for index in range(1, len(codes))]
-    stop = times[-1] + args.hold
-    plan = [state(code, vtune, trim) for code in codes]
-    text = deck(env, list(zip(times, plan)), stop, TANK[:2], header=header, name=label)
-    time, data = measure.read_wrdata(str(run(env, text, label)), TANK[:2])
-    wave = data[TANK[0]] - data[TANK[1]]
-    ends = times[1:] + [stop]
-    return [measure.amplitude(time, wave, end - args.window, end) for end in ends]
-
-
 def nominal_header(env):
     """The corner's header at 1.8 V and 27 C, where the trim of each process is chosen."""
     text = pathlib.Path(env["header"]).read_text()
@@ -295,16 +312,35 @@ def nominal_header(env):
 
 
 def bench_amplitude(env, args):
-    header = nominal_header(env)
-    table = {}
-    for trim in (0, 15):
-        table[trim] = tank_amplitudes(env, args, [0, 255], trim, header=header, label=f"trim{trim}")
+    """Trim chosen at 1.8 V and 27 C from trims 0 and 15, then codes 0, 127, 255 and 128 at the corner."""
+    vtune = 0.9
+    plan = [state(0, vtune, 0), state(255, vtune, 0), state(255, vtune, 15), state(0, vtune, 15)]
+    time, data, _, ends = chain(env, plan, args, TANK[:2], "trim", header=nominal_header(env))
+    wave = data[TANK[0]] - data[TANK[1]]
+    found = [measure.settled(time, wave, end, args.window) for end in ends]
+    table = {0: (found[0], found[1]), 15: (found[3], found[2])}
     chosen = trim_procedure.choose_trim(table, target=0.78)
     print(f"# trim table at 1.8 V, 27 C: {table}; chosen trim {chosen}")
-    amplitudes = tank_amplitudes(env, args, [0, 127, 255], chosen, label="corner")
-    for code, value in zip((0, 127, 255), amplitudes):
+
+    # CORNER
+    vtune = env["vdd"] / 2
+    codes = [0, 127, 255, 127, 128]
+    plan = [state(code, vtune, chosen) for code in codes]
+    time, data, changes, ends = chain(env, plan, args, TANK[:2], "corner")
+    wave = data[TANK[0]] - data[TANK[1]]
+    finals = [measure.settled(time, wave, end, args.window) for end in ends]
+    for code, value in zip(codes[:3], finals[:3]):
         print(f"# code {code}: {value:.4f} V, margin to 0.55 V {value - 0.55:+.4f}, to 1.1 V {1.1 - value:+.4f}")
         emit("amp_vpk", value)
+
+    # RECOVERY AFTER A CODE CHANGE
+    worst = 0.0
+    for index in (1, 2, 4):
+        change = changes[index - 1]
+        error = measure.recovery_pct(time, wave, change, args.recover, finals[index])
+        print(f"# code {codes[index - 1]} to {codes[index]}: {error:.2f}% from final {args.recover * 1e9:.0f} ns after the change")
+        worst = max(worst, error)
+    emit("recovery_pct", worst)
 
 
 def bench_mismatch(env, args):
@@ -380,11 +416,27 @@ def search_lines(env, target, window_log2, start):
 
 
 def bench_search(env, args):
-    """First two decisions of the search on the whole macro, 16-cycle windows."""
+    """First two decisions of the search on the whole macro, 16-cycle windows.
+
+    Each decision is judged against the settled frequency of the code on trial, from a
+    chained run of those codes, so that a bank still settling inside a window can't pass.
+    """
     vdd = env["vdd"]
     period = 20e-9
     start = 155e-9
     first_edge = 165e-9
+
+    # SETTLED FREQUENCY OF EACH TRIAL CODE
+    trials = [128, 64, 192]
+    time, data, _, ends = chain(env, [state(code, vdd / 2) for code in trials], args, TANK[2:], "trials")
+    wave = data[TANK[2]] - data[TANK[3]]
+    settled = {}
+    for code, end in zip(trials, ends):
+        measure.settled(time, wave, end, args.window)
+        settled[code] = settled_frequency(time, wave, end, args.window, 0.5e6)
+        print(f"# code {code}: settled f_Q {settled[code] / 1e9:.5f} GHz")
+
+    # SEARCH
     # decision times of the RTL in reference cycles after the edge that samples start
     windows = [(21, 37, 41), (45, 61, 65)]
     stop = first_edge + (windows[-1][2] + 3) * period
@@ -402,14 +454,20 @@ def bench_search(env, args):
     if not level("v(busy)", first_edge + 10 * period):
         raise BenchError("the search never went busy")
     correct = 0
+    trial = 128
     for index, (open_cycle, close_cycle, decide_cycle) in enumerate(windows):
         begin = first_edge + (open_cycle + 1) * period
         end = first_edge + (close_cycle - 1) * period
-        f_q = measure.frequency(time, q_wave, begin, end)
-        expected_count = 2.0 * (f_q / 16.0) * 16 * period
+        on_trial = level(f"v(code{7 - index})", begin)
+        if not on_trial:
+            raise BenchError(f"decision {index + 1}: the trial bit is not set in the window")
+        f_window = measure.frequency(time, q_wave, begin, end)
+        # both edges of div16 over a 16-cycle window
+        expected_count = 2.0 * (settled[trial] / 16.0) * 16 * period
         expected = expected_count >= args.target
         after = first_edge + (decide_cycle + 2) * period
-        print(f"# window {index + 1}: f_Q {f_q / 1e9:.4f} GHz, expected count {expected_count:.2f} against target {args.target}")
+        print(f"# window {index + 1}: code {trial}, f_Q {f_window / 1e9:.5f} GHz in the window, "
+              f"{settled[trial] / 1e9:.5f} GHz settled, expected count {expected_count:.2f} against target {args.target}")
         if level("v(error)", after):
             # a search that gave up made no decision here
             print(f"# decision {index + 1}: error is high, no decision was made")
@@ -423,6 +481,7 @@ def bench_search(env, args):
             raise BenchError(f"decision {index + 1} lies within one count of the target: choose another target")
         if bit == expected:
             correct += 1
+        trial = (trial if bit else trial - 128 // 2 ** index) + 64 // 2 ** index
     emit("correct_decisions", correct)
 
 
@@ -444,11 +503,15 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, default=250e-9, help="time from t=0 to the first measurement's end")
     parser.add_argument("--hold", type=float, default=80e-9, help="time in each later state")
     parser.add_argument("--window", type=float, default=25e-9, help="measurement window at the end of a state")
+    parser.add_argument("--recover", type=float, default=60e-9, help="time after a code change at which the amplitude is judged")
+    # 10 ps moved frequency by 0.06% and the I/Q lead by 0.005 deg against 5 ps, at half the time
+    parser.add_argument("--tmax", default="10p", help="largest transient time step")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--target", type=int, default=66, help="search_tran: target count of both div16 edges")
     args = parser.parse_args(argv)
     try:
         env = corner()
+        env["tmax"] = args.tmax
         BENCHES[args.bench](env, args)
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"macro: {error}", file=sys.stderr)

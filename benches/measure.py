@@ -117,6 +117,29 @@ def settle_time(time, value, start, final_start, final_stop, share=0.9):
     return float(times[reached[0]]) - start
 
 
+def settled(time, value, end, span, tolerance=0.03):
+    """Amplitude over the last span before end, after checking it against the span before.
+
+    A chained bench measures a state only once its envelope has stopped moving.
+    """
+    final = amplitude(time, value, end - span, end)
+    earlier = amplitude(time, value, end - 2 * span, end - span)
+    drift = abs(final - earlier) / final
+    if drift > tolerance:
+        raise MeasureError(f"envelope still moving at {end:g} s: {earlier:.4g} then {final:.4g} V")
+    return final
+
+
+def recovery_pct(time, value, change, after, final, span=4e-9):
+    """Distance of the envelope from its final value, after a given time from a change, in percent."""
+    times, peaks = envelope(time, value)
+    near = np.abs(times - (change + after)) <= span / 2
+    if np.count_nonzero(near) == 0:
+        # a quenched tank has no crossings to measure, which is as far as it can be from final
+        return 100.0
+    return 100.0 * abs(float(np.mean(peaks[near])) - final) / final
+
+
 # COMMANDS
 
 def report(name, number):

@@ -89,3 +89,45 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     short.write_text("0 0 0 0\n1 1 1 1\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(str(short), ["a"])
+
+
+def regrowth(final=0.6, dip=0.1, tau=20e-9, change=50e-9, stop=250e-9, freq=1.5e9):
+    """A tank that drops to dip at a code change and regrows to final with time constant tau."""
+    time = np.arange(0.0, stop, 5e-12)
+    after = np.maximum(time - change, 0.0)
+    envelope = np.where(time < change, final, final - (final - dip) * np.exp(-after / tau))
+    return time, envelope * np.sin(2 * math.pi * freq * time)
+
+
+def test_settled_returns_the_amplitude():
+    time, wave = regrowth(tau=5e-9)
+    assert measure.settled(time, wave, 240e-9, 20e-9) == pytest.approx(0.6, rel=1e-3)
+    assert measure.settled(time, 2 * wave, 240e-9, 20e-9) == pytest.approx(1.2, rel=1e-3)
+
+
+def test_settled_fails_on_a_regrowing_envelope():
+    time, wave = regrowth(tau=40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(time, wave, 130e-9, 20e-9)
+
+
+def test_recovery_of_a_known_regrowth():
+    time, wave = regrowth(final=0.6, dip=0.1, tau=20e-9)
+    expected = 100.0 * 0.5 * math.exp(-60e-9 / 20e-9) / 0.6
+    assert measure.recovery_pct(time, wave, 50e-9, 60e-9, 0.6) == pytest.approx(expected, rel=0.05)
+    # twice as slow is far worse, so the figure can't miss a factor of 2 in the time constant
+    time, wave = regrowth(final=0.6, dip=0.1, tau=40e-9)
+    slower = 100.0 * 0.5 * math.exp(-60e-9 / 40e-9) / 0.6
+    assert measure.recovery_pct(time, wave, 50e-9, 60e-9, 0.6) == pytest.approx(slower, rel=0.05)
+
+
+def test_recovery_of_an_overshoot_counts_too():
+    time, wave = regrowth(final=0.6, dip=1.2, tau=20e-9)
+    expected = 100.0 * 0.6 * math.exp(-60e-9 / 20e-9) / 0.6
+    assert measure.recovery_pct(time, wave, 50e-9, 60e-9, 0.6) == pytest.approx(expected, rel=0.05)
+
+
+def test_recovery_of_a_quenched_tank_is_a_miss():
+    time = np.arange(0.0, 200e-9, 5e-12)
+    wave = np.where(time < 50e-9, 0.6 * np.sin(2 * math.pi * 1.5e9 * time), 0.0)
+    assert measure.recovery_pct(time, wave, 50e-9, 60e-9, 0.6) == 100.0
