@@ -3,7 +3,7 @@ CONFIG := signoff/pufquadlc.toml
 
 .PHONY: all gmid test signoff tt pending sweeps clean
 
-all: rtl gmid
+all: rtl gmid layout
 
 include mk/*.mk
 

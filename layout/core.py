@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = 0.005
+
+# LAYERS
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "rpm": (86, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+}
+PIN = {"met2": (69, 16), "met3": (70, 16)}
+
+# FLOORPLAN
+# Rows from the bottom up. Each entry is (left device, right device): the left half of a row holds
+# I then Q of every left device, and the right half mirrors it with the right devices, so I and Q
+# share one centroid. An entry that names one device twice draws that device as two halves.
+ROWS = [
+    ("switches", [("xms1", "xms1"), ("xms2", "xms2"), ("xms3", "xms3"), ("xms4", "xms4")]),
+    ("mirror", [("xmt0", "xmt0"), ("xcpl.xmct", "xcpl.xmct"), ("xmt1", "xmt1"), ("xmt2", "xmt2"),
+                ("xmt3", "xmt3"), ("xmt4", "xmt4")]),
+    ("coupling", [("xcpl.xmcp", "xcpl.xmcp"), ("xcpl.xmcn", "xcpl.xmcn")]),
+    ("npair", [("xmnp", "xmnp"), ("xmnn", "xmnn")]),
+    ("ppair", [("xmpp", "xmpp"), ("xmpn", "xmpn")]),
+    ("resistors", [("xrgp", "xrgn"), ("xcpl.xrbp", "xcpl.xrbn")]),
+    ("mims", [("xcgp", "xcgn"), ("xcpl.xchp", "xcpl.xchn")]),
+]
+SECTIONS = ("xsi", "xsq")
+PORTS = ["ip", "in", "qp", "qn", "trim0", "trim1", "trim2", "trim3", "nbias", "vbn", "vbc", "vdd", "vss"]
+
+SLOT = 0.6      # pitch of the vertical met2 stubs
+TRACK = 0.8     # pitch of the horizontal met3 tracks
+GAP = 0.6       # between elements of a row
+MIM_GAP = 1.3   # bottom plates keep 1.2 um apart
+MAX_FINGER = 12.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+# NETLIST
+def read_netlist(path):
+    lines, cells, cell = [], {}, None
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            cell = {"ports": [w for w in words[2:] if "=" not in w],
+                    "defaults": dict(w.split("=", 1) for w in words[2:] if "=" in w), "parts": []}
+            cells[words[1]] = cell
+        elif head == ".ends":
+            cell = None
+        elif cell is not None and head.startswith("x"):
+            nodes = [w for w in words[1:] if "=" not in w]
+            cell["parts"].append((words[0], nodes[-1], nodes[:-1], dict(w.split("=", 1) for w in words[1:] if "=" in w)))
+    return cells
+
+
+def value(text, scope):
+    text = text.strip("{}' ")
+    if text in scope:
+        return value(scope[text], scope)
+    return float(text)
+
+
+def flatten(cells, name, nets, prefix="", given=None):
+    scope = dict(cells[name]["defaults"]) | (given or {})
+    for part, model, nodes, params in cells[name]["parts"]:
+        mapped = [nets.get(node, prefix + node) for node in nodes]
+        sizes = {key: value(text, scope) for key, text in params.items()}
+        if model in cells:
+            yield from flatten(cells, model, dict(zip(cells[model]["ports"], mapped)), f"{prefix}{part}.",
+                               {key: str(number) for key, number in sizes.items()})
+        else:
+            yield f"{prefix}{part}", model, mapped, sizes
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        number, datatype = LAYER[layer] if layer in LAYER else layer
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    def cut(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def row_of(self, layer, x0, x1, y, size, pitch):
+        count = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        start = snap((x0 + x1) / 2 - (count - 1) * pitch / 2)
+        for index in range(count):
+            self.cut(layer, start + index * pitch, y, size)
+
+    def column_of(self, layer, x, y0, y1, size, pitch):
+        count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        start = snap((y0 + y1) / 2 - (count - 1) * pitch / 2)
+        for index in range(count):
+            self.cut(layer, x, start + index * pitch, size)
+        return start - size / 2, start + (count - 1) * pitch + size / 2
+
+    def label(self, text, layer, x, y):
+        number, datatype = PIN[layer]
+        self.box(PIN[layer], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
+# ELEMENTS
+# An element is drawn with its left edge at x and its base at y. Its pins are
+# (net, layer, x0, x1, y): a strip that a stub can land on anywhere in x0..x1.
+SD = 0.37  # source or drain between gates: a licon and two gaps to the gate
+
+
+class Mos:
+    def __init__(self, kind, nets, length, finger, fingers, dummy=False):
+        self.kind, self.nets, self.length, self.finger, self.fingers, self.dummy = kind, nets, length, finger, fingers, dummy
+        self.diff_width = (fingers + 1) * SD + fingers * length
+        self.width = snap(max(self.diff_width + 0.4, 2.2))
+        self.bottom, self.top = -0.9, finger + 1.585
+
+    def draw(self, art, x, y):
+        drain, gate, source = self.nets
+        w, pitch = self.finger, self.length + SD
+        left = snap(x + (self.width - self.diff_width) / 2)
+        art.box("diff", left, y, left + self.diff_width, y + w)
+        art.box("nsdm" if self.kind == "n" else "psdm", left - 0.125, y - 0.125, left + self.diff_width + 0.125, y + w + 0.125)
+
+        # gates and their strap
+        strap = y + w + 1.385
+        first, last = left + SD, left + SD + (self.fingers - 1) * pitch + self.length
+        middle = (first + last) / 2
+        x0, x1 = min(first, middle - 0.3), max(last, middle + 0.3)
+        for finger in range(self.fingers):
+            gate_x = first + finger * pitch
+            art.box("poly", gate_x, y - 0.13, gate_x + self.length, strap + 0.185)
+        art.box("poly", x0, strap - 0.185, x1, strap + 0.185)
+        art.box("npc", x0 - 0.05, strap - 0.2, x1 + 0.05, strap + 0.2)
+        art.row_of("licon", x0 + 0.1, x1 - 0.1, strap, 0.17, 0.5)
+        art.box("li", x0, strap - 0.165, x1, strap + 0.165)
+        art.row_of("mcon", x0 + 0.1, x1 - 0.1, strap, 0.17, 0.5)
+        art.box("met1", x, strap - 0.2, x + self.width, strap + 0.2)
+
+        # source and drain columns
+        art.box("met1", x, y - 0.9, x + self.width, y - 0.5)
+        art.box("met1", x, y + w + 0.5, x + self.width, y + w + 0.9)
+        for column in range(self.fingers + 1):
+            center = left + SD / 2 + column * pitch
+            low, high = art.column_of("licon", center, y + 0.12, y + w - 0.12, 0.17, 0.34)
+            art.box("li", center - 0.085, low - 0.08, center + 0.085, high + 0.08)
+            m_low, m_high = art.column_of("mcon", center, low - 0.08, high + 0.08, 0.17, 0.36)
+            if column % 2:
+                art.box("met1", center - 0.145, m_low - 0.06, center + 0.145, y + w + 0.9)
+            else:
+                art.box("met1", center - 0.145, y - 0.9, center + 0.145, m_high + 0.06)
+
+        if self.dummy:
+            # ties gate, drain and source to the row's tap strip
+            outer = left + SD / 2 + (0.145 if self.dummy == "left" else self.fingers * pitch - 0.145)
+            edge = x if self.dummy == "left" else x + self.width
+            art.box("met1", edge, y - 1.5, outer, strap + 0.2)
+            return []
+        return [(source, "met1", x, x + self.width, y - 0.7), (drain, "met1", x, x + self.width, y + w + 0.7),
+                (gate, "met1", x, x + self.width, strap)]
+
+
+class Resistor:
+    def __init__(self, model, nets, width, length):
+        self.high = "high_po" in model
+        self.nets, self.w, self.length = nets, width, length
+        self.head = 2.08 if self.high else 2.15
+        self.width = snap(max(width + 1.4, 2.6 if self.high else 2.4))
+        self.bottom, self.top = -self.head - 0.4, length + self.head + 0.4
+
+    def draw(self, art, x, y):
+        center, half, body = x + self.width / 2, self.w / 2, self.length
+        art.box("poly", center - half, y - self.head, center + half, y + body + self.head)
+        art.box("polyres", center - half, y, center + half, y + body)
+        pins = []
+        for end, sign, net in ((y + body, 1, self.nets[0]), (y, -1, self.nets[1])):
+            outer = end + sign * self.head
+            if self.high:
+                art.box("licon", center - 0.095, end, center + 0.095, end + sign * 2.0)
+                art.box("li", center - half, end - sign * 0.08, center + half, outer)
+                low, high = art.column_of("mcon", center, min(end, end + sign * 2.0), max(end, end + sign * 2.0), 0.17, 0.36)
+                art.box("met1", center - 0.145, low - 0.06, center + 0.145, high + 0.06)
+            else:
+                contact = outer - sign * 0.165
+                art.row_of("licon", center - half + 0.08, center + half - 0.08, contact, 0.17, 0.34)
+                art.box("npc", center - half - 0.02, contact - 0.185, center + half + 0.02, contact + 0.185)
+                art.box("li", center - half, contact - 0.165, center + half, contact + 0.165)
+                art.row_of("mcon", center - half, center + half, contact, 0.17, 0.36)
+            bar = outer - sign * 0.2
+            art.box("met1", x, bar - 0.2, x + self.width, bar + 0.2)
+            pins.append((net, "met1", x, x + self.width, bar))
+        if self.high:
+            art.box("rpm", center - 0.635, y - self.head - 0.2, center + 0.635, y + body + self.head + 0.2)
+            art.box("npc", center - half - 0.095, y - self.head - 0.095, center + half + 0.095, y + body + self.head + 0.095)
+            art.box("psdm", center - 0.95, y - self.head - 0.375, center + 0.95, y + body + self.head + 0.375)
+        return pins
+
+
+class Mim:
+    def __init__(self, nets, width, length):
+        self.nets, self.w, self.length = nets, width, length
+        self.width = snap(width + 0.4)
+        self.bottom, self.top = -1.6, length + 2.35
+
+    def draw(self, art, x, y):
+        left, w, l = x + 0.2, self.w, self.length
+        art.box("met3", left - 0.2, y - 0.2, left + w + 0.2, y + l + 0.2)
+        art.box("capm", left, y, left + w, y + l)
+        art.box("met4", left + 0.2, y + 0.2, left + w - 0.2, y + l - 0.2)
+        columns = int((w - 0.8) / 0.4 + 1e-6) + 1
+        for row in range(int((l - 0.8) / 0.4 + 1e-6) + 1):
+            for column in range(columns):
+                art.cut("via3", left + w / 2 + (column - (columns - 1) / 2) * 0.4,
+                        y + l / 2 + (row - (int((l - 0.8) / 0.4 + 1e-6)) / 2) * 0.4, 0.2)
+        self.plate = (left + 0.4, left + w - 0.4, y + l)
+        return [(self.nets[0], "met4", left + 0.4, left + w - 0.4, y + l + 2.15),
+                (self.nets[1], "met3", left + 0.4, left + w - 0.4, y + l + 0.45)]
+
+
+# ROUTING
+def land(art, layer, x, y, plate_top):
+    """Brings a pin at (x, y) down or across to met2."""
+    if layer == "met1":
+        art.cut("via1", x, y, 0.15)
+    elif layer == "met3":
+        # tab on the bottom plate
+        art.box("met3", x - 0.2, plate_top, x + 0.2, y + 0.25)
+        art.cut("via2", x, y, 0.2)
+    elif layer == "met4":
+        # top plate out to a met3 pad clear of the bottom plate
+        art.box("met4", x - 0.2, plate_top - 0.6, x + 0.2, y - 0.3)
+        art.cut("via3", x, y - 0.5, 0.2)
+        art.box("met3", x - 0.2, y - 0.7, x + 0.2, y + 0.2)
+        art.cut("via2", x, y, 0.2)
+
+
+def build(netlist, out):
+    cells = read_netlist(netlist)
+    top = cells["qlc_core"]
+    devices = {name: (model, nets, sizes) for name, model, nets, sizes in flatten(cells, "qlc_core", {p: p for p in top["ports"]})}
+
+    library = gdstk.Library("pufquadlc", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("qlc_core")
+    art = Drawing(cell)
+
+    def element(name):
+        model, nets, sizes = devices[name]
+        if "fet" in model:
+            kind = "p" if "pfet" in model else "n"
+            fingers = int(sizes.get("nf", 1))
+            half, count = sizes["w"] / 2, (fingers // 2 if fingers % 2 == 0 else fingers)
+            # Fingers wider than MAX_FINGER are split, so that every diffusion lies within 15 um of the tap (LU.2).
+            count = max(count, math.ceil(half / MAX_FINGER - 1e-9))
+            return Mos(kind, nets[:3], sizes["l"], snap(half / count), count)
+        if "cap_mim" in model:
+            return Mim(nets, snap(sizes["w"]), snap(sizes["l"]))
+        return Resistor(model, nets, snap(sizes["w"]), snap(sizes["l"]))
+
+    # PLACEMENT
+    y, channels, rows = 0.0, [], []
+    for row_name, entries in ROWS:
+        left_half = [(f"{s}.{a}", s) for a, _ in entries for s in SECTIONS]
+        right_half = [(f"{s}.{b}", s) for _, b in entries for s in SECTIONS][::-1]
+        order = [element(name) for name, _ in left_half + right_half]
+        tags = [section for _, section in left_half + right_half]
+        first = order[0]
+        if isinstance(first, Mos):
+            rail = "vdd" if first.kind == "p" else "vss"
+            order = ([Mos(first.kind, (rail,) * 3, first.length, first.finger, 2, "left")] + order
+                     + [Mos(first.kind, (rail,) * 3, order[-1].length, order[-1].finger, 2, "right")])
+            tags = ["dummy"] + tags + ["dummy"]
+        gap = MIM_GAP if isinstance(first, Mim) else GAP
+        total = sum(part.width for part in order) + gap * (len(order) - 1)
+        bottom = min(part.bottom for part in order)
+        if isinstance(first, Mos):
+            bottom = -1.9 if first.kind == "p" else -1.7
+        elif isinstance(first, Resistor):
+            bottom -= 1.3
+        base = snap(y - bottom)
+        x = snap(-total / 2)
+        pins, placed = [], []
+        for part, tag in zip(order, tags):
+            found = part.draw(art, x, base)
+            pins += [(pin, part) for pin in found]
+            placed.append((tag, x, base, part))
+            x = snap(x + part.width + gap)
+        x0, x1 = snap(-total / 2), snap(total / 2)
+
+        # substrate and well ties
+        if not isinstance(first, Mim):
+            is_p = isinstance(first, Mos) and first.kind == "p"
+            tie = base - (1.3 if isinstance(first, Mos) else -min(p.bottom for p in order) + 0.9)
+            art.box("tap", x0, tie - 0.205, x1, tie + 0.205)
+            art.box("nsdm" if is_p else "psdm", x0 - 0.125, tie - 0.33, x1 + 0.125, tie + 0.33)
+            art.row_of("licon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
+            art.box("li", x0, tie - 0.085, x1, tie + 0.085)
+            art.row_of("mcon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
+            art.box("met1", x0, tie - 0.2, x1, tie + 0.2)
+            pins.append((("vdd" if is_p else "vss", "met1", x0, x1, tie), None))
+            if is_p:
+                art.box("nwell", x0 - 0.6, tie - 0.6, x1 + 0.6, base + max(p.finger for p in order) + 0.6)
+
+        # stubs, narrowest pins first
+        row_top = base + max(part.top for part in order)
+        nets = sorted({pin[0] for pin, _ in pins}, key=lambda net: (net not in PORTS, net))
+        track_y = {net: snap(row_top + 0.8 + index * TRACK) for index, net in enumerate(nets)}
+        used, stubs = set(), []
+        for (net, layer, p0, p1, py), part in sorted(pins, key=lambda item: item[0][3] - item[0][2]):
+            middle = (p0 + p1) / 2
+            free = [k for k in range(math.ceil((p0 + 0.2) / SLOT), math.floor((p1 - 0.2) / SLOT) + 1) if k not in used]
+            if not free:
+                raise SystemExit(f"no free stub slot for {net} in row {row_name}")
+            slot = min(free, key=lambda k: abs(k * SLOT - middle))
+            used.add(slot)
+            sx = snap(slot * SLOT)
+            land(art, layer, sx, py, part.plate[2] if isinstance(part, Mim) else None)
+            art.box("met2", sx - 0.19, py - 0.19, sx + 0.19, track_y[net] + 0.19)
+            art.cut("via2", sx, track_y[net], 0.2)
+            stubs.append((net, sx))
+        channels.append({"tracks": track_y, "stubs": stubs})
+        rows.append((row_name, placed, x0, x1))
+        y = snap(row_top + 0.8 + len(nets) * TRACK + 0.6)
+
+    # TRUNKS
+    span = {}
+    for channel in channels:
+        for net, ty in channel["tracks"].items():
+            span.setdefault(net, []).append(ty)
+    left_edge = min(x0 for _, _, x0, _ in rows) - 1.0
+    trunks = sorted(net for net, ys in span.items() if len(ys) > 1)
+    trunk_x = {net: snap(left_edge - index * TRACK) for index, net in enumerate(trunks)}
+    for net, tx in trunk_x.items():
+        art.box("met2", tx - 0.2, min(span[net]) - 0.2, tx + 0.2, max(span[net]) + 0.2)
+    for channel in channels:
+        for net, ty in channel["tracks"].items():
+            xs = [sx for name, sx in channel["stubs"] if name == net] + ([trunk_x[net]] if net in trunk_x else [])
+            art.box("met3", min(xs) - 0.2, ty - 0.2, max(xs) + 0.2, ty + 0.2)
+            if net in trunk_x:
+                art.cut("via2", trunk_x[net], ty, 0.2)
+
+    # PORT LABELS
+    for net in PORTS:
+        if net in trunk_x:
+            art.label(net, "met2", trunk_x[net], min(span[net]))
+        else:
+            channel = next(c for c in channels if net in c["tracks"])
+            xs = [sx for name, sx in channel["stubs"] if name == net]
+            art.label(net, "met3", min(xs), channel["tracks"][net])
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draws qlc_core as one common-centroid array.")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "netlist/qlc_core.spice")
+    parser.add_argument("--out", type=Path, default=ROOT / "build/gds/qlc_core.gds")
+    args = parser.parse_args()
+    build(args.netlist, args.out)
+
+
+if __name__ == "__main__":
+    main()
