@@ -33,6 +33,8 @@ ROWS = [
     ("mims", [("xcgp", "xcgn"), ("xcpl.xchp", "xcpl.xchn")]),
 ]
 SECTIONS = ("xsi", "xsq")
+TANK = ("ip", "in", "qp", "qn")
+Q_TANK = ("qp", "qn")
 PORTS = ["ip", "in", "qp", "qn", "trim0", "trim1", "trim2", "trim3", "nbias", "vbn", "vbc", "vdd", "vss"]
 
 SLOT = 0.6      # pitch of the vertical met2 stubs
@@ -238,6 +240,18 @@ class Mim:
 
 
 # ROUTING
+def spaced(nets):
+    """Offsets of parallel tracks. A tank net keeps an empty track on each side, which cuts its coupling
+    to the other tank nets by about three."""
+    offsets, offset, previous = {}, 0.0, None
+    for net in nets:
+        if previous is not None and (net in TANK or previous in TANK):
+            offset += TRACK
+        offsets[net], previous = offset, net
+        offset += TRACK
+    return offsets
+
+
 def land(art, layer, x, y, plate_top):
     """Brings a pin at (x, y) down or across to met2."""
     if layer == "met1":
@@ -322,8 +336,10 @@ def build(netlist, out):
 
         # stubs, narrowest pins first
         row_top = base + max(part.top for part in order)
-        nets = sorted({pin[0] for pin, _ in pins}, key=lambda net: (net not in PORTS, net))
-        track_y = {net: snap(row_top + 0.8 + index * TRACK) for index, net in enumerate(nets)}
+        # I's tank tracks first and Q's last, with the other nets between them
+        nets = sorted({pin[0] for pin, _ in pins}, key=lambda net: (net in Q_TANK, net not in TANK, net not in PORTS, net))
+        offsets = spaced(nets)
+        track_y = {net: snap(row_top + 0.8 + offset) for net, offset in offsets.items()}
         used, stubs = set(), []
         for (net, layer, p0, p1, py), part in sorted(pins, key=lambda item: item[0][3] - item[0][2]):
             middle = (p0 + p1) / 2
@@ -339,7 +355,7 @@ def build(netlist, out):
             stubs.append((net, sx))
         channels.append({"tracks": track_y, "stubs": stubs})
         rows.append((row_name, placed, x0, x1))
-        y = snap(row_top + 0.8 + len(nets) * TRACK + 0.6)
+        y = snap(row_top + 0.8 + max(offsets.values()) + TRACK + 0.6)
 
     # TRUNKS
     span = {}
@@ -347,8 +363,12 @@ def build(netlist, out):
         for net, ty in channel["tracks"].items():
             span.setdefault(net, []).append(ty)
     left_edge = min(x0 for _, _, x0, _ in rows) - 1.0
-    trunks = sorted(net for net, ys in span.items() if len(ys) > 1)
-    trunk_x = {net: snap(left_edge - index * TRACK) for index, net in enumerate(trunks)}
+    right_edge = max(x1 for _, _, _, x1 in rows) + 1.0
+    trunks = sorted((net for net, ys in span.items() if len(ys) > 1), key=lambda net: (net not in TANK, net))
+    # Q's tank trunks run on the right, mirroring I's on the left, so that no I trunk runs beside a Q trunk.
+    right = [net for net in trunks if net in Q_TANK]
+    trunk_x = {net: snap(left_edge - offset) for net, offset in spaced([n for n in trunks if n not in right]).items()}
+    trunk_x |= {net: snap(right_edge + offset) for net, offset in spaced(right).items()}
     for net, tx in trunk_x.items():
         art.box("met2", tx - 0.2, min(span[net]) - 0.2, tx + 0.2, max(span[net]) + 0.2)
     for channel in channels:
