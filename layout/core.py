@@ -26,11 +26,11 @@ ROWS = [
     ("switches", [("xms1", "xms1"), ("xms2", "xms2"), ("xms3", "xms3"), ("xms4", "xms4")]),
     ("mirror", [("xmt0", "xmt0"), ("xcpl.xmct", "xcpl.xmct"), ("xmt1", "xmt1"), ("xmt2", "xmt2"),
                 ("xmt3", "xmt3"), ("xmt4", "xmt4")]),
+    ("mims", [("xcgp", "xcgn"), ("xcpl.xchp", "xcpl.xchn")]),
+    ("resistors", [("xrgp", "xrgn"), ("xcpl.xrbp", "xcpl.xrbn")]),
     ("coupling", [("xcpl.xmcp", "xcpl.xmcp"), ("xcpl.xmcn", "xcpl.xmcn")]),
     ("npair", [("xmnp", "xmnp"), ("xmnn", "xmnn")]),
     ("ppair", [("xmpp", "xmpp"), ("xmpn", "xmpn")]),
-    ("resistors", [("xrgp", "xrgn"), ("xcpl.xrbp", "xcpl.xrbn")]),
-    ("mims", [("xcgp", "xcgn"), ("xcpl.xchp", "xcpl.xchn")]),
 ]
 SECTIONS = ("xsi", "xsq")
 TANK = ("ip", "in", "qp", "qn")
@@ -252,6 +252,31 @@ def spaced(nets):
     return offsets
 
 
+def place_trunks(nets, span, bands, stubs, side):
+    """Puts each trunk just outside the widest row that it passes, clear of the stubs and trunks already there."""
+    placed = {}
+    for net in nets:
+        low, high = min(span[net]), max(span[net])
+        passed = [band for band in bands if band[0] < high and band[1] > low]
+        x = min(band[2] for band in passed) - 1.0 if side < 0 else max(band[3] for band in passed) + 1.0
+
+        def blocked(x):
+            near = [(other_x, other_low, other_high, (2 if near_tank(net, other) else 1) * TRACK)
+                    for other, (other_x, other_low, other_high) in placed.items()]
+            near += [(stub_x, stub_low, stub_high, TRACK) for stub_x, stub_low, stub_high in stubs]
+            return any(abs(x - other_x) < pitch - 1e-6 and other_low < high + 1 and other_high > low - 1
+                       for other_x, other_low, other_high, pitch in near)
+
+        while blocked(x):
+            x += side * TRACK
+        placed[net] = (snap(x), low, high)
+    return {net: x for net, (x, _, _) in placed.items()}
+
+
+def near_tank(net, other):
+    return net in TANK or other in TANK
+
+
 def land(art, layer, x, y, plate_top):
     """Brings a pin at (x, y) down or across to met2."""
     if layer == "met1":
@@ -291,7 +316,7 @@ def build(netlist, out):
         return Resistor(model, nets, snap(sizes["w"]), snap(sizes["l"]))
 
     # PLACEMENT
-    y, channels, rows = 0.0, [], []
+    y, channels, rows, bands = 0.0, [], [], []
     for row_name, entries in ROWS:
         left_half = [(f"{s}.{a}", s) for a, _ in entries for s in SECTIONS]
         right_half = [(f"{s}.{b}", s) for _, b in entries for s in SECTIONS][::-1]
@@ -352,28 +377,28 @@ def build(netlist, out):
             land(art, layer, sx, py, part.plate[2] if isinstance(part, Mim) else None)
             art.box("met2", sx - 0.19, py - 0.19, sx + 0.19, track_y[net] + 0.19)
             art.cut("via2", sx, track_y[net], 0.2)
-            stubs.append((net, sx))
+            stubs.append((net, sx, py, track_y[net]))
         channels.append({"tracks": track_y, "stubs": stubs})
         rows.append((row_name, placed, x0, x1))
-        y = snap(row_top + 0.8 + max(offsets.values()) + TRACK + 0.6)
+        top = snap(row_top + 0.8 + max(offsets.values()) + TRACK + 0.6)
+        bands.append((y, row_top, x0 - 0.6, x1 + 0.6))
+        y = top
 
     # TRUNKS
     span = {}
     for channel in channels:
         for net, ty in channel["tracks"].items():
             span.setdefault(net, []).append(ty)
-    left_edge = min(x0 for _, _, x0, _ in rows) - 1.0
-    right_edge = max(x1 for _, _, _, x1 in rows) + 1.0
     trunks = sorted((net for net, ys in span.items() if len(ys) > 1), key=lambda net: (net not in TANK, net))
     # Q's tank trunks run on the right, mirroring I's on the left, so that no I trunk runs beside a Q trunk.
-    right = [net for net in trunks if net in Q_TANK]
-    trunk_x = {net: snap(left_edge - offset) for net, offset in spaced([n for n in trunks if n not in right]).items()}
-    trunk_x |= {net: snap(right_edge + offset) for net, offset in spaced(right).items()}
+    segments = [(x, low, high) for channel in channels for _, x, low, high in channel["stubs"]]
+    trunk_x = place_trunks([net for net in trunks if net not in Q_TANK], span, bands, segments, -1)
+    trunk_x |= place_trunks([net for net in trunks if net in Q_TANK], span, bands, segments, 1)
     for net, tx in trunk_x.items():
         art.box("met2", tx - 0.2, min(span[net]) - 0.2, tx + 0.2, max(span[net]) + 0.2)
     for channel in channels:
         for net, ty in channel["tracks"].items():
-            xs = [sx for name, sx in channel["stubs"] if name == net] + ([trunk_x[net]] if net in trunk_x else [])
+            xs = [sx for name, sx, _, _ in channel["stubs"] if name == net] + ([trunk_x[net]] if net in trunk_x else [])
             art.box("met3", min(xs) - 0.2, ty - 0.2, max(xs) + 0.2, ty + 0.2)
             if net in trunk_x:
                 art.cut("via2", trunk_x[net], ty, 0.2)
@@ -384,7 +409,7 @@ def build(netlist, out):
             art.label(net, "met2", trunk_x[net], min(span[net]))
         else:
             channel = next(c for c in channels if net in c["tracks"])
-            xs = [sx for name, sx in channel["stubs"] if name == net]
+            xs = [sx for name, sx, _, _ in channel["stubs"] if name == net]
             art.label(net, "met3", min(xs), channel["tracks"][net])
 
     out.parent.mkdir(parents=True, exist_ok=True)
