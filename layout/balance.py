@@ -14,7 +14,7 @@ TANK_COUPLINGS = [("ip", "qp"), ("ip", "qn"), ("in", "qp"), ("in", "qn")]
 # coupling should equal those of its images. Section Q maps onto section I with p and n swapped.
 TURN = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
 for name in SECTION_NETS:
-    swapped = name.replace("gp", "gX").replace("gn", "gp").replace("gX", "gn")
+    swapped = {"gp": "gn", "gn": "gp", "xcpl_gcp": "xcpl_gcn", "xcpl_gcn": "xcpl_gcp"}.get(name, name)
     TURN[f"xsi_{name}"] = f"xsq_{name}"
     TURN[f"xsq_{name}"] = f"xsi_{swapped}"
 

@@ -33,7 +33,24 @@ ROWS = [
 ]
 SECTIONS = ("xsi", "xsq")
 TANK = ("ip", "in", "qp", "qn")
-Q_TANK = ("qp", "qn")
+SECTION_NETS = ("gp", "gn", "tail", "t1", "t2", "t3", "t4", "xcpl.ctail", "xcpl.gcp", "xcpl.gcn")
+GATES = ("gp", "gn", "xcpl.gcp", "xcpl.gcn")
+
+# QUADRATURE
+# A quarter turn (I to Q, Q to -I) maps the core onto itself, and nets that it maps onto each other
+# form a group that gets the same wiring. The mirror about the row axis pairs each left trunk with a
+# right one: p with n on the tanks and gates, I with Q on the other section nets.
+TURN = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
+MIRROR = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
+for _name in SECTION_NETS:
+    _swapped = {"gp": "gn", "gn": "gp", "xcpl.gcp": "xcpl.gcn", "xcpl.gcn": "xcpl.gcp"}.get(_name, _name)
+    TURN[f"xsi.{_name}"], TURN[f"xsq.{_name}"] = f"xsq.{_name}", f"xsi.{_swapped}"
+    for _section in SECTIONS:
+        _other = "xsq" if _section == "xsi" else "xsi"
+        MIRROR[f"{_section}.{_name}"] = f"{_section}.{_swapped}" if _name in GATES else f"{_other}.{_name}"
+# Left trunks, inner first. Each tank trunk has the gate that its own tank drives beside it.
+LEFT = ["in", "xsi.gp", "xsq.xcpl.gcp", "xsq.gp", "xsi.xcpl.gcp", "qp"]
+LEFT += [f"xsi.{name}" for name in SECTION_NETS if name not in GATES] + ["vss"]
 PORTS = ["ip", "in", "qp", "qn", "trim0", "trim1", "trim2", "trim3", "nbias", "vbn", "vbc", "vdd", "vss"]
 
 SLOT = 0.6      # pitch of the vertical met2 stubs
@@ -239,41 +256,70 @@ class Mim:
 
 
 # ROUTING
+def group(net):
+    members, current = [net], TURN.get(net)
+    while current and current != net:
+        members.append(current)
+        current = TURN.get(current)
+    return tuple(sorted(members))
+
+
 def spaced(nets):
     """Offsets of parallel tracks. A tank net keeps an empty track on each side, which cuts its coupling
-    to the other tank nets by about three."""
+    to the other tank nets by about three, and so does every group, so that a member's nearest
+    neighbours are its own group."""
     offsets, offset, previous = {}, 0.0, None
     for net in nets:
-        if previous is not None and (net in TANK or previous in TANK):
+        if previous is not None and (net in TANK or previous in TANK or group(net) != group(previous)):
             offset += TRACK
         offsets[net], previous = offset, net
         offset += TRACK
     return offsets
 
 
-def place_trunks(nets, span, bands, stubs, side):
-    """Puts each trunk just outside the widest row that it passes, clear of the stubs and trunks already there."""
+def channel_order(nets, index):
+    """Tank tracks take the bottom and top of the channel, I at one end and Q at the other, with the other
+    nets between them. Successive channels swap the ends, and every other pair of channels swaps p and n,
+    so that each tank net has as many stubs to a low track as to a high one, and as many at the edge."""
+    others = sorted((net for net in nets if net not in TANK), key=lambda net: (net not in PORTS, group(net), net))
+    if not any(net in TANK for net in nets):
+        return others
+    low, high = ["ip", "in"], ["qn", "qp"]
+    if index // 2 % 2:
+        low, high = low[::-1], high[::-1]
+    if index % 2:
+        low, high = high[::-1], low[::-1]
+    return low + others + high
+
+
+def place_trunks(span, bands, stubs):
+    """Puts each left trunk just outside the widest row that it or its mirror passes, clear of the stubs on
+    both sides and the trunks already there, and its mirror at the same distance on the right."""
     placed = {}
-    for net in nets:
-        low, high = min(span[net]), max(span[net])
+    for net in LEFT:
+        partner = MIRROR.get(net, net)
+        if net not in span:
+            continue
+        low, high = min(span[net] + span[partner]), max(span[net] + span[partner])
         passed = [band for band in bands if band[0] < high and band[1] > low]
-        x = min(band[2] for band in passed) - 1.0 if side < 0 else max(band[3] for band in passed) + 1.0
+        x = min(min(band[2], -band[3]) for band in passed) - 1.0
+        wide = net in TANK or net.endswith(GATES)
 
         def blocked(x):
-            near = [(other_x, other_low, other_high, (2 if near_tank(net, other) else 1) * TRACK)
-                    for other, (other_x, other_low, other_high) in placed.items()]
-            near += [(stub_x, stub_low, stub_high, TRACK) for stub_x, stub_low, stub_high in stubs]
+            near = [(other_x, other_low, other_high, (2 if wide or other_wide else 1) * TRACK)
+                    for other_x, other_low, other_high, other_wide in placed.values()]
+            near += [(sign * stub_x, stub_low, stub_high, TRACK) for stub_x, stub_low, stub_high in stubs for sign in (1, -1)]
             return any(abs(x - other_x) < pitch - 1e-6 and other_low < high + 1 and other_high > low - 1
                        for other_x, other_low, other_high, pitch in near)
 
         while blocked(x):
-            x += side * TRACK
-        placed[net] = (snap(x), low, high)
-    return {net: x for net, (x, _, _) in placed.items()}
-
-
-def near_tank(net, other):
-    return net in TANK or other in TANK
+            x -= TRACK
+        placed[net] = (snap(x), low, high, wide)
+    trunks = {}
+    for net, (x, _, _, _) in placed.items():
+        trunks.setdefault(net, []).append(x)
+        trunks.setdefault(MIRROR.get(net, net), []).append(-x)
+    return trunks
 
 
 def land(art, layer, x, y, plate_top):
@@ -358,25 +404,28 @@ def build(netlist, out):
             if is_p:
                 art.box("nwell", x0 - 0.6, tie - 0.6, x1 + 0.6, base + max(p.finger for p in order) + 0.6)
 
-        # stubs, narrowest pins first
+        # stubs, narrowest pins first and mirror pins together
         row_top = base + max(part.top for part in order)
-        # I's tank tracks first and Q's last, with the other nets between them
-        nets = sorted({pin[0] for pin, _ in pins}, key=lambda net: (net in Q_TANK, net not in TANK, net not in PORTS, net))
+        nets = channel_order({pin[0] for pin, _ in pins}, sum(any(net in TANK for net in c["tracks"]) for c in channels))
         offsets = spaced(nets)
         track_y = {net: snap(row_top + 0.8 + offset) for net, offset in offsets.items()}
+        # Every stub of a group but the tanks runs on up to the group's top track, so that each member has the
+        # same stub length and crosses the same tracks.
+        stub_top = {net: max(track_y[other] for other in group(net) if other in track_y) for net in nets}
+        stub_top |= {net: track_y[net] for net in TANK if net in track_y}
         used, stubs = set(), []
-        for (net, layer, p0, p1, py), part in sorted(pins, key=lambda item: item[0][3] - item[0][2]):
+        for (net, layer, p0, p1, py), part in sorted(pins, key=lambda item: (item[0][3] - item[0][2], abs(item[0][2] + item[0][3]), item[0][2])):
             middle = (p0 + p1) / 2
             free = [k for k in range(math.ceil((p0 + 0.2) / SLOT), math.floor((p1 - 0.2) / SLOT) + 1) if k not in used]
             if not free:
                 raise SystemExit(f"no free stub slot for {net} in row {row_name}")
-            slot = min(free, key=lambda k: abs(k * SLOT - middle))
+            slot = min(free, key=lambda k: (round(abs(k * SLOT - middle), 4), abs(k)))
             used.add(slot)
             sx = snap(slot * SLOT)
             land(art, layer, sx, py, part.plate[2] if isinstance(part, Mim) else None)
-            art.box("met2", sx - 0.19, py - 0.19, sx + 0.19, track_y[net] + 0.19)
+            art.box("met2", sx - 0.19, py - 0.19, sx + 0.19, stub_top[net] + 0.19)
             art.cut("via2", sx, track_y[net], 0.2)
-            stubs.append((net, sx, py, track_y[net]))
+            stubs.append((net, sx, py, stub_top[net]))
         channels.append({"tracks": track_y, "stubs": stubs})
         rows.append((row_name, placed, x0, x1))
         top = snap(row_top + 0.8 + max(offsets.values()) + TRACK + 0.6)
@@ -388,24 +437,41 @@ def build(netlist, out):
     for channel in channels:
         for net, ty in channel["tracks"].items():
             span.setdefault(net, []).append(ty)
-    trunks = sorted((net for net, ys in span.items() if len(ys) > 1), key=lambda net: (net not in TANK, net))
-    # Q's tank trunks run on the right, mirroring I's on the left, so that no I trunk runs beside a Q trunk.
+    # A trunk runs over its whole group's height, so that every member has the same trunk length.
+    reach = {net: [min(y for other in group(net) for y in span[other]), max(y for other in group(net) for y in span[other])]
+             for net, ys in span.items() if len(ys) > 1}
     segments = [(x, low, high) for channel in channels for _, x, low, high in channel["stubs"]]
-    trunk_x = place_trunks([net for net in trunks if net not in Q_TANK], span, bands, segments, -1)
-    trunk_x |= place_trunks([net for net in trunks if net in Q_TANK], span, bands, segments, 1)
-    for net, tx in trunk_x.items():
-        art.box("met2", tx - 0.2, min(span[net]) - 0.2, tx + 0.2, max(span[net]) + 0.2)
+    trunk_x = place_trunks(reach, bands, segments)
+    for net, xs in trunk_x.items():
+        for tx in xs:
+            art.box("met2", tx - 0.2, reach[net][0] - 0.2, tx + 0.2, reach[net][1] + 0.2)
+
+    # TRACKS
+    # A track runs from its trunk past its farthest stub, and on as far as the longest track of its group.
     for channel in channels:
-        for net, ty in channel["tracks"].items():
-            xs = [sx for name, sx, _, _ in channel["stubs"] if name == net] + ([trunk_x[net]] if net in trunk_x else [])
-            art.box("met3", min(xs) - 0.2, ty - 0.2, max(xs) + 0.2, ty + 0.2)
-            if net in trunk_x:
-                art.cut("via2", trunk_x[net], ty, 0.2)
+        ends = {}
+        for net in channel["tracks"]:
+            xs = [sx for name, sx, _, _ in channel["stubs"] if name == net] + trunk_x.get(net, [])
+            ends[net] = [min(xs), max(xs)]
+        for net, (low, high) in ends.items():
+            longest = max(ends[other][1] - ends[other][0] for other in group(net) if other in ends)
+            short = longest - (high - low)
+            sides = trunk_x.get(net, [])
+            if len(sides) == 1 and sides[0] < 0:
+                high += short
+            elif len(sides) == 1:
+                low -= short
+            else:
+                low, high = low - short / 2, high + short / 2
+            ty = channel["tracks"][net]
+            art.box("met3", low - 0.2, ty - 0.2, high + 0.2, ty + 0.2)
+            for tx in sides:
+                art.cut("via2", tx, ty, 0.2)
 
     # PORT LABELS
     for net in PORTS:
         if net in trunk_x:
-            art.label(net, "met2", trunk_x[net], min(span[net]))
+            art.label(net, "met2", trunk_x[net][0], min(span[net]))
         else:
             channel = next(c for c in channels if net in c["tracks"])
             xs = [sx for name, sx, _, _ in channel["stubs"] if name == net]
