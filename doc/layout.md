@@ -26,15 +26,18 @@ The MIM row sits below the rows that use it, so the tank and gate trunks start a
 
 ## Wiring
 
-Inside a device, the gates are strapped in poly and the sources and drains run in li1 and met1 to three met1 strips: source below the diffusion, drain and gate above it. Each strip drops a met2 stub straight up to its net's met3 track in the channel above the row. Stubs in a row take distinct 0.6 um slots, and tracks in a channel take distinct 0.8 um rows, so the two layers cross without touching. A net used in more than one channel has one vertical met2 trunk beside the array, placed just outside the widest row that it passes.
+Inside a device, the gates are strapped in poly and the sources and drains run in li1 and met1 to three met1 strips: source below the diffusion, drain and gate above it. Each strip drops a met2 stub straight up to its net's met3 track in the channel above the row. Stubs in a row take distinct 0.6 um slots, and tracks in a channel take distinct 0.8 um rows, so the two layers cross without touching. A net used in more than one channel has a vertical met2 trunk beside the array, placed just outside the widest row that it passes.
 
-The tank nets get extra spacing:
+A quarter turn of the quadrature (ip to qp, qp to in, in to qn, qn to ip, with the Q section's p and n swapped as it becomes the I section) maps the core onto itself. The nets that it maps onto each other form a group, such as the four NMOS gates or the two tails, and every member of a group is wired alike:
 
-- every tank track and trunk keeps an empty track on each side,
-- the trunks of ip and in run on the left and those of qp and qn on the right, mirrored,
-- in each channel the I tank tracks come first and the Q tank tracks last.
+- every track of a group is as long as the longest one in that channel, extended away from its trunk,
+- the stubs of a group run on up to the group's top track, so they have one length and cross the same tracks,
+- a group's trunks all span the group's full height,
+- the tracks of a group are adjacent, with an empty track between groups.
 
-With this, each of the four I to Q couplings is 1.2 to 1.9 fF.
+The trunks are mirrored about the axis. The p tanks and gates face their n partners (in, qp and the p gates on the left; ip, qn and the n gates on the right), and the other I section nets face their Q counterparts. vss has a trunk on each side. The tank and gate trunks keep an empty track on each side, and the I and Q tank trunks on one side are kept apart by the gate trunks, each tank next to the gate that it drives through C_g.
+
+The tank tracks take the two ends of each channel, I at one end and Q at the other, with the other nets between them. Successive tank channels swap the ends, and every other pair swaps p and n, so each tank net has as many stubs to a low track as to a high one.
 
 ## Dummies and ties
 
@@ -46,9 +49,9 @@ All ports are labelled on metal in the top cell, on met2 (pin 69/16) where the n
 
 | Port | Label on |
 |---|---|
-| ip, in | met2 trunks, left side |
-| qp, qn | met2 trunks, right side |
-| vss | met2 trunk, left side |
+| in, qp | met2 trunks, left side |
+| ip, qn | met2 trunks, right side |
+| vss | met2 trunk, left side (its right trunk is joined through the tracks) |
 | trim0 to trim3 | met3 tracks above the switch row |
 | nbias | met3 track above the mirror row |
 | vbn, vbc | met3 tracks above the resistor row |
@@ -56,24 +59,44 @@ All ports are labelled on metal in the top cell, on met2 (pin 69/16) where the n
 
 ## Results
 
-Sign-off is `signoff run signoff/qlc_core.toml`, which passes DRC (the kit's KLayout deck and Magic's full rules), LVS (48 devices and 13 ports) and extraction. Its planted fault drops one via2 on the I section's tail and fails LVS.
+Sign-off is `signoff run signoff/qlc_core.toml`, which passes DRC (the kit's KLayout deck and Magic's full rules), LVS (48 devices and 13 ports) and extraction. Its planted fault drops one via2 on the I section's tail trunk and fails LVS.
 
 | Figure | Value | Command |
 |---|---|---|
-| area (bounding box, 91.7 by 192.6 um) | 17,661 um2 | `signoff run signoff/qlc_core.toml` (qlc_core.area_um2) |
-| wiring capacitance, whole core | 1,159 fF | `signoff run signoff/qlc_core.toml` (qlc_core.wiring_fF) |
-| wiring on ip, in, qp, qn | 99.5, 91.4, 98.3, 99.5 fF | `signoff extract signoff/qlc_core.toml`, capacitors summed per net |
-| wiring on gp, gn of the NMOS pairs | 47 to 59 fF | same |
-| wiring on gcp, gcn of the coupling pairs | 39 to 44 fF | same |
+| area (bounding box, 93.5 by 212.6 um) | 19,878 um2 | `signoff run signoff/qlc_core.toml` (qlc_core.area_um2) |
+| wiring capacitance, whole core | 1,157 fF | `signoff run signoff/qlc_core.toml` (qlc_core.wiring_fF) |
 
-The tank wiring is mostly inside the devices (source and drain columns beside the gates and beside each other), which is why moving the MIM row and spacing the trunks took it only from 110 to 129 fF in the first routing to the figures above. The ip node carries about 8 fF more than in because of its place in the rows.
+The balance of the wiring is printed by `make layout-balance`, which extracts the core and sums the capacitors of each net in `build/extracted/qlc_core.spice`. It is a design aid and no part of sign-off. The limit shown is 1 fF or 2%, whichever is larger.
+
+| Pair | Net | fF | Net | fF | Difference |
+|---|---|---|---|---|---|
+| I/Q | ip | 102.2 | qp | 103.5 | -1.3 |
+| I/Q | in | 102.6 | qn | 102.7 | -0.0 |
+| I/Q | xsi_gp | 46.6 | xsq_gp | 45.7 | +0.9 |
+| I/Q | xsi_gn | 45.7 | xsq_gn | 46.5 | -0.8 |
+| I/Q | xsi_tail | 144.7 | xsq_tail | 146.8 | -2.2 |
+| I/Q | xsi_t1 | 39.7 | xsq_t1 | 39.1 | +0.7 |
+| I/Q | xsi_t2 | 39.1 | xsq_t2 | 39.0 | +0.1 |
+| I/Q | xsi_t3 | 39.2 | xsq_t3 | 38.9 | +0.2 |
+| I/Q | xsi_t4 | 39.6 | xsq_t4 | 39.4 | +0.2 |
+| I/Q | xsi_xcpl_ctail | 68.9 | xsq_xcpl_ctail | 67.1 | +1.8 (over) |
+| I/Q | xsi_xcpl_gcp | 35.3 | xsq_xcpl_gcp | 34.3 | +1.0 (over by 0.01) |
+| I/Q | xsi_xcpl_gcn | 34.5 | xsq_xcpl_gcn | 34.8 | -0.3 |
+| p/n | ip | 102.2 | in | 102.6 | -0.5 |
+| p/n | qp | 103.5 | qn | 102.7 | +0.9 |
+| p/n | xsi_gp | 46.6 | xsi_gn | 45.7 | +1.0 |
+| p/n | xsi_xcpl_gcp | 35.3 | xsi_xcpl_gcn | 34.5 | +0.8 |
+| p/n | xsq_gp | 45.7 | xsq_gn | 46.5 | -0.7 |
+| p/n | xsq_xcpl_gcp | 34.3 | xsq_xcpl_gcn | 34.8 | -0.6 |
+
+The four I to Q tank couplings are 1.76 (ip-qp), 1.57 (ip-qn), 1.77 (in-qp) and 2.06 fF (in-qn). The residue on ctail and the tails comes from the neighbouring group across the empty track, which is the other section's net for one member and a shared net for the other. The NMOS gates carry 46 fF of wiring and the coupling gates 34 to 35 fF, against 47 to 59 fF and 39 to 44 fF before the groups were matched, because each gate's trunk now runs on the side of its own MIM and resistor, so no gate track crosses the MIM row.
 
 The core's own row, core_gneg, measures the differential negative conductance of the I section at 1.65 GHz with trim code 8 and the Q tank held at AC ground (`signoff sim signoff/qlc_core.toml core_gm --corner NAME`, with `--schematic` for the schematic). The row's limit is 4.5 mS.
 
 | Corner | gneg, extracted | gneg, schematic | C_diff, extracted | C_diff, schematic |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6.41 mS | 6.78 mS | 230 fF | 178 fF |
-| ss_cold, 1.62 V, -40 C | 7.63 mS | 8.03 mS | 241 fF | 191 fF |
-| ff_hot, 1.98 V, 105 C | 5.10 mS | 5.44 mS | 219 fF | 167 fF |
+| tt, 1.8 V, 27 C | 6.48 mS | 6.78 mS | 232 fF | 178 fF |
+| ss_cold, 1.62 V, -40 C | 7.70 mS | 8.03 mS | 243 fF | 191 fF |
+| ff_hot, 1.98 V, 105 C | 5.17 mS | 5.44 mS | 221 fF | 167 fF |
 
-The extracted core adds about 51 fF of differential capacitance to each tank and loses 5 to 6% of its negative conductance. The likely cause of the loss is the wiring on the NMOS and coupling gates, which divides down the swing that C_g and C_h bring to them.
+The extracted core adds about 53 fF of differential capacitance to each tank and loses 4 to 5% of its negative conductance. Most of the loss is the wiring on the NMOS and coupling gates, which divides down the swing that C_g and C_h bring to them.
