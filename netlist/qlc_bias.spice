@@ -37,10 +37,12 @@ xrvv vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=5.3
 xcvv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * BANK OFF-STATE RAIL
-* vdd less one Vsg, about 1.0 V at tt. A diode-connected PMOS sources the charge that
-* bits switching off draw at a major carry, which a resistor divider could not.
-xmsw vsw vsw vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
-xmsk vsw nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* 2 pF holds vsw through the first nanoseconds of a code change
-xcsw vsw vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* 50 uA into 9 kohm sets vsw near 0.45 V above vss, so the bank's nfet pass devices keep
+* their overdrive at 1.62 V. The follower sources the charge that a major carry draws.
+xmsr vswg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
+xmsd vswg vswg vswr vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 ; replica of the follower at a quarter of its current
+xrsw vswr vss vss sky130_fd_pr__res_high_po w=0.35 l=8.1
+xmsf vdd vswg vsw vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
+xmsk vsw nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xcsw vsw vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
 .ends qlc_bias
