@@ -95,7 +95,7 @@ let swing_ratio = (vpmax - vpmin)/0.8
 echo "swing_ratio = $&swing_ratio"
 let clarge_low = $clarge_low
 let dclarge_out = (clarge_high - clarge_low)*1e15
-let steps = dclarge_out/15
+let steps = dclarge_out/9.6
 let cll_out = clarge_low*1e15
 let clh_out = clarge_high*1e15
 echo "c_large_low_ff = $&cll_out"
