@@ -27,10 +27,10 @@ ein inp cm vin 0 0.5
 einn inn cm vin 0 -0.5
 vin vin 0 dc 0 ac 1
 
-* C_h of about 25, 50 and 100 fF
-x25 o25p o25n inp inn nbias vbc 0 qlc_coupling chw=3.5
-x50 o50p o50n inp inn nbias vbc 0 qlc_coupling chw=5
-x100 o100p o100n inp inn nbias vbc 0 qlc_coupling chw=7
+* C_h of about 25, 50 and 100 fF, tail legs off as at code 0
+x25 o25p o25n inp inn 0 0 nbias vbc 0 qlc_coupling chw=3.5
+x50 o50p o50n inp inn 0 0 nbias vbc 0 qlc_coupling chw=5
+x100 o100p o100n inp inn 0 0 nbias vbc 0 qlc_coupling chw=7
 
 .control
 ac lin 51 1.2e9 2.2e9

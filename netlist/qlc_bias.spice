@@ -14,22 +14,24 @@ xmepi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 p
 xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * PMOS SOURCES
-* 50 uA sinks mirrored up to three 50 uA sources
+* a 50 uA sink mirrored up to 100 uA for vbn and 50 uA for vbc and vvar
 xmsp pg nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
-xmp1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
+* 100 uA for vbn, which charges the four coupled NMOS gates of the core after enable
+xmp1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xmp2 vbc pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
 xmp3 vvar pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
 
 * NMOS PAIR REPLICA
-* one pair device scaled to 50 uA at its 1.1 mA share, on 5 kohm, puts the tail drain near 0.25 V
-xmrn vbn vbn rn vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.8 ps=4.8
-xrrn rn vss vss sky130_fd_pr__res_high_po w=0.35 l=4.3
+* one pair device scaled to 100 uA at its share near code 127, on 3 kohm, puts the tail
+* drain at 0.27 to 0.37 V over the corners and codes
+xmrn vbn vbn rn vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=2.03 pd=15.16 ps=15.16
+xrrn rn vss vss sky130_fd_pr__res_high_po w=0.35 l=2.8
 
 * COUPLING PAIR REPLICA
-* one coupling device scaled to 50 uA at its 0.4 mA share
-xmrc vbc vbc rc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xrrc rc vss vss sky130_fd_pr__res_high_po w=0.35 l=4.3
+* one coupling device scaled to 50 uA at its share near code 127
+xmrc vbc vbc rc vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 pd=8.34 ps=8.34
+xrrc rc vss vss sky130_fd_pr__res_high_po w=0.35 l=5.6
 
 * VARACTOR CHANNEL BIAS
 * 50 uA into 6 kohm

@@ -3,59 +3,70 @@
 * COUPLING
 * The gates see the other tank through C_h and R_b, a high-pass with a lead of
 * 90 deg less atan(w R_b (C_h + C_g)). chw sets the C_h plate for the coupling testbench.
-.subckt qlc_coupling p n cp cn nbias vbc vss chw=5
-* coupling pair, moderate inversion so that it is switched at the low end of the band
-xmcp p gcp ctail vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=34.3 ps=34.3
-xmcn n gcn ctail vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=34.3 ps=34.3
-* C_h about 50 fF, chosen on the coupling testbench for a 60 deg lead at 2.05 GHz
+.subckt qlc_coupling p n cp cn code6 code7 nbias vbc vss chw=5
+* coupling pair, 8 um fingers as in the section's pairs
+xmcp p gcp ctail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmcn n gcn ctail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* C_h about 50 fF
 xchp cp gcp sky130_fd_pr__cap_mim_m3_1 w={chw} l={chw}
 xchn cn gcn sky130_fd_pr__cap_mim_m3_1 w={chw} l={chw}
-* R_b about 350 ohm
-xrbp gcp vbc sky130_fd_pr__res_generic_po w=1 l=7
-xrbn gcn vbc sky130_fd_pr__res_generic_po w=1 l=7
-* coupling tail, 0.8 mA
-xmct ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=33.2 ps=33.2
+* R_b about 330 ohm, the most that keeps a 60 deg lead at 2.05 GHz at ss_hot
+xrbp gcp vbc sky130_fd_pr__res_generic_po w=1 l=6.5
+xrbn gcn vbc sky130_fd_pr__res_generic_po w=1 l=6.5
+* coupling tail, 0.35 of the section tail at every code
+xmct ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=20 ad=1.914 as=1.914 pd=19.58 ps=19.58
+xmc6 c6 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 nf=6 ad=0.696 as=0.696 pd=7.12 ps=7.12
+xmc7 c7 nbias vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=12 ad=1.218 as=1.218 pd=12.46 ps=12.46
+xsc6 ctail code6 c6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xsc7 ctail code7 c7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends qlc_coupling
 
 * SECTION
 * One tank's negative resistance plus the pair that injects the other tank's voltage
-.subckt qlc_core_section p n cp cn trim0 trim1 trim2 trim3 nbias vbn vbc vdd vss
+.subckt qlc_core_section p n cp cn trim0 trim1 trim2 trim3 code6 code7 nbias vbn vbc vdd vss
 
 * pmos pair, DC cross-coupled, sets the tank common mode at vdd - Vsg
-xmpp p n vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=27.84 as=27.84 pd=103 ps=103
-xmpn n p vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=27.84 as=27.84 pd=103 ps=103
+xmpp p n vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=20.88 as=20.88 pd=149.2 ps=149.2
+xmpn n p vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=20.88 as=20.88 pd=149.2 ps=149.2
 
 * nmos pair, gates AC-coupled so the stack fits 1.62 V
-xmnp p gp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=13.92 as=13.92 pd=50.3 ps=50.3
-xmnn n gn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=13.92 as=13.92 pd=50.3 ps=50.3
-* 4x the gate capacitance, so the swing reaches the gate with little loss
-xcgp n gp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcgn p gn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* gate bias from the replica, 18 kohm keeps the corner of the high-pass near 50 MHz
-xrgp gp vbn vss sky130_fd_pr__res_high_po w=0.35 l=19
-xrgn gn vbn vss sky130_fd_pr__res_high_po w=0.35 l=19
+xmnp p gp tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xmnn n gn tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
+* about 12 times the gate capacitance
+xcgp n gp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgn p gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Gate bias from the replica through 12 kohm. The gates must charge within a few tens of
+* ns of enable, so the resistors are kept low, at a loss of about 1% of the loop gain.
+xrgp gp vbn vss sky130_fd_pr__res_high_po w=0.35 l=12.6
+xrgn gn vbn vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 
-* tail mirror, l=0.5 from the 100 uA reference at w=4
-* fixed part 1.5 mA, trim adds 44 uA per LSB, so code 8 is about 1.9 mA
-* The fixed part was cut from 1.87 mA after the tt trim search ended at code 0.
-xmt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=61 l=0.5 nf=4 ad=17.69 as=17.69 pd=63.3 ps=63.3
-xmt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.5 ad=0.51 as=0.51 pd=4.1 ps=4.1
-xmt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.5 ad=1.02 as=1.02 pd=7.6 ps=7.6
-xmt3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=7.04 l=0.5 ad=2.04 as=2.04 pd=14.7 ps=14.7
-xmt4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.08 l=0.5 nf=2 ad=4.08 as=4.08 pd=15.2 ps=15.2
-* trim switches, wide so that they drop under 20 mV
-xms1 tail trim0 t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xms2 tail trim1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xms3 tail trim2 t3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xms4 tail trim3 t4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2
+* TAIL
+* Every leg is built of one 0.6 um finger at l=0.5, about 12 uA at tt. The fixed 50 units
+* and the trim's 1, 2, 4 and 8 give 2% steps. The legs on code6 and code7 (16 and 32 units)
+* raise the current toward code 255, because Rp falls with frequency and a flat tail left
+* code 255 short of loop gain while code 0 sat near the top of the window.
+xmt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=50 ad=4.524 as=4.524 pd=46.28 ps=46.28
+xmt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
+xmt3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=4 ad=0.522 as=0.522 pd=5.34 ps=5.34
+xmt4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 nf=8 ad=0.87 as=0.87 pd=8.9 ps=8.9
+xmt6 t6 nbias vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=16 ad=1.566 as=1.566 pd=16.02 ps=16.02
+xmt7 t7 nbias vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.5 nf=32 ad=2.958 as=2.958 pd=30.26 ps=30.26
+* leg switches, wide so that they drop under 20 mV
+xms1 tail trim0 t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2 tail trim1 t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xms3 tail trim2 t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xms4 tail trim3 t4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xms6 tail code6 t6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xms7 tail code7 t7 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * coupling pair on the other tank
-xcpl p n cp cn nbias vbc vss qlc_coupling
+xcpl p n cp cn code6 code7 nbias vbc vss qlc_coupling
 .ends qlc_core_section
 
 * CORE
 * I drains take their coupling gates from qn and qp, Q drains from ip and in, so I leads Q.
-.subckt qlc_core ip in qp qn trim0 trim1 trim2 trim3 nbias vbn vbc vdd vss
-xsi ip in qn qp trim0 trim1 trim2 trim3 nbias vbn vbc vdd vss qlc_core_section
-xsq qp qn ip in trim0 trim1 trim2 trim3 nbias vbn vbc vdd vss qlc_core_section
+.subckt qlc_core ip in qp qn trim0 trim1 trim2 trim3 code6 code7 nbias vbn vbc vdd vss
+xsi ip in qn qp trim0 trim1 trim2 trim3 code6 code7 nbias vbn vbc vdd vss qlc_core_section
+xsq qp qn ip in trim0 trim1 trim2 trim3 code6 code7 nbias vbn vbc vdd vss qlc_core_section
 .ends qlc_core
