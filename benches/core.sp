@@ -104,7 +104,7 @@ let tail_code255_v = v(xcore1.xsi.tail)
 let tank_cm_code255_v = v(hold1)
 print vbn_v vbc_v tail_v ctail_v tank_cm_v core_code0_ma tail_code255_v tank_cm_code255_v core_code255_ma
 
-ac lin 851 0.9e9 2.6e9
+ac lin 1101 0.6e9 2.8e9
 let f = frequency
 let w = 2 * pi * frequency
 

@@ -14,9 +14,9 @@ xchn cn gcn sky130_fd_pr__cap_mim_m3_1 w={chw} l={chw}
 xrbp gcp vbc sky130_fd_pr__res_generic_po w=1 l=6.5
 xrbn gcn vbc sky130_fd_pr__res_generic_po w=1 l=6.5
 * coupling tail, 0.35 of the section tail at every code
-xmct ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=20 ad=1.914 as=1.914 pd=19.58 ps=19.58
-xmc6 c6 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 nf=6 ad=0.696 as=0.696 pd=7.12 ps=7.12
-xmc7 c7 nbias vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=12 ad=1.218 as=1.218 pd=12.46 ps=12.46
+xmct ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=0.5 nf=20 ad=1.818 as=1.818 pd=18.92 ps=18.92
+xmc6 c6 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.42 l=0.5 nf=6 ad=0.6612 as=0.6612 pd=6.88 ps=6.88
+xmc7 c7 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.84 l=0.5 nf=12 ad=1.157 as=1.157 pd=12.04 ps=12.04
 xsc6 ctail code6 c6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xsc7 ctail code7 c7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends qlc_coupling
@@ -41,17 +41,17 @@ xrgp gp vbn vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 xrgn gn vbn vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 
 * TAIL
-* Every leg is built of one 0.6 um finger at l=0.5, about 12 uA at tt. The fixed 50 units
+* Every leg is built of one 0.57 um finger at l=0.5, about 11.5 uA at tt. The fixed 50 units
 * and the trim's 1, 2, 4 and 8 give 2% steps. The legs on code6 and code7 (16 and 32 units)
 * raise the current toward code 255, because Rp falls with frequency and a flat tail left
 * code 255 short of loop gain while code 0 sat near the top of the window.
-xmt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=50 ad=4.524 as=4.524 pd=46.28 ps=46.28
-xmt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
-xmt3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 nf=4 ad=0.522 as=0.522 pd=5.34 ps=5.34
-xmt4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 nf=8 ad=0.87 as=0.87 pd=8.9 ps=8.9
-xmt6 t6 nbias vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=16 ad=1.566 as=1.566 pd=16.02 ps=16.02
-xmt7 t7 nbias vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.5 nf=32 ad=2.958 as=2.958 pd=30.26 ps=30.26
+xmt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.5 nf=50 ad=4.298 as=4.298 pd=44.72 ps=44.72
+xmt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.5 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xmt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.14 l=0.5 nf=2 ad=0.3306 as=0.3306 pd=3.44 ps=3.44
+xmt3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 nf=4 ad=0.4959 as=0.4959 pd=5.16 ps=5.16
+xmt4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.56 l=0.5 nf=8 ad=0.8265 as=0.8265 pd=8.6 ps=8.6
+xmt6 t6 nbias vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=0.5 nf=16 ad=1.488 as=1.488 pd=15.48 ps=15.48
+xmt7 t7 nbias vss vss sky130_fd_pr__nfet_01v8 w=18.24 l=0.5 nf=32 ad=2.81 as=2.81 pd=29.24 ps=29.24
 * leg switches, wide so that they drop under 20 mV
 xms1 tail trim0 t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms2 tail trim1 t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
