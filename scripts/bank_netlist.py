@@ -72,6 +72,8 @@ def bit_lines(bit):
     rwidth, rlength = RESISTORS[bit]
     ohms = resistance(rwidth, rlength)
     label = f"{ohms / 1e3:.1f} kohm"
+    if bit >= 6:
+        label += f", wide to match the poly of bits 0 to {bit - 1}"
     lines.append(f"xrp{bit} swp{bit} bias{bit} vss sky130_fd_pr__res_high_po w={rwidth:g} l={rlength:g} ; {label}")
     lines.append(f"xrn{bit} swn{bit} bias{bit} vss sky130_fd_pr__res_high_po w={rwidth:g} l={rlength:g}")
 
