@@ -6,7 +6,7 @@
 xbias iref en nbias vbn vbc vsw vvar vdd vss qlc_bias
 
 * CORE
-xcore ip in qp qn trim0 trim1 trim2 trim3 nbias vbn vbc vdd vss qlc_core
+xcore ip in qp qn trim0 trim1 trim2 trim3 code6 code7 nbias vbn vbc vdd vss qlc_core
 
 * TANK I
 xcoili ip in qlc_coil
