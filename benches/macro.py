@@ -102,12 +102,19 @@ def preamble(env, title, header=None):
     ]
 
 
-def i_kick(start=EN_TIME + 1e-9):
-    """A differential current pulse into tank I alone, so that the coupling, not the kick, picks the rotation."""
-    return [
-        f"ikip 0 xdut.ip pulse(0 100u {start:.4g} 20p 20p 100p 1)",
-        f"ikin xdut.in 0 pulse(0 100u {start:.4g} 20p 20p 100p 1)",
-    ]
+def i_kick(starts=(40e-9, 80e-9, 120e-9)):
+    """Differential current pulses into tank I alone, so that the coupling, not the kick, picks the rotation.
+
+    The bias takes up to about 100 ns after enable to bring the tank to its common mode, and
+    a kick before that dies, so the kick is repeated; one on a running tank moves it by a few mV.
+    """
+    lines = []
+    for index, start in enumerate(starts):
+        lines += [
+            f"ikip{index} 0 xdut.ip pulse(0 100u {start:.4g} 20p 20p 100p 1)",
+            f"ikin{index} xdut.in 0 pulse(0 100u {start:.4g} 20p 20p 100p 1)",
+        ]
+    return lines
 
 
 def deck(env, states, stop, vectors, extra=None, header=None, name="run"):
