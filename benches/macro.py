@@ -511,7 +511,8 @@ def main(argv=None):
     parser.add_argument("--hold", type=float, default=80e-9, help="time in each later state")
     parser.add_argument("--window", type=float, default=25e-9, help="measurement window at the end of a state")
     parser.add_argument("--recover", type=float, default=60e-9, help="time after a code change at which the amplitude is judged")
-    # 10 ps moved frequency by 0.06% and the I/Q lead by 0.005 deg against 5 ps, at half the time
+    # 10 ps reads frequency 0.12% low at 2.18 GHz and moves the I/Q lead by under 0.001 deg
+    # against 5 ps, for about 60% of the time (doc/time-step.md)
     parser.add_argument("--tmax", default="10p", help="largest transient time step")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--target", type=int, default=66, help="search_tran: target count of both div16 edges")

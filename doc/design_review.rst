@@ -89,6 +89,66 @@ Second review
      - Off switch nodes are biased at vsw (about 0.6 vdd) through a driver on that rail, and vsw is bypassed by 2 pF in the bias block.
      - ``bank`` bench large-signal run at code 0, 1.1 V peak: switch nodes 0.52 to 1.65 V, peak Vdg and Vdb 1.65 V at ff_cold against 1.95 V (rows ``bank_peak_*``). The bench feeds vsw from its own 0.6 vdd source through 20 kohm; with the bias block's PMOS rail, vsw at ff_cold is estimated from the gm/ID table near 1.1 V against 1.19 V in the bench, which was not simulated.
 
+Review of the first landing
+---------------------------
+
+The first cut on transistors was read block by block, and the blocks behind its largest misses were simulated alone. The plan was revised for each finding below; the figures come from the clean-clone run named at the top of the README's results table (RUN) unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The bank's off-state pull-up was a PMOS from a vsw rail at vdd less one Vsg, with a gate drive of 0.59 V against a threshold near 0.83 V at ss_cold. The off nodes sat at -0.18 V for over 1 us after a 127 to 128 change and the bank read about 7 LSB high; at tt it took about 500 ns.
+     - high
+     - Each bit's bias line is pulled to vsw through an nfet whose gate is driven to vdd, and to vss through an nfet on the switch gate. vsw is an nfet follower near 0.4 V at 200 uA with a 2 pF MIM. The bank bench takes vsw from the bias block.
+     - ``bank`` bench at every corner, row ``bank_settle`` (127 to 128 and back, 60 ns, 1.1 V peak): F16. ``span`` bench at every corner. ``search_tran`` judges each decision on the settled frequency of its trial code.
+   * - 17
+     - With 2.5 nH and a 1.1 pF padding MIM the loaded Rp at code 255 was near 200 ohm, and the amplitude at ss_hot, code 255, was 0.296 V.
+     - high
+     - 4.5 nH with no padding; wider pairs; the tail is built of unit legs with 2% trim steps, and two legs switched by code6 and code7 raise the current toward code 255, where Rp is about 0.6 of its value at code 0. The coupling tail follows in the same ratio.
+     - ``core`` AC bench at every corner, rows ``loop_gain_code0`` and ``loop_gain_code255``: F17A. ``amplitude`` bench at every corner: F17B.
+   * - 18
+     - f_code0 was 1.9565 GHz at ss_cold and f_code255 1.3731 GHz at ff_cold on the schematic, 3.0% and 1.9% of margin before extraction.
+     - medium
+     - The tank was recentred with the bank and the 4.5 nH coil.
+     - ``freq`` bench at every corner, extracted core: F18. The same bench on the schematic is in the README.
+   * - 19
+     - The clean-clone run took 43 minutes on 8 cores before faults, extraction and the model.
+     - medium
+     - freq, span and amplitude chain their states in one transient each, holds are 100 to 120 ns, and the largest time step is 10 ps (0.06% in frequency and 0.005 deg in lead against 5 ps, doc/time-step.md). The trim's two trials are one chained run.
+     - .ci/run prints the signoff run's time: F19.
+   * - 20
+     - A 0.6 pF off-state with 0.3 pF elsewhere put C(0) at 0.9 pF, 2.50 GHz at code 0.
+     - high
+     - Unit MIM of 26.6 fF with 12 um of switch a unit and no padding capacitor. 14 um would put C(0) near 1.35 pF against 1.30 pF (doc/failures/bank-q-code255-4n5.md).
+     - ``bank`` bench prints C(0), C(255) and the LSB at every corner: F20.
+   * - 21
+     - A bank Q of 150 at ss_hot needs about 24 um of switch a unit, which breaks C(0).
+     - medium
+     - None; row ``bank_q_code255`` stays pending with its best figure after four recorded widths (doc/failures/bank-q-code255-4n5.md), and the amplitude rests on the measured Q.
+     - ``bank`` bench at ss_hot: F21.
+   * - 22
+     - The 127 to 128 residue of about 0.9 fF reads 0.11 LSB at the 8 fF step of ff_cold.
+     - medium
+     - The resistors of bits 6 and 7 are wide enough that their poly balances the lower bits' resistors at the carries.
+     - ``bank`` bench, small and large signal, rows ``bank_step_63_64``, ``bank_step_127_128``, ``bank_step_large_63_64``, ``bank_step_large_127_128``: F22.
+   * - 23
+     - The band search's cycle count was stated loosely (4,184 at most, 16 cycles of margin).
+     - low
+     - The plan states 4,184 at most.
+     - Not yet run: the logic bench that drives the longest path with the window's phase swept comes with the model. The Icarus bench counts 4,177 cycles a search at 512-cycle windows.
+   * - 24
+     - A large bit switching under oscillation quenched the tank; at ss_hot, loop gain near 1.2, it had regrown only to 0.296 V 70 ns after a 127 to 255 change.
+     - high
+     - Loop gain of 2 at both ends, bank gate edges of 0.3 to 0.5 ns (two-stage drivers), and benches that chain states fail unless the envelope has settled.
+     - ``amplitude`` bench at every corner, row ``amplitude_recovery`` (0 to 127, 127 to 255, 127 to 128, 60 ns): F24.
+
 Own findings
 ------------
 
