@@ -1,8 +1,8 @@
 # pufquadlc
 
-pufquadlc is a quadrature LC oscillator hard macro on SKY130 for the half-rate clocks of an optical-link CDR lane. Two identical LC tanks, I and Q, are locked in quadrature by high-pass V/I coupling: in each tank a common-source pair, driven from the other tank through a series cap_mim_m3_1 and a poly resistor, injects a current that leads by about 60 to 70 degrees, so it adds nearly in phase with the cross-coupled pair's current. Each tank is tuned by an 8-bit binary MIM bank and an inversion-mode varactor, and its amplitude is set by a 4-bit tail trim. CML buffers drive both phases out, and a CML-to-CMOS converter and a divide-by-16 chain serve the lane's frequency counter. Band-search logic in SystemVerilog finds the bank code against the 50 MHz reference.
+pufquadlc is a quadrature LC oscillator hard macro on SKY130 for the half-rate clocks of an optical-link CDR lane. Two identical LC tanks, I and Q, are locked in quadrature by high-pass V/I coupling: in each tank a common-source pair, driven from the other tank through a series cap_mim_m3_1 and a poly resistor, injects a current that leads by about 60 to 80 degrees, so it adds nearly in phase with the cross-coupled pair's current. Each tank is a 4.5 nH coil tuned by an 8-bit binary MIM bank and an inversion-mode varactor, and its amplitude is set by a 4-bit tail trim. CML buffers drive both phases out, and a CML-to-CMOS converter and a divide-by-16 chain serve the lane's frequency counter. Band-search logic in SystemVerilog finds the bank code against the 50 MHz reference.
 
-The macro is a first cut on transistors. It covers 1.40 to 1.90 GHz and oscillates in quadrature with I leading Q, dividing by 16, at all four corners. The varactor span at code 127, the amplitude window at ss_hot and ff_cold, the layout and the model are still open, as the pending list says.
+The core (both sections with their coupling stages and tail mirrors) is drawn as one common-centroid array by a gdstk script, and every whole-macro bench simulates its extraction. The bank, varactor, coils, bias, buffers, converters and dividers are schematics with estimated wire loads. The model, the logic bench and flow, the sweeps and the datasheet are still open, as the pending list says.
 
 ## Block diagram
 
@@ -22,11 +22,11 @@ The macro is a first cut on transistors. It covers 1.40 to 1.90 GHz and oscillat
 
 | Block | Netlist | Contents |
 |---|---|---|
-| qlc_core | `netlist/qlc_core.spice` | both sections: PMOS pair, AC-coupled NMOS pair, trimmed tail, coupling pair with C_h and R_b |
-| qlc_bank | `netlist/qlc_bank.spice` | fixed 1.1 pF, 8 bits of unit MIMs with switches, drivers on the vsw rail |
+| qlc_core | `netlist/qlc_core.spice`, drawn by `layout/core.py` | both sections: PMOS pair, AC-coupled NMOS pair, trimmed tail with legs on code6 and code7, coupling pair with C_h and R_b |
+| qlc_bank | `netlist/qlc_bank.spice`, written by `scripts/bank_netlist.py` | 8 bits of 26.6 fF unit MIMs with nfet switches, off-state bias through nfet pass devices from vsw |
 | qlc_varactor | `netlist/qlc_varactor.spice` | nfet_01v8 inversion-mode pair behind coupling MIMs |
-| qlc_coil | `netlist/qlc_coil.spice` | 2.5 nH, Q of 12, lumped |
-| qlc_bias | `netlist/qlc_bias.spice` | reference mirror, enable, replica biases, vsw and vvar rails |
+| qlc_coil | `netlist/qlc_coil.spice` | 4.5 nH, Q of 12, lumped |
+| qlc_bias | `netlist/qlc_bias.spice` | reference mirror, enable, replica biases, vsw follower rail and vvar rail |
 | qlc_cmlbuf | `netlist/qlc_cmlbuf.spice` | AC-coupled NMOS pair with poly loads |
 | qlc_c2c | `netlist/qlc_c2c.spice` | NMOS pair, PMOS mirror load, inverters |
 | qlc_div2 | `netlist/qlc_div2.spice` | TSPC divide-by-2 |
@@ -41,8 +41,8 @@ The macro is a first cut on transistors. It covers 1.40 to 1.90 GHz and oscillat
 | iref | input | 100 uA, sunk by the macro |
 | en | input | high to run |
 | vtune | input | 0.1 V to vdd - 0.1 V, higher is lower frequency |
-| code0 .. code7 | input | bank code, 255 is the lowest frequency |
-| trim0 .. trim3 | input | tail current trim, 8 is nominal |
+| code0 .. code7 | input | bank code, 255 is the lowest frequency; code6 and code7 also switch two tail legs |
+| trim0 .. trim3 | input | tail current trim in 2% steps, chosen per process at 1.8 V and 27 C |
 | out_ip, out_in, out_qp, out_qn | output | buffered I and Q, CML |
 | div2, div4, div8, div16 | output | CMOS divided clocks of Q |
 
@@ -104,19 +104,24 @@ Every figure below comes from the clean-clone run of .ci/run on 2026-12-22 (sign
 
 ## Use
 
-Two commands cover the work:
+The commands are:
 
 ```
-make tt        # the whole macro at the typical corner: frequency, I/Q lead, div16 ratio, power
-.ci/run        # builds from source, runs the tests (make test) and signoff run, prints signoff/pending
+make tt          # the whole macro at the typical corner: frequency, I/Q lead, div16 ratio, power
+make layout      # build/gds/qlc_core.gds from layout/core.py
+make crossings   # each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
+.ci/run          # builds from source, runs the tests (make test) and signoff run, prints signoff/pending
 ```
 
-The test command is `make test`. The sign-off tool `signoff` is required; it is installed on the design machines and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints.
+The test command is `make test`. The sign-off tool `signoff` is required; it is installed on the design machines and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints. `signoff/pufquadlc.toml` holds the whole macro, with the core simulated from its extraction, and `signoff/qlc_core.toml` the drawn core alone (DRC, LVS, extraction and its own row).
 
-The Python scripts need numpy, scipy, pytest and matplotlib (`requirements.txt`). The gm/ID tables are made by `make gmid` into `build/gmid/`.
+The Python scripts need numpy, scipy, pytest, matplotlib and gdstk (`requirements.txt`). The gm/ID tables are made by `make gmid` into `build/gmid/`.
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the plan's reviews, with their fixes and the runs that cover them.
-- `doc/operating-point.md`: pair operating point from the gm/ID tables, and why the NMOS gates are AC-coupled.
+- `doc/operating-point.md`: pair and tail operating point from the gm/ID tables.
+- `doc/layout.md`: the drawn core, its floorplan, interleaving and wiring balance.
+- `doc/crossings.md`: the blocks' benches at the crossing corners.
+- `doc/time-step.md`: the transient step of the whole-macro benches against 5 ps.
 - `doc/failures/`: a short note for each design failure met, with cause and fix.
