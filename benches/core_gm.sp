@@ -8,11 +8,13 @@ rref vdd iref 1meg
 ven en 0 {vdd}
 xbias iref en nbias vbn vbc vsw vvar vdd 0 qlc_bias
 
-* TRIM CODE 8
+* TRIM CODE 8, TAIL LEGS OF CODE 255
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 {vdd}
+vcode6 code6 0 {vdd}
+vcode7 code7 0 {vdd}
 
 * TANKS
 * 1 H chokes carry the DC of each tank and are open at 1.65 GHz; the Q tank is shorted to ground by 1 F.
@@ -24,7 +26,7 @@ cqp qp 0 1
 cqn qn 0 1
 idrive in ip dc 0 ac 1
 
-xdut ip in qp qn trim0 trim1 trim2 trim3 nbias vbn vbc vdd 0 qlc_core
+xdut ip in qp qn trim0 trim1 trim2 trim3 code6 code7 nbias vbn vbc vdd 0 qlc_core
 
 .control
 ac lin 1 1.65e9 1.65e9

@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-SECTION_NETS = ["gp", "gn", "tail", "t1", "t2", "t3", "t4", "xcpl_ctail", "xcpl_gcp", "xcpl_gcn"]
+SECTION_NETS = ["gp", "gn", "tail", "t1", "t2", "t3", "t4", "t6", "t7", "xcpl_ctail", "xcpl_c6", "xcpl_c7",
+                "xcpl_gcp", "xcpl_gcn"]
 GATE_PAIRS = [("gp", "gn"), ("xcpl_gcp", "xcpl_gcn")]
 TANK_COUPLINGS = [("ip", "qp"), ("ip", "qn"), ("in", "qp"), ("in", "qn")]
 

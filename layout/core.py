@@ -21,10 +21,15 @@ PIN = {"met2": (69, 16), "met3": (70, 16)}
 # Rows from the bottom up. Each entry is (left device, right device): the left half of a row holds
 # I then Q of every left device, and the right half mirrors it with the right devices, so I and Q
 # share one centroid. An entry that names one device twice draws that device as two halves.
+# An entry with no right device draws it whole, I innermost on the left and Q on the right, because
+# a single 0.57 um finger can't be halved (difftap.2).
 ROWS = [
-    ("switches", [("xms1", "xms1"), ("xms2", "xms2"), ("xms3", "xms3"), ("xms4", "xms4")]),
-    ("mirror", [("xmt0", "xmt0"), ("xcpl.xmct", "xcpl.xmct"), ("xmt1", "xmt1"), ("xmt2", "xmt2"),
-                ("xmt3", "xmt3"), ("xmt4", "xmt4")]),
+    ("switches", [("xms1", "xms1"), ("xms2", "xms2"), ("xms3", "xms3"), ("xms4", "xms4"), ("xms6", "xms6"),
+                  ("xms7", "xms7"), ("xcpl.xsc6", "xcpl.xsc6"), ("xcpl.xsc7", "xcpl.xsc7")]),
+    ("legs", [("xcpl.xmc6", "xcpl.xmc6"), ("xmt4", "xmt4"), ("xmt3", "xmt3"), ("xmt2", "xmt2"), ("xmt1", None)]),
+    ("coupling tail", [("xcpl.xmct", "xcpl.xmct"), ("xcpl.xmc7", "xcpl.xmc7")]),
+    ("large legs", [("xmt7", "xmt7"), ("xmt6", "xmt6")]),
+    ("mirror", [("xmt0", "xmt0")]),
     ("mims", [("xcgp", "xcgn"), ("xcpl.xchp", "xcpl.xchn")]),
     ("resistors", [("xrgp", "xrgn"), ("xcpl.xrbp", "xcpl.xrbn")]),
     ("coupling", [("xcpl.xmcp", "xcpl.xmcp"), ("xcpl.xmcn", "xcpl.xmcn")]),
@@ -33,7 +38,8 @@ ROWS = [
 ]
 SECTIONS = ("xsi", "xsq")
 TANK = ("ip", "in", "qp", "qn")
-SECTION_NETS = ("gp", "gn", "tail", "t1", "t2", "t3", "t4", "xcpl.ctail", "xcpl.gcp", "xcpl.gcn")
+SECTION_NETS = ("gp", "gn", "tail", "t1", "t2", "t3", "t4", "t6", "t7", "xcpl.ctail", "xcpl.c6", "xcpl.c7",
+                "xcpl.gcp", "xcpl.gcn")
 GATES = ("gp", "gn", "xcpl.gcp", "xcpl.gcn")
 
 # QUADRATURE
@@ -50,8 +56,8 @@ for _name in SECTION_NETS:
         MIRROR[f"{_section}.{_name}"] = f"{_section}.{_swapped}" if _name in GATES else f"{_other}.{_name}"
 # Left trunks, inner first. Each tank trunk has the gate that its own tank drives beside it.
 LEFT = ["in", "xsi.gp", "xsq.xcpl.gcp", "xsq.gp", "xsi.xcpl.gcp", "qp"]
-LEFT += [f"xsi.{name}" for name in SECTION_NETS if name not in GATES] + ["vss"]
-PORTS = ["ip", "in", "qp", "qn", "trim0", "trim1", "trim2", "trim3", "nbias", "vbn", "vbc", "vdd", "vss"]
+LEFT += [f"xsi.{name}" for name in SECTION_NETS if name not in GATES] + ["nbias", "vss"]
+PORTS = ["ip", "in", "qp", "qn", "trim0", "trim1", "trim2", "trim3", "code6", "code7", "nbias", "vbn", "vbc", "vdd", "vss"]
 
 SLOT = 0.6      # pitch of the vertical met2 stubs
 TRACK = 0.8     # pitch of the horizontal met3 tracks
@@ -352,7 +358,10 @@ def build(netlist, out):
         if "fet" in model:
             kind = "p" if "pfet" in model else "n"
             fingers = int(sizes.get("nf", 1))
+            whole = name.split(".", 1)[1] in {a for _, entries in ROWS for a, b in entries if b is None}
             half, count = sizes["w"] / 2, (fingers // 2 if fingers % 2 == 0 else fingers)
+            if whole:
+                half, count = sizes["w"], fingers
             # Fingers wider than MAX_FINGER are split, so that every diffusion lies within 15 um of the tap (LU.2).
             count = max(count, math.ceil(half / MAX_FINGER - 1e-9))
             return Mos(kind, nets[:3], sizes["l"], snap(half / count), count)
@@ -363,8 +372,8 @@ def build(netlist, out):
     # PLACEMENT
     y, channels, rows, bands = 0.0, [], [], []
     for row_name, entries in ROWS:
-        left_half = [(f"{s}.{a}", s) for a, _ in entries for s in SECTIONS]
-        right_half = [(f"{s}.{b}", s) for _, b in entries for s in SECTIONS][::-1]
+        left_half = [(f"{s}.{a}", s) for a, b in entries for s in SECTIONS if b or s == "xsi"]
+        right_half = [(f"{s}.{b or a}", s) for a, b in entries for s in SECTIONS if b or s == "xsq"][::-1]
         order = [element(name) for name, _ in left_half + right_half]
         tags = [section for _, section in left_half + right_half]
         first = order[0]
