@@ -1,4 +1,4 @@
-core differential conductance of one section at 1.65 GHz, the other tank held at AC ground
+core differential conductance of one section at 1.65 GHz with the tail of code 255, the other tank held at AC ground
 .include $ROOT/netlist/qlc_bias.spice
 
 * SUPPLIES AND BIASES

@@ -300,8 +300,33 @@ def channel_order(nets, index):
 
 def place_trunks(span, bands, stubs):
     """Puts each left trunk just outside the widest row that it or its mirror passes, clear of the stubs on
-    both sides and the trunks already there, and its mirror at the same distance on the right."""
-    placed = {}
+    both sides and the trunks already there, and its mirror at the same distance on the right. The tank and
+    gate trunks go outward in the order of LEFT, each between two vss shields."""
+    placed, shields = {}, {}
+
+    def blocked(x, low, high, wide):
+        near = [(other_x, other_low, other_high, (2 if wide or other_wide else 1) * TRACK)
+                for other_x, other_low, other_high, other_wide in placed.values()]
+        near += [(shield_x, shield_low, shield_high, 2 * TRACK) for shield_x, (shield_low, shield_high) in shields.items()]
+        near += [(sign * stub_x, stub_low, stub_high, TRACK) for stub_x, stub_low, stub_high in stubs for sign in (1, -1)]
+        return any(abs(x - other_x) < pitch - 1e-6 and other_low < high + 1 and other_high > low - 1
+                   for other_x, other_low, other_high, pitch in near)
+
+    def free_from(x, low, high):
+        """Lowest start above every stub within a track of x."""
+        for stub_x, stub_low, stub_high in stubs:
+            for sign in (1, -1):
+                if abs(sign * stub_x - x) < TRACK - 1e-6 and stub_low < high and stub_high + 1 > low:
+                    low = stub_high + 1
+        return low
+
+    def shield(x, low, high):
+        x = snap(x)
+        old_low, old_high = shields.get(x, (low, high))
+        low, high = min(low, old_low), max(high, old_high)
+        shields[x] = (free_from(x, low, high), high)
+
+    outer = None
     for net in LEFT:
         partner = MIRROR.get(net, net)
         if net not in span:
@@ -310,22 +335,26 @@ def place_trunks(span, bands, stubs):
         passed = [band for band in bands if band[0] < high and band[1] > low]
         x = min(min(band[2], -band[3]) for band in passed) - 1.0
         wide = net in TANK or net.endswith(GATES)
-
-        def blocked(x):
-            near = [(other_x, other_low, other_high, (2 if wide or other_wide else 1) * TRACK)
-                    for other_x, other_low, other_high, other_wide in placed.values()]
-            near += [(sign * stub_x, stub_low, stub_high, TRACK) for stub_x, stub_low, stub_high in stubs for sign in (1, -1)]
-            return any(abs(x - other_x) < pitch - 1e-6 and other_low < high + 1 and other_high > low - 1
-                       for other_x, other_low, other_high, pitch in near)
-
-        while blocked(x):
+        if wide and outer is None:
+            while blocked(x, low, high, wide):
+                x -= TRACK
+            shield(x, low, high)
+            x -= 2 * TRACK
+        elif wide:
+            x = min(x, outer - 2 * TRACK)
+        while blocked(x, low, high, wide):
             x -= TRACK
+        if wide:
+            if outer is not None:
+                shield(outer, low, high)
+            outer = snap(x - 2 * TRACK)
+            shield(outer, low, high)
         placed[net] = (snap(x), low, high, wide)
     trunks = {}
     for net, (x, _, _, _) in placed.items():
         trunks.setdefault(net, []).append(x)
         trunks.setdefault(MIRROR.get(net, net), []).append(-x)
-    return trunks
+    return trunks, shields
 
 
 def land(art, layer, x, y, plate_top):
@@ -450,13 +479,18 @@ def build(netlist, out):
     reach = {net: [min(y for other in group(net) for y in span[other]), max(y for other in group(net) for y in span[other])]
              for net, ys in span.items() if len(ys) > 1}
     segments = [(x, low, high) for channel in channels for _, x, low, high in channel["stubs"]]
-    trunk_x = place_trunks(reach, bands, segments)
+    trunk_x, shields = place_trunks(reach, bands, segments)
     for net, xs in trunk_x.items():
         for tx in xs:
             art.box("met2", tx - 0.2, reach[net][0] - 0.2, tx + 0.2, reach[net][1] + 0.2)
+    for sx, (low, high) in shields.items():
+        for x in (sx, -sx):
+            art.box("met2", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
 
     # TRACKS
     # A track runs from its trunk past its farthest stub, and on as far as the longest track of its group.
+    # Tank and gate tracks are lengthened outward past their trunk, so that an inner trunk's track spans the
+    # same x as an outer one's and does not overlap its mirror partner's track any further.
     for channel in channels:
         ends = {}
         for net in channel["tracks"]:
@@ -466,7 +500,13 @@ def build(netlist, out):
             longest = max(ends[other][1] - ends[other][0] for other in group(net) if other in ends)
             short = longest - (high - low)
             sides = trunk_x.get(net, [])
-            if len(sides) == 1 and sides[0] < 0:
+            outward = net in TANK or net.endswith(GATES)
+            if len(sides) == 1 and outward:
+                sign = 1 if sides[0] > 0 else -1
+                edge = max(sign * x for other in group(net) for x in trunk_x.get(other, []))
+                spare = max(0.0, min(short, edge - sign * (high if sign > 0 else low)))
+                low, high = (low - (short - spare), high + spare) if sign > 0 else (low - spare, high + short - spare)
+            elif len(sides) == 1 and sides[0] < 0:
                 high += short
             elif len(sides) == 1:
                 low -= short
@@ -474,6 +514,11 @@ def build(netlist, out):
                 low, high = low - short / 2, high + short / 2
             ty = channel["tracks"][net]
             art.box("met3", low - 0.2, ty - 0.2, high + 0.2, ty + 0.2)
+            if net == "vss":
+                for sx, (shield_low, shield_high) in shields.items():
+                    for x in (sx, -sx):
+                        if low <= x <= high and shield_low <= ty <= shield_high:
+                            art.cut("via2", x, ty, 0.2)
             for tx in sides:
                 art.cut("via2", tx, ty, 0.2)
 
