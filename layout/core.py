@@ -54,6 +54,12 @@ for _name in SECTION_NETS:
     for _section in SECTIONS:
         _other = "xsq" if _section == "xsi" else "xsi"
         MIRROR[f"{_section}.{_name}"] = f"{_section}.{_swapped}" if _name in GATES else f"{_other}.{_name}"
+# I-axis nets from the edge of a channel inward: the I tanks, the I gates and the Q coupling gates
+I_AXIS = ["ip", "in", "xsi.gp", "xsi.gn", "xsq.xcpl.gcp", "xsq.xcpl.gcn"]
+MIRROR_PN = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
+for _section in SECTIONS:
+    for _p, _n in (("gp", "gn"), ("xcpl.gcp", "xcpl.gcn")):
+        MIRROR_PN[f"{_section}.{_p}"], MIRROR_PN[f"{_section}.{_n}"] = f"{_section}.{_n}", f"{_section}.{_p}"
 # Left trunks, inner first. Each tank trunk has the gate that its own tank drives beside it.
 LEFT = ["in", "xsi.gp", "xsq.xcpl.gcp", "xsq.gp", "xsi.xcpl.gcp", "qp"]
 LEFT += [f"xsi.{name}" for name in SECTION_NETS if name not in GATES] + ["nbias", "vss"]
@@ -286,16 +292,16 @@ def spaced(nets):
 def channel_order(nets, index):
     """Tank tracks take the bottom and top of the channel, I at one end and Q at the other, with the other
     nets between them. Successive channels swap the ends, and every other pair of channels swaps p and n,
-    so that each tank net has as many stubs to a low track as to a high one, and as many at the edge."""
-    others = sorted((net for net in nets if net not in TANK), key=lambda net: (net not in PORTS, group(net), net))
-    if not any(net in TANK for net in nets):
-        return others
-    low, high = ["ip", "in"], ["qn", "qp"]
+    so that each tank net has as many stubs to a low track as to a high one, and as many at the edge.
+    The gates follow the tank whose phase they carry (a coupling gate the other section's tank), so that
+    no I gate track runs beside a Q one, and the Q end is the quarter turn of the I end."""
+    low, high = I_AXIS, [TURN[net] for net in I_AXIS]
+    others = sorted(set(nets) - set(low) - set(high), key=lambda net: (net not in PORTS, group(net), net))
     if index // 2 % 2:
-        low, high = low[::-1], high[::-1]
+        low, high = [MIRROR_PN[net] for net in low], [MIRROR_PN[net] for net in high]
     if index % 2:
-        low, high = high[::-1], low[::-1]
-    return low + others + high
+        low, high = high, low
+    return [net for net in low if net in nets] + others + [net for net in high[::-1] if net in nets]
 
 
 def place_trunks(span, bands, stubs):
