@@ -279,15 +279,11 @@ def group(net):
 def spaced(nets):
     """Offsets of parallel tracks. A tank net keeps an empty track on each side, which cuts its coupling
     to the other tank nets by about three, and so does every group, so that a member's nearest
-    neighbours are its own group. Where an I gate track would meet a Q one with no quiet net between them,
-    three more tracks are left empty."""
-    q_axis = [TURN[net] for net in I_AXIS]
+    neighbours are its own group."""
     offsets, offset, previous = {}, 0.0, None
     for net in nets:
         if previous is not None and (net in TANK or previous in TANK or group(net) != group(previous)):
             offset += TRACK
-        if (previous in I_AXIS and net in q_axis) or (previous in q_axis and net in I_AXIS):
-            offset += 3 * TRACK
         offsets[net], previous = offset, net
         offset += TRACK
     return offsets

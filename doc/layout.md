@@ -8,21 +8,24 @@ The plot is made by `make layout-plot` (`layout/plot.py`), with I devices in blu
 
 ## Floorplan
 
-The array has seven device rows, each with a routing channel above it. From the bottom up:
+The array has ten device rows, each with a routing channel above it. From the bottom up:
 
 | Row | Devices, per section | Pattern |
 |---|---|---|
-| switches | trim switches xms1 to xms4 | each device in two halves, I Q Q I |
-| mirror | tail mirror xmt0 to xmt4, coupling tail xmct | each device in two halves, I Q Q I |
+| switches | trim switches xms1 to xms4, code switches xms6 and xms7, coupling-tail switches xsc6 and xsc7 | each device in two halves, I Q Q I |
+| legs | coupling-tail leg xmc6, tail legs xmt4, xmt3, xmt2 in halves, xmt1 whole | halves I Q Q I, xmt1 of I left of the axis and of Q right of it |
+| coupling tail | coupling tail xmct and its leg xmc7 | each device in two halves, I Q Q I |
+| large legs | tail legs xmt7 and xmt6 | each device in two halves, I Q Q I |
+| mirror | fixed tail xmt0 | two halves, I Q Q I |
 | mims | C_g (xcgp, xcgn) and C_h (xchp, xchn) | I Q on the p side, mirrored Q I on the n side |
 | resistors | gate bias xrgp, xrgn (res_high_po), R_b xrbp, xrbn (res_generic_po) | I Q on the p side, mirrored Q I on the n side |
 | coupling | coupling pair xmcp, xmcn | I.p Q.p I.n Q.n, then mirrored |
 | npair | NMOS pair xmnp, xmnn | I.p Q.p I.n Q.n, then mirrored |
 | ppair | PMOS pair xmpp, xmpn, in one n-well | I.p Q.p I.n Q.n, then mirrored |
 
-Every row is centred on the same axis, and its right half mirrors its left half. A transistor is drawn as two halves of its fingers (a one-finger device as two gates of half its width), one in each half of the row, so each section's device has its centroid on the axis. A MIM or a resistor is drawn whole, and the p device of a section faces its n device across the axis. A linear gradient in x or y then moves I and Q alike. Fingers wider than 12 um are split into more fingers of the same total width, so that every diffusion lies within 15 um of a tap. LVS merges parallel fingers and drops the dummies.
+Every row is centred on the same axis, and its right half mirrors its left half. A transistor is drawn as two halves of its fingers (a one-finger device as two gates of half its width), one in each half of the row, so each section's device has its centroid on the axis. xmt1 is the exception: its single 0.57 um finger can't be halved (difftap.2 asks for 0.42 um), so the I and Q copies sit side by side on the axis. A MIM or a resistor is drawn whole, and the p device of a section faces its n device across the axis. A linear gradient in x or y then moves I and Q alike. Fingers wider than 12 um are split into more fingers of the same total width, so that every diffusion lies within 15 um of a tap. LVS merges parallel fingers and drops the dummies.
 
-The MIM row sits below the rows that use it, so the tank and gate trunks start above it and do not have to clear its 80 um width.
+The tail is built of 0.57 um fingers at l = 0.5 um, 151 of them a section, and fills four rows about 100 um wide. They are grouped so that no row is wider than the MIM row. The MIM row sits above the tail rows and below the rows that use it, so the tank and gate trunks start above it and do not have to clear its 96 um width.
 
 ## Wiring
 
@@ -35,9 +38,9 @@ A quarter turn of the quadrature (ip to qp, qp to in, in to qn, qn to ip, with t
 - a group's trunks all span the group's full height,
 - the tracks of a group are adjacent, with an empty track between groups.
 
-The trunks are mirrored about the axis. The p tanks and gates face their n partners (in, qp and the p gates on the left; ip, qn and the n gates on the right), and the other I section nets face their Q counterparts. vss has a trunk on each side. The tank and gate trunks keep an empty track on each side, and the I and Q tank trunks on one side are kept apart by the gate trunks, each tank next to the gate that it drives through C_g.
+The trunks are mirrored about the axis. The p tanks and gates face their n partners (in, qp and the p gates on the left; ip, qn and the n gates on the right), and the other I section nets face their Q counterparts. vss and nbias have a trunk on each side. The tank and gate trunks go outward in a fixed order (in, xsi gp, xsq xcpl.gcp, xsq gp, xsi xcpl.gcp, qp on the left) at a 3.2 um pitch, with a vss shield trunk between each two and one on either side of the set. Without the shields the trunks of in and qp (and of ip and qn) ran side by side for 118 um. Tank and gate tracks that are shorter than the longest of their group are lengthened outward past their own trunk first, so that an inner trunk's track covers the same x as an outer one's.
 
-The tank tracks take the two ends of each channel, I at one end and Q at the other, with the other nets between them. Successive tank channels swap the ends, and every other pair swaps p and n, so each tank net has as many stubs to a low track as to a high one.
+The tank tracks take the two ends of each channel, I at one end and Q at the other, with the other nets between them. Each gate track goes to the end of the tank whose phase it carries: the I gates and the Q section's coupling gates (driven by ip and in through C_h) beside the I tanks, the Q gates and the I section's coupling gates beside the Q tanks. The Q end is the quarter turn of the I end. Successive tank channels swap the ends, and every other pair swaps p and n, so each tank net has as many stubs to a low track as to a high one.
 
 ## Dummies and ties
 
@@ -52,51 +55,57 @@ All ports are labelled on metal in the top cell, on met2 (pin 69/16) where the n
 | in, qp | met2 trunks, left side |
 | ip, qn | met2 trunks, right side |
 | vss | met2 trunk, left side (its right trunk is joined through the tracks) |
-| trim0 to trim3 | met3 tracks above the switch row |
-| nbias | met3 track above the mirror row |
+| trim0 to trim3, code6, code7 | met3 tracks above the switch row |
+| nbias | met2 trunk, left side (its right trunk is joined through the tracks) |
 | vbn, vbc | met3 tracks above the resistor row |
 | vdd | met3 track above the PMOS row |
 
 ## Results
 
-Sign-off is `signoff run signoff/qlc_core.toml`, which passes DRC (the kit's KLayout deck and Magic's full rules), LVS (48 devices and 13 ports) and extraction. Its planted fault drops one via2 on the I section's tail trunk and fails LVS.
+Sign-off is `signoff run signoff/qlc_core.toml`, which passes DRC (the kit's KLayout deck and Magic's full rules), LVS (64 devices and 15 ports) and extraction. Its planted fault drops one via2 on the I section's tail trunk and fails LVS.
 
 | Figure | Value | Command |
 |---|---|---|
-| area (bounding box, 93.5 by 212.6 um) | 19,878 um2 | `signoff run signoff/qlc_core.toml` (qlc_core.area_um2) |
-| wiring capacitance, whole core | 1,157 fF | `signoff run signoff/qlc_core.toml` (qlc_core.wiring_fF) |
+| area (bounding box, 111.7 by 240.4 um) | 26,849 um2 | `signoff run signoff/qlc_core.toml` (qlc_core.area_um2) |
+| wiring capacitance, whole core | 1,835 fF | `signoff run signoff/qlc_core.toml` (qlc_core.wiring_fF) |
+| I lead on Q, whole macro at tt, extracted core | 90.86 deg | `make layout`, then `signoff sim signoff/pufquadlc.toml top --corner tt` (i_lead_deg) |
+| I lead on Q, whole macro at tt, schematic | 89.97 deg | the same with `--schematic` |
 
-The balance of the wiring is printed by `make layout-balance`, which extracts the core and sums the capacitors of each net in `build/extracted/qlc_core.spice`. It is a design aid and no part of sign-off. The limit shown is 1 fF or 2%, whichever is larger.
+The balance of the wiring is printed by `make layout-balance`, which extracts the core and sums the capacitors of each net in `build/extracted/qlc_core.spice`. It is a design aid and no part of sign-off. The limit shown is 1 fF or 2%, whichever is larger. `--couplings N` also lists the N net-to-net couplings that differ most from their quarter-turn images.
 
 | Pair | Net | fF | Net | fF | Difference |
 |---|---|---|---|---|---|
-| I/Q | ip | 102.2 | qp | 103.5 | -1.3 |
-| I/Q | in | 102.6 | qn | 102.7 | -0.0 |
-| I/Q | xsi_gp | 46.6 | xsq_gp | 45.7 | +0.9 |
-| I/Q | xsi_gn | 45.7 | xsq_gn | 46.5 | -0.8 |
-| I/Q | xsi_tail | 144.7 | xsq_tail | 146.8 | -2.2 |
-| I/Q | xsi_t1 | 39.7 | xsq_t1 | 39.1 | +0.7 |
-| I/Q | xsi_t2 | 39.1 | xsq_t2 | 39.0 | +0.1 |
-| I/Q | xsi_t3 | 39.2 | xsq_t3 | 38.9 | +0.2 |
-| I/Q | xsi_t4 | 39.6 | xsq_t4 | 39.4 | +0.2 |
-| I/Q | xsi_xcpl_ctail | 68.9 | xsq_xcpl_ctail | 67.1 | +1.8 (over) |
-| I/Q | xsi_xcpl_gcp | 35.3 | xsq_xcpl_gcp | 34.3 | +1.0 (over by 0.01) |
-| I/Q | xsi_xcpl_gcn | 34.5 | xsq_xcpl_gcn | 34.8 | -0.3 |
-| p/n | ip | 102.2 | in | 102.6 | -0.5 |
-| p/n | qp | 103.5 | qn | 102.7 | +0.9 |
-| p/n | xsi_gp | 46.6 | xsi_gn | 45.7 | +1.0 |
-| p/n | xsi_xcpl_gcp | 35.3 | xsi_xcpl_gcn | 34.5 | +0.8 |
-| p/n | xsq_gp | 45.7 | xsq_gn | 46.5 | -0.7 |
-| p/n | xsq_xcpl_gcp | 34.3 | xsq_xcpl_gcn | 34.8 | -0.6 |
+| I/Q | ip | 132.0 | qp | 132.4 | -0.4 |
+| I/Q | in | 132.8 | qn | 131.5 | +1.3 |
+| I/Q | xsi_gp | 64.3 | xsq_gp | 64.2 | +0.1 |
+| I/Q | xsi_gn | 64.4 | xsq_gn | 64.7 | -0.3 |
+| I/Q | xsi_tail | 184.0 | xsq_tail | 184.8 | -0.8 |
+| I/Q | xsi_t1 | 36.1 | xsq_t1 | 35.8 | +0.3 |
+| I/Q | xsi_t2 | 39.2 | xsq_t2 | 39.2 | -0.0 |
+| I/Q | xsi_t3 | 40.6 | xsq_t3 | 40.8 | -0.2 |
+| I/Q | xsi_t4 | 44.5 | xsq_t4 | 44.7 | -0.2 |
+| I/Q | xsi_t6 | 48.6 | xsq_t6 | 48.2 | +0.4 |
+| I/Q | xsi_t7 | 59.3 | xsq_t7 | 59.0 | +0.3 |
+| I/Q | xsi_xcpl_ctail | 107.7 | xsq_xcpl_ctail | 105.5 | +2.1 |
+| I/Q | xsi_xcpl_c6 | 40.5 | xsq_xcpl_c6 | 39.9 | +0.7 |
+| I/Q | xsi_xcpl_c7 | 37.6 | xsq_xcpl_c7 | 36.8 | +0.8 |
+| I/Q | xsi_xcpl_gcp | 39.1 | xsq_xcpl_gcp | 38.6 | +0.5 |
+| I/Q | xsi_xcpl_gcn | 39.8 | xsq_xcpl_gcn | 39.4 | +0.5 |
+| p/n | ip | 132.0 | in | 132.8 | -0.8 |
+| p/n | qp | 132.4 | qn | 131.5 | +0.9 |
+| p/n | xsi_gp | 64.3 | xsi_gn | 64.4 | -0.1 |
+| p/n | xsi_xcpl_gcp | 39.1 | xsi_xcpl_gcn | 39.8 | -0.7 |
+| p/n | xsq_gp | 64.2 | xsq_gn | 64.7 | -0.5 |
+| p/n | xsq_xcpl_gcp | 38.6 | xsq_xcpl_gcn | 39.4 | -0.7 |
 
-The four I to Q tank couplings are 1.76 (ip-qp), 1.57 (ip-qn), 1.77 (in-qp) and 2.06 fF (in-qn). The residue on ctail and the tails comes from the neighbouring group across the empty track, which is the other section's net for one member and a shared net for the other. The NMOS gates carry 46 fF of wiring and the coupling gates 34 to 35 fF, against 47 to 59 fF and 39 to 44 fF before the groups were matched, because each gate's trunk now runs on the side of its own MIM and resistor, so no gate track crosses the MIM row.
+Every pair is within its limit. The four I to Q tank couplings are 1.57 (ip-qp), 1.96 (ip-qn), 2.21 (in-qp) and 1.99 fF (in-qn), and the p-to-n tank capacitances are 12.8 fF (in-ip) and 12.1 fF (qn-qp). The largest couplings left that differ from their quarter-turn images are between quiet nets (a tail leg of one section and the other section's next leg, up to 5.7 fF) and between each coupling gate and the other section's NMOS gate on its own side of the array (up to 2.8 fF against 0.0 fF for the image), and between the coupling gates of the two sections (3.4 fF against 0.4 fF). The NMOS gates carry 64 to 65 fF of wiring and the coupling gates 39 to 40 fF, of which about 7 fF is the shield trunks beside them.
 
-The core's own row, core_gneg, measures the differential negative conductance of the I section at 1.65 GHz with trim code 8 and the Q tank held at AC ground (`signoff sim signoff/qlc_core.toml core_gm --corner NAME`, with `--schematic` for the schematic). The row's limit is 4.5 mS.
+The core's own row, core_gneg, measures the differential negative conductance of the I section at 1.65 GHz with trim code 8, the code6 and code7 legs on (the tail of bank code 255) and the Q tank held at AC ground (`signoff sim signoff/qlc_core.toml core_gm --corner NAME`, with `--schematic` for the schematic). The row's limit is 4.9 mS. That is the 2 x 2.45 mS that a loop gain of 2 needs against the loaded tank at code 255 at ff_hot, where gneg is lowest; 12% below the worst extracted value (4.64 mS) would sit under it.
 
-| Corner | gneg, extracted | gneg, schematic | C_diff, extracted | C_diff, schematic |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6.48 mS | 6.78 mS | 232 fF | 178 fF |
-| ss_cold, 1.62 V, -40 C | 7.70 mS | 8.03 mS | 243 fF | 191 fF |
-| ff_hot, 1.98 V, 105 C | 5.17 mS | 5.44 mS | 221 fF | 167 fF |
+| Corner | gneg, extracted | gneg, schematic | C_diff, extracted | C_diff, schematic | 2 x tank G at code 255 |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6.02 mS | 6.22 mS | 286 fF | 209 fF | 5.40 mS |
+| ss_cold, 1.62 V, -40 C | 6.63 mS | 7.14 mS | 297 fF | 221 fF | 5.99 mS |
+| ff_hot, 1.98 V, 105 C | 5.27 mS | 5.30 mS | 274 fF | 198 fF | 4.89 mS |
 
-The extracted core adds about 53 fF of differential capacitance to each tank and loses 4 to 5% of its negative conductance. Most of the loss is the wiring on the NMOS and coupling gates, which divides down the swing that C_g and C_h bring to them.
+The tank conductance comes from the core bench (`signoff sim signoff/pufquadlc.toml core --corner NAME`, gtank1, with `--corner ff_cold --at temp=105` for ff_hot). The extracted core adds about 77 fF of differential capacitance to each tank and loses 1 to 7% of its negative conductance, most of it at ss_cold. Most of the loss is the wiring on the NMOS and coupling gates, which divides down the swing that C_g and C_h bring to them.
