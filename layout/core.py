@@ -60,7 +60,7 @@ MIRROR_PN = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
 for _section in SECTIONS:
     for _p, _n in (("gp", "gn"), ("xcpl.gcp", "xcpl.gcn")):
         MIRROR_PN[f"{_section}.{_p}"], MIRROR_PN[f"{_section}.{_n}"] = f"{_section}.{_n}", f"{_section}.{_p}"
-# Left trunks, inner first. Each tank trunk has the gate that its own tank drives beside it.
+# Left trunks, inner first. The tank and gate trunks come first and keep this order outward.
 LEFT = ["in", "xsi.gp", "xsq.xcpl.gcp", "xsq.gp", "xsi.xcpl.gcp", "qp"]
 LEFT += [f"xsi.{name}" for name in SECTION_NETS if name not in GATES] + ["nbias", "vss"]
 PORTS = ["ip", "in", "qp", "qn", "trim0", "trim1", "trim2", "trim3", "code6", "code7", "nbias", "vbn", "vbc", "vdd", "vss"]
@@ -495,8 +495,8 @@ def build(netlist, out):
 
     # TRACKS
     # A track runs from its trunk past its farthest stub, and on as far as the longest track of its group.
-    # Tank and gate tracks are lengthened outward past their trunk, so that an inner trunk's track spans the
-    # same x as an outer one's and does not overlap its mirror partner's track any further.
+    # Tank and gate tracks are lengthened outward past their trunk first, as far as the group's outermost trunk,
+    # so that an inner trunk's track spans the same x as an outer one's and overlaps its mirror partner's no more.
     for channel in channels:
         ends = {}
         for net in channel["tracks"]:
