@@ -25,7 +25,7 @@ The array has ten device rows, each with a routing channel above it. From the bo
 
 Every row is centred on the same axis, and its right half mirrors its left half. A transistor is drawn as two halves of its fingers (a one-finger device as two gates of half its width), one in each half of the row, so each section's device has its centroid on the axis. xmt1 is the exception: its single 0.57 um finger can't be halved (difftap.2 asks for 0.42 um), so the I and Q copies sit side by side on the axis. A MIM or a resistor is drawn whole, and the p device of a section faces its n device across the axis. A linear gradient in x or y then moves I and Q alike. Fingers wider than 12 um are split into more fingers of the same total width, so that every diffusion lies within 15 um of a tap. LVS merges parallel fingers and drops the dummies.
 
-The tail is built of 0.57 um fingers at l = 0.5 um, 151 of them a section, and fills four rows about 100 um wide. They are grouped so that no row is wider than the MIM row. The MIM row sits above the tail rows and below the rows that use it, so the tank and gate trunks start above it and do not have to clear its 96 um width.
+The tail is built of 0.57 um fingers at l = 0.5 um, 151 of them a section, and fills four rows 70 to 100 um wide, grouped so that none is much wider than the MIM row. The MIM row sits above the tail rows and below the rows that use it, so the tank and gate trunks start above it and do not have to clear its 96 um width.
 
 ## Wiring
 
@@ -33,10 +33,10 @@ Inside a device, the gates are strapped in poly and the sources and drains run i
 
 A quarter turn of the quadrature (ip to qp, qp to in, in to qn, qn to ip, with the Q section's p and n swapped as it becomes the I section) maps the core onto itself. The nets that it maps onto each other form a group, such as the four NMOS gates or the two tails, and every member of a group is wired alike:
 
-- every track of a group is as long as the longest one in that channel, extended away from its trunk,
+- every track of a group is as long as the longest one in that channel, extended away from its trunk (tank and gate tracks first outward past it, see below),
 - the stubs of a group run on up to the group's top track, so they have one length and cross the same tracks,
 - a group's trunks all span the group's full height,
-- the tracks of a group are adjacent, with an empty track between groups.
+- the tracks of a group are adjacent, with an empty track between groups, except that the I and Q members of the tank and gate groups take opposite ends of the channel (see below).
 
 The trunks are mirrored about the axis. The p tanks and gates face their n partners (in, qp and the p gates on the left; ip, qn and the n gates on the right), and the other I section nets face their Q counterparts. vss and nbias have a trunk on each side. The tank and gate trunks go outward in a fixed order (in, xsi gp, xsq xcpl.gcp, xsq gp, xsi xcpl.gcp, qp on the left) at a 3.2 um pitch, with a vss shield trunk between each two and one on either side of the set. Without the shields the trunks of in and qp (and of ip and qn) ran side by side for 118 um. Tank and gate tracks that are shorter than the longest of their group are lengthened outward past their own trunk first, so that an inner trunk's track covers the same x as an outer one's.
 
