@@ -21,10 +21,15 @@ PIN = {"met2": (69, 16), "met3": (70, 16)}
 # Rows from the bottom up. Each entry is (left device, right device): the left half of a row holds
 # I then Q of every left device, and the right half mirrors it with the right devices, so I and Q
 # share one centroid. An entry that names one device twice draws that device as two halves.
+# An entry with no right device draws it whole, I innermost on the left and Q on the right, because
+# a single 0.57 um finger can't be halved (difftap.2).
 ROWS = [
-    ("switches", [("xms1", "xms1"), ("xms2", "xms2"), ("xms3", "xms3"), ("xms4", "xms4")]),
-    ("mirror", [("xmt0", "xmt0"), ("xcpl.xmct", "xcpl.xmct"), ("xmt1", "xmt1"), ("xmt2", "xmt2"),
-                ("xmt3", "xmt3"), ("xmt4", "xmt4")]),
+    ("switches", [("xms1", "xms1"), ("xms2", "xms2"), ("xms3", "xms3"), ("xms4", "xms4"), ("xms6", "xms6"),
+                  ("xms7", "xms7"), ("xcpl.xsc6", "xcpl.xsc6"), ("xcpl.xsc7", "xcpl.xsc7")]),
+    ("legs", [("xcpl.xmc6", "xcpl.xmc6"), ("xmt4", "xmt4"), ("xmt3", "xmt3"), ("xmt2", "xmt2"), ("xmt1", None)]),
+    ("coupling tail", [("xcpl.xmct", "xcpl.xmct"), ("xcpl.xmc7", "xcpl.xmc7")]),
+    ("large legs", [("xmt7", "xmt7"), ("xmt6", "xmt6")]),
+    ("mirror", [("xmt0", "xmt0")]),
     ("mims", [("xcgp", "xcgn"), ("xcpl.xchp", "xcpl.xchn")]),
     ("resistors", [("xrgp", "xrgn"), ("xcpl.xrbp", "xcpl.xrbn")]),
     ("coupling", [("xcpl.xmcp", "xcpl.xmcp"), ("xcpl.xmcn", "xcpl.xmcn")]),
@@ -33,7 +38,8 @@ ROWS = [
 ]
 SECTIONS = ("xsi", "xsq")
 TANK = ("ip", "in", "qp", "qn")
-SECTION_NETS = ("gp", "gn", "tail", "t1", "t2", "t3", "t4", "xcpl.ctail", "xcpl.gcp", "xcpl.gcn")
+SECTION_NETS = ("gp", "gn", "tail", "t1", "t2", "t3", "t4", "t6", "t7", "xcpl.ctail", "xcpl.c6", "xcpl.c7",
+                "xcpl.gcp", "xcpl.gcn")
 GATES = ("gp", "gn", "xcpl.gcp", "xcpl.gcn")
 
 # QUADRATURE
@@ -48,10 +54,16 @@ for _name in SECTION_NETS:
     for _section in SECTIONS:
         _other = "xsq" if _section == "xsi" else "xsi"
         MIRROR[f"{_section}.{_name}"] = f"{_section}.{_swapped}" if _name in GATES else f"{_other}.{_name}"
-# Left trunks, inner first. Each tank trunk has the gate that its own tank drives beside it.
+# I-axis nets from the edge of a channel inward: the I tanks, the I gates and the Q coupling gates
+I_AXIS = ["ip", "in", "xsi.gp", "xsi.gn", "xsq.xcpl.gcp", "xsq.xcpl.gcn"]
+MIRROR_PN = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
+for _section in SECTIONS:
+    for _p, _n in (("gp", "gn"), ("xcpl.gcp", "xcpl.gcn")):
+        MIRROR_PN[f"{_section}.{_p}"], MIRROR_PN[f"{_section}.{_n}"] = f"{_section}.{_n}", f"{_section}.{_p}"
+# Left trunks, inner first. The tank and gate trunks come first and keep this order outward.
 LEFT = ["in", "xsi.gp", "xsq.xcpl.gcp", "xsq.gp", "xsi.xcpl.gcp", "qp"]
-LEFT += [f"xsi.{name}" for name in SECTION_NETS if name not in GATES] + ["vss"]
-PORTS = ["ip", "in", "qp", "qn", "trim0", "trim1", "trim2", "trim3", "nbias", "vbn", "vbc", "vdd", "vss"]
+LEFT += [f"xsi.{name}" for name in SECTION_NETS if name not in GATES] + ["nbias", "vss"]
+PORTS = ["ip", "in", "qp", "qn", "trim0", "trim1", "trim2", "trim3", "code6", "code7", "nbias", "vbn", "vbc", "vdd", "vss"]
 
 SLOT = 0.6      # pitch of the vertical met2 stubs
 TRACK = 0.8     # pitch of the horizontal met3 tracks
@@ -280,22 +292,47 @@ def spaced(nets):
 def channel_order(nets, index):
     """Tank tracks take the bottom and top of the channel, I at one end and Q at the other, with the other
     nets between them. Successive channels swap the ends, and every other pair of channels swaps p and n,
-    so that each tank net has as many stubs to a low track as to a high one, and as many at the edge."""
-    others = sorted((net for net in nets if net not in TANK), key=lambda net: (net not in PORTS, group(net), net))
-    if not any(net in TANK for net in nets):
-        return others
-    low, high = ["ip", "in"], ["qn", "qp"]
+    so that each tank net has as many stubs to a low track as to a high one, and as many at the edge.
+    The gates follow the tank whose phase they carry (a coupling gate the other section's tank), so that
+    no I gate track runs beside a Q one, and the Q end is the quarter turn of the I end."""
+    low, high = I_AXIS, [TURN[net] for net in I_AXIS]
+    others = sorted(set(nets) - set(low) - set(high), key=lambda net: (net not in PORTS, group(net), net))
     if index // 2 % 2:
-        low, high = low[::-1], high[::-1]
+        low, high = [MIRROR_PN[net] for net in low], [MIRROR_PN[net] for net in high]
     if index % 2:
-        low, high = high[::-1], low[::-1]
-    return low + others + high
+        low, high = high, low
+    return [net for net in low if net in nets] + others + [net for net in high[::-1] if net in nets]
 
 
 def place_trunks(span, bands, stubs):
     """Puts each left trunk just outside the widest row that it or its mirror passes, clear of the stubs on
-    both sides and the trunks already there, and its mirror at the same distance on the right."""
-    placed = {}
+    both sides and the trunks already there, and its mirror at the same distance on the right. The tank and
+    gate trunks go outward in the order of LEFT, each between two vss shields."""
+    placed, shields = {}, {}
+
+    def blocked(x, low, high, wide):
+        near = [(other_x, other_low, other_high, (2 if wide or other_wide else 1) * TRACK)
+                for other_x, other_low, other_high, other_wide in placed.values()]
+        near += [(shield_x, shield_low, shield_high, 2 * TRACK) for shield_x, (shield_low, shield_high) in shields.items()]
+        near += [(sign * stub_x, stub_low, stub_high, TRACK) for stub_x, stub_low, stub_high in stubs for sign in (1, -1)]
+        return any(abs(x - other_x) < pitch - 1e-6 and other_low < high + 1 and other_high > low - 1
+                   for other_x, other_low, other_high, pitch in near)
+
+    def free_from(x, low, high):
+        """Lowest start above every stub within a track of x."""
+        for stub_x, stub_low, stub_high in stubs:
+            for sign in (1, -1):
+                if abs(sign * stub_x - x) < TRACK - 1e-6 and stub_low < high and stub_high + 1 > low:
+                    low = stub_high + 1
+        return low
+
+    def shield(x, low, high):
+        x = snap(x)
+        old_low, old_high = shields.get(x, (low, high))
+        low, high = min(low, old_low), max(high, old_high)
+        shields[x] = (free_from(x, low, high), high)
+
+    outer = None
     for net in LEFT:
         partner = MIRROR.get(net, net)
         if net not in span:
@@ -304,22 +341,26 @@ def place_trunks(span, bands, stubs):
         passed = [band for band in bands if band[0] < high and band[1] > low]
         x = min(min(band[2], -band[3]) for band in passed) - 1.0
         wide = net in TANK or net.endswith(GATES)
-
-        def blocked(x):
-            near = [(other_x, other_low, other_high, (2 if wide or other_wide else 1) * TRACK)
-                    for other_x, other_low, other_high, other_wide in placed.values()]
-            near += [(sign * stub_x, stub_low, stub_high, TRACK) for stub_x, stub_low, stub_high in stubs for sign in (1, -1)]
-            return any(abs(x - other_x) < pitch - 1e-6 and other_low < high + 1 and other_high > low - 1
-                       for other_x, other_low, other_high, pitch in near)
-
-        while blocked(x):
+        if wide and outer is None:
+            while blocked(x, low, high, wide):
+                x -= TRACK
+            shield(x, low, high)
+            x -= 2 * TRACK
+        elif wide:
+            x = min(x, outer - 2 * TRACK)
+        while blocked(x, low, high, wide):
             x -= TRACK
+        if wide:
+            if outer is not None:
+                shield(outer, low, high)
+            outer = snap(x - 2 * TRACK)
+            shield(outer, low, high)
         placed[net] = (snap(x), low, high, wide)
     trunks = {}
     for net, (x, _, _, _) in placed.items():
         trunks.setdefault(net, []).append(x)
         trunks.setdefault(MIRROR.get(net, net), []).append(-x)
-    return trunks
+    return trunks, shields
 
 
 def land(art, layer, x, y, plate_top):
@@ -352,7 +393,10 @@ def build(netlist, out):
         if "fet" in model:
             kind = "p" if "pfet" in model else "n"
             fingers = int(sizes.get("nf", 1))
+            whole = name.split(".", 1)[1] in {a for _, entries in ROWS for a, b in entries if b is None}
             half, count = sizes["w"] / 2, (fingers // 2 if fingers % 2 == 0 else fingers)
+            if whole:
+                half, count = sizes["w"], fingers
             # Fingers wider than MAX_FINGER are split, so that every diffusion lies within 15 um of the tap (LU.2).
             count = max(count, math.ceil(half / MAX_FINGER - 1e-9))
             return Mos(kind, nets[:3], sizes["l"], snap(half / count), count)
@@ -363,8 +407,8 @@ def build(netlist, out):
     # PLACEMENT
     y, channels, rows, bands = 0.0, [], [], []
     for row_name, entries in ROWS:
-        left_half = [(f"{s}.{a}", s) for a, _ in entries for s in SECTIONS]
-        right_half = [(f"{s}.{b}", s) for _, b in entries for s in SECTIONS][::-1]
+        left_half = [(f"{s}.{a}", s) for a, b in entries for s in SECTIONS if b or s == "xsi"]
+        right_half = [(f"{s}.{b or a}", s) for a, b in entries for s in SECTIONS if b or s == "xsq"][::-1]
         order = [element(name) for name, _ in left_half + right_half]
         tags = [section for _, section in left_half + right_half]
         first = order[0]
@@ -441,13 +485,18 @@ def build(netlist, out):
     reach = {net: [min(y for other in group(net) for y in span[other]), max(y for other in group(net) for y in span[other])]
              for net, ys in span.items() if len(ys) > 1}
     segments = [(x, low, high) for channel in channels for _, x, low, high in channel["stubs"]]
-    trunk_x = place_trunks(reach, bands, segments)
+    trunk_x, shields = place_trunks(reach, bands, segments)
     for net, xs in trunk_x.items():
         for tx in xs:
             art.box("met2", tx - 0.2, reach[net][0] - 0.2, tx + 0.2, reach[net][1] + 0.2)
+    for sx, (low, high) in shields.items():
+        for x in (sx, -sx):
+            art.box("met2", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
 
     # TRACKS
     # A track runs from its trunk past its farthest stub, and on as far as the longest track of its group.
+    # Tank and gate tracks are lengthened outward past their trunk first, as far as the group's outermost trunk,
+    # so that an inner trunk's track spans the same x as an outer one's and overlaps its mirror partner's no more.
     for channel in channels:
         ends = {}
         for net in channel["tracks"]:
@@ -457,7 +506,13 @@ def build(netlist, out):
             longest = max(ends[other][1] - ends[other][0] for other in group(net) if other in ends)
             short = longest - (high - low)
             sides = trunk_x.get(net, [])
-            if len(sides) == 1 and sides[0] < 0:
+            outward = net in TANK or net.endswith(GATES)
+            if len(sides) == 1 and outward:
+                sign = 1 if sides[0] > 0 else -1
+                edge = max(sign * x for other in group(net) for x in trunk_x.get(other, []))
+                spare = max(0.0, min(short, edge - sign * (high if sign > 0 else low)))
+                low, high = (low - (short - spare), high + spare) if sign > 0 else (low - spare, high + short - spare)
+            elif len(sides) == 1 and sides[0] < 0:
                 high += short
             elif len(sides) == 1:
                 low -= short
@@ -465,6 +520,11 @@ def build(netlist, out):
                 low, high = low - short / 2, high + short / 2
             ty = channel["tracks"][net]
             art.box("met3", low - 0.2, ty - 0.2, high + 0.2, ty + 0.2)
+            if net == "vss":
+                for sx, (shield_low, shield_high) in shields.items():
+                    for x in (sx, -sx):
+                        if low <= x <= high and shield_low <= ty <= shield_high:
+                            art.cut("via2", x, ty, 0.2)
             for tx in sides:
                 art.cut("via2", tx, ty, 0.2)
 
