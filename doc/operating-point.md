@@ -70,7 +70,7 @@ The core testbench drives each tank differentially with an AC current, with and 
 | loop gain, code 255 | 2.30 | 2.40 | 1.79 | 3.20 |
 | core capacitance on the tank, differential | 206 fF | 217 fF | 210 fF | 200 fF |
 
-At a given swing the loop gain rests on the pairs' gm/ID alone, because the tail that sets the swing also sets gm. Wider pairs buy little of it at a high price in tank capacitance, and ss_hot stays below 2 (see the note on the flat tail).
+At a given swing the loop gain rests on the pairs' gm/ID alone, because the tail that sets the swing also sets gm. Wider pairs buy little of it at a high price in tank capacitance, and code 255 at ss_hot stays below 2 (see the note on the flat tail).
 
 ## Coupling lead
 
