@@ -18,7 +18,7 @@ import trim as trim_procedure  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EN_TIME = 5e-9
 EDGE = 0.2e-9
-CODE_1P65 = 100  # near 1.65 GHz at tt, vtune mid-range
+CODE_1P65 = 90  # near 1.65 GHz at tt, vtune mid-range
 TRIM_DEFAULT = 8
 
 
@@ -285,9 +285,10 @@ def bench_startup(env, args):
     # from noise: enable with seeded noise on the tanks
     text = deck(env, plan, args.settle, TANK, extra=noise_sources(env, args), name="noise")
     report_startup(env, run(env, text, "noise"), args)
-    # from a reversed kick: Q is pushed a quarter period before I, the rotation that must die
+    # from a reversed kick: Q is pushed a quarter period before I, the rotation that must die;
+    # it comes once the bias has brought the tanks to their common mode, or it would die unseen
     period = 1.0 / 1.65e9
-    kick_q = EN_TIME + 1e-9
+    kick_q = 70e-9
     kick_i = kick_q + period / 4
     extra = [
         f"ikq 0 xdut.qp pulse(0 200u {kick_q:.4g} 20p 20p 60p 1)",

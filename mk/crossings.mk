@@ -9,5 +9,5 @@ CROSSING_BENCHES := bank varactor coupling core cmlbuf c2c div2 freq
 
 crossings: rtl
 	@mkdir -p build/crossings
-	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings/run \
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 --out build/crossings/run \
 	  2>&1 | tee build/crossings/sim.log
