@@ -11,3 +11,5 @@ crossings: rtl
 	@mkdir -p build/crossings
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 --out build/crossings/run \
 	  2>&1 | tee build/crossings/sim.log
+	$(PYTHON) scripts/crossings_doc.py build/crossings/run \
+	  --command "make crossings ($(CROSSING_BENCHES) at $(CROSSING_CORNERS))"
