@@ -164,8 +164,8 @@ Own findings
    * - 13
      - At the major carry the 127 to 128 step is about 23 MHz (some 15 LSB) in large signal, where the bank bench's small-signal step is 1.06 LSB, so the varactor covered only 0.36 steps at code 127.
      - high
-     - vsw is now a diode-connected PMOS instead of a divider, which doubled the span at tt (0.72). The rest is open.
-     - ``span`` bench at every corner, clean-clone CI run: 0.38 (ss_cold) to 1.39 (ff_cold) steps at code 127; row ``varactor_span`` is pending.
+     - The rest was the off-state bias of finding 16: with the nfet pass devices the off nodes hold their rail through the carry.
+     - ``span`` bench at every corner, row ``varactor_span``: F13.
    * - 14
      - A bank with one switch per unit (510 devices with body nodes) made each whole-macro transient five times slower.
      - medium
@@ -176,3 +176,24 @@ Own findings
      - medium
      - The bench samples div16 into the RTL with an XSPICE flip-flop at 2 GHz.
      - ``search_tran`` at tt: 2 correct decisions in the clean-clone CI run.
+   * - 25
+     - With the extracted core at tt, I led Q by 96.8 deg against 90.0 on the schematic. The devices were common-centroid but the wiring was not: each Q NMOS gate carried 7.4 fF more than its I twin, and ip 8 fF more than in.
+     - high
+     - Nets that the quadrature maps onto each other are wired as one group (equal tracks, stubs and trunks), trunks are mirrored about the axis and shielded by vss, and each gate track sits at the end of the tank whose phase it carries (doc/failures/core-layout-iq-asymmetry.md).
+     - ``top`` bench on the extracted core, rows ``main_lead_typical`` and ``main_lead``: F25. ``make layout-balance`` lists every I/Q and p/n pair.
+   * - 26
+     - The benches kicked tank I 1 ns after enable, while the tanks sit at vdd for about 35 ns, so the kick died and oscillation grew from numerical noise; the chained freq bench then failed its settling check at tt.
+     - medium
+     - Kicks repeated at 40, 80 and 120 ns; the reversed kick of the start-up bench at 70 ns (doc/failures/bench-kick-before-bias.md).
+     - Every whole-macro bench checks that its envelope has settled before it measures.
+   * - 27
+     - The bank bench read the capacitance from the p-side current alone, and at ss_hot the off switches load their two nodes unequally, so it printed a false 0.79 LSB step.
+     - medium
+     - The bench takes half the difference of the two source currents (doc/failures/bank-one-sided-admittance.md).
+     - ``bank`` bench at every corner.
+   * - 28
+     - The drawn core adds about 77 fF differential to each tank and takes about 5% off the core's negative conductance, so the loop gain at ss_hot falls from 2.01 and 1.79 (codes 0 and 255, schematic) to 1.76 and 1.69.
+     - medium
+     - None yet: the loop gain at a given swing rests on gm/ID, and wider pairs bought capacitance, not gain (doc/failures/core-flat-tail.md). Rows ``loop_gain_code0`` and ``loop_gain_code255`` stay pending with their figures.
+     - ``core`` AC bench at every corner on the extracted core: F28. The amplitude and recovery rows, which the loop gain serves, are met at every corner.
+
