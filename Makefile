@@ -3,7 +3,7 @@ CONFIG := signoff/pufquadlc.toml
 
 .PHONY: all gmid test signoff tt pending sweeps clean
 
-all: rtl gmid layout
+all: rtl gmid layout extract
 
 include mk/*.mk
 

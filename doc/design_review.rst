@@ -196,4 +196,9 @@ Own findings
      - medium
      - None yet: the loop gain at a given swing rests on gm/ID, and wider pairs bought capacitance, not gain (doc/failures/core-flat-tail.md). Rows ``loop_gain_code0`` and ``loop_gain_code255`` stay pending with their figures.
      - ``core`` AC bench at every corner on the extracted core: F28. The amplitude and recovery rows, which the loop gain serves, are met at every corner.
+   * - 29
+     - Magic extracts each finger of the drawn core as its own MOSFET (474 instances against 64), and the whole-macro benches ran about three times slower on it than on the schematic.
+     - medium
+     - ``make extract`` merges the parallel fingers of signoff's extraction into one device each and keeps every capacitor; the whole-macro configuration simulates that netlist through the core's ``extracted`` key (doc/failures/extraction-fingers-slow.md).
+     - ``tests/test_merge_fingers.py``; the top bench at tt gave the same lead on both netlists (90.850 deg) in 169 s against 418 s.
 
