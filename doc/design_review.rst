@@ -92,7 +92,7 @@ Second review
 Review of the first landing
 ---------------------------
 
-The first cut on transistors was read block by block, and the blocks behind its largest misses were simulated alone. The plan was revised for each finding below; the figures come from the clean-clone run named at the top of the README's results table (RUN) unless a row names another.
+The first cut on transistors was read block by block, and the blocks behind its largest misses were simulated alone. The plan was revised for each finding below; the figures come from the clean-clone run named at the top of the README's results table (the clean-clone run of .ci/run on 2026-12-23) unless a row names another.
 
 .. list-table::
    :header-rows: 1
@@ -107,17 +107,17 @@ The first cut on transistors was read block by block, and the blocks behind its 
      - The bank's off-state pull-up was a PMOS from a vsw rail at vdd less one Vsg, with a gate drive of 0.59 V against a threshold near 0.83 V at ss_cold. The off nodes sat at -0.18 V for over 1 us after a 127 to 128 change and the bank read about 7 LSB high; at tt it took about 500 ns.
      - high
      - Each bit's bias line is pulled to vsw through an nfet whose gate is driven to vdd, and to vss through an nfet on the switch gate. vsw is an nfet follower near 0.4 V at 200 uA with a 2 pF MIM. The bank bench takes vsw from the bias block.
-     - ``bank`` bench at every corner, row ``bank_settle`` (127 to 128 and back, 60 ns, 1.1 V peak): F16. ``span`` bench at every corner. ``search_tran`` judges each decision on the settled frequency of its trial code.
+     - ``bank`` bench at every corner, row ``bank_settle`` (127 to 128 and back, 60 ns, 1.1 V peak): 0.015 LSB (ff_cold) to 0.30 LSB (ss_hot) against 0.5. ``span`` bench at every corner. ``search_tran`` judges each decision on the settled frequency of its trial code.
    * - 17
      - With 2.5 nH and a 1.1 pF padding MIM the loaded Rp at code 255 was near 200 ohm, and the amplitude at ss_hot, code 255, was 0.296 V.
      - high
      - 4.5 nH with no padding; wider pairs; the tail is built of unit legs with 2% trim steps, and two legs switched by code6 and code7 raise the current toward code 255, where Rp is about 0.6 of its value at code 0. The coupling tail follows in the same ratio.
-     - ``core`` AC bench at every corner, rows ``loop_gain_code0`` and ``loop_gain_code255``: F17A. ``amplitude`` bench at every corner: F17B.
+     - ``core`` AC bench at every corner, rows ``loop_gain_code0`` and ``loop_gain_code255``: 2.10 and 2.22 at tt, 1.83 and 1.73 at ss_hot, which stay pending (finding 28). ``amplitude`` bench at every corner, trims 8 (tt), 15 (ss) and 1 (ff): 0.632 V (ss_hot, code 127) to 0.998 V (ff_cold, code 255).
    * - 18
      - f_code0 was 1.9565 GHz at ss_cold and f_code255 1.3731 GHz at ff_cold on the schematic, 3.0% and 1.9% of margin before extraction.
      - medium
      - The tank was recentred with the bank and the 4.5 nH coil.
-     - ``freq`` bench at every corner, extracted core: F18. The same bench on the schematic is in the README.
+     - ``freq`` bench at every corner: with the core extracted, f_code0 2.010 GHz at ss_hot (5.8% above 1.90) and f_code255 1.333 GHz at ff_cold (4.8% below 1.40); on the schematic (README) 2.073 GHz (9.1%) and 1.347 GHz (3.8%).
    * - 19
      - The clean-clone run took 43 minutes on 8 cores before faults, extraction and the model.
      - medium
@@ -127,17 +127,17 @@ The first cut on transistors was read block by block, and the blocks behind its 
      - A 0.6 pF off-state with 0.3 pF elsewhere put C(0) at 0.9 pF, 2.50 GHz at code 0.
      - high
      - Unit MIM of 26.6 fF with 12 um of switch a unit and no padding capacitor. 14 um would put C(0) near 1.35 pF against 1.30 pF (doc/failures/bank-q-code255-4n5.md).
-     - ``bank`` bench prints C(0), C(255) and the LSB at every corner: F20.
+     - ``bank`` bench prints C(0), C(255) and the LSB at every corner: 0.954, 3.397 pF and 9.58 fF at tt; 1.052 to 1.062, 3.986 to 3.987 pF and 11.47 to 11.51 fF at ss; 0.846, 2.868 pF and 7.93 fF at ff_cold.
    * - 21
      - A bank Q of 150 at ss_hot needs about 24 um of switch a unit, which breaks C(0).
      - medium
      - None; row ``bank_q_code255`` stays pending with its best figure after four recorded widths (doc/failures/bank-q-code255-4n5.md), and the amplitude rests on the measured Q.
-     - ``bank`` bench at ss_hot: F21.
+     - ``bank`` bench at ss_hot: 77.5 against 150.
    * - 22
      - The 127 to 128 residue of about 0.9 fF reads 0.11 LSB at the 8 fF step of ff_cold.
      - medium
      - The resistors of bits 6 and 7 are wide enough that their poly balances the lower bits' resistors at the carries.
-     - ``bank`` bench, small and large signal, rows ``bank_step_63_64``, ``bank_step_127_128``, ``bank_step_large_63_64``, ``bank_step_large_127_128``: F22.
+     - ``bank`` bench, small and large signal, rows ``bank_step_63_64``, ``bank_step_127_128``, ``bank_step_large_63_64``, ``bank_step_large_127_128``: 0.988 to 1.023 LSB in small signal and 0.993 to 1.037 LSB in large signal over the four corners.
    * - 23
      - The band search's cycle count was stated loosely (4,184 at most, 16 cycles of margin).
      - low
@@ -147,7 +147,7 @@ The first cut on transistors was read block by block, and the blocks behind its 
      - A large bit switching under oscillation quenched the tank; at ss_hot, loop gain near 1.2, it had regrown only to 0.296 V 70 ns after a 127 to 255 change.
      - high
      - Loop gain of 2 at both ends, bank gate edges of 0.3 to 0.5 ns (two-stage drivers), and benches that chain states fail unless the envelope has settled.
-     - ``amplitude`` bench at every corner, row ``amplitude_recovery`` (0 to 127, 127 to 255, 127 to 128, 60 ns): F24.
+     - ``amplitude`` bench at every corner, row ``amplitude_recovery`` (0 to 127, 127 to 255, 127 to 128, 60 ns): 0.12% (ff_cold) to 0.70% (ss_hot) against 10%.
 
 Own findings
 ------------
@@ -165,7 +165,7 @@ Own findings
      - At the major carry the 127 to 128 step is about 23 MHz (some 15 LSB) in large signal, where the bank bench's small-signal step is 1.06 LSB, so the varactor covered only 0.36 steps at code 127.
      - high
      - The rest was the off-state bias of finding 16: with the nfet pass devices the off nodes hold their rail through the carry.
-     - ``span`` bench at every corner, row ``varactor_span``: F13.
+     - ``span`` bench at every corner, row ``varactor_span``: 1.61 steps at ss_cold, code 127 (1.61 to 5.17 over the corners at that code), with the core extracted.
    * - 14
      - A bank with one switch per unit (510 devices with body nodes) made each whole-macro transient five times slower.
      - medium
@@ -180,7 +180,7 @@ Own findings
      - With the extracted core at tt, I led Q by 96.8 deg against 90.0 on the schematic. The devices were common-centroid but the wiring was not: each Q NMOS gate carried 7.4 fF more than its I twin, and ip 8 fF more than in.
      - high
      - Nets that the quadrature maps onto each other are wired as one group (equal tracks, stubs and trunks), trunks are mirrored about the axis and shielded by vss, and each gate track sits at the end of the tank whose phase it carries (doc/failures/core-layout-iq-asymmetry.md).
-     - ``top`` bench on the extracted core, rows ``main_lead_typical`` and ``main_lead``: F25. ``make layout-balance`` lists every I/Q and p/n pair.
+     - ``top`` bench on the extracted core, rows ``main_lead_typical`` and ``main_lead``: 90.85 deg at tt and 89.99 to 90.95 deg over the corners, against 89.95 deg on the schematic at tt. ``make layout-balance`` lists every I/Q and p/n pair.
    * - 26
      - The benches kicked tank I 1 ns after enable, while the tanks sit at vdd for about 35 ns, so the kick died and oscillation grew from numerical noise; the chained freq bench then failed its settling check at tt.
      - medium
@@ -195,7 +195,7 @@ Own findings
      - The drawn core adds about 77 fF differential to each tank and takes about 5% off the core's negative conductance, so the loop gain at ss_hot falls from 2.01 and 1.79 (codes 0 and 255, schematic) to 1.76 and 1.69.
      - medium
      - None yet: the loop gain at a given swing rests on gm/ID, and wider pairs bought capacitance, not gain (doc/failures/core-flat-tail.md). Rows ``loop_gain_code0`` and ``loop_gain_code255`` stay pending with their figures.
-     - ``core`` AC bench at every corner on the extracted core: F28. The amplitude and recovery rows, which the loop gain serves, are met at every corner.
+     - ``core`` AC bench at every corner on the extracted core: 1.83 and 1.73 at ss_hot. The amplitude and recovery rows, which the loop gain serves, are met at every corner.
    * - 29
      - Magic extracts each finger of the drawn core as its own MOSFET (474 instances against 64), and the whole-macro benches ran about three times slower on it than on the schematic.
      - medium

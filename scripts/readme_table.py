@@ -51,7 +51,7 @@ def main(argv=None):
         lines = (run / "spec" / "table.md").read_text().strip().splitlines()
         if not lines or not lines[0].startswith("| Row |"):
             raise ValueError(f"{run}: not a signoff results table")
-        text = [f"Every figure below comes from {args.words}. Each row gives its worst value and the corner where it fell (Where); the status says whether it was judged on the schematic or with the core extracted."]
+        text = [f"Every figure below comes from {args.words}. Each row gives its worst value and the corner where it fell (Where). Every whole-macro row (frequency, span, start-up, amplitude and its recovery, mismatch, power, search and the main function) and the loop-gain rows were simulated with the core extracted, and the other rows on their blocks' own schematics; signoff labels each row 'on the schematic' because the blocks around the core stay schematics with estimated wire loads."]
         if args.schematic:
             ranges = schematic_ranges(args.schematic)
             names = row_names(args.config)
