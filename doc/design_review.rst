@@ -122,7 +122,7 @@ The first cut on transistors was read block by block, and the blocks behind its 
      - The clean-clone run took 43 minutes on 8 cores before faults, extraction and the model.
      - medium
      - freq, span and amplitude chain their states in one transient each, holds are 100 to 120 ns, and the largest time step is 10 ps (0.06% in frequency and 0.005 deg in lead against 5 ps, doc/time-step.md). The trim's two trials are one chained run.
-     - .ci/run prints the signoff run's time: F19.
+     - .ci/run prints the signoff run's time: 2,574 s (43 minutes) for signoff/pufquadlc.toml and 8 s for signoff/qlc_core.toml in the clean-clone run of a4f942b, against 30 aimed for and 60 at most. About 230 CPU minutes were spread over 8 cores, but the search_tran bench (about 18 minutes) started only after the mismatch samples and ran alone for its last 13 minutes.
    * - 20
      - A 0.6 pF off-state with 0.3 pF elsewhere put C(0) at 0.9 pF, 2.50 GHz at code 0.
      - high
@@ -201,4 +201,14 @@ Own findings
      - medium
      - ``make extract`` merges the parallel fingers of signoff's extraction into one device each and keeps every capacitor; the whole-macro configuration simulates that netlist through the core's ``extracted`` key (doc/failures/extraction-fingers-slow.md).
      - ``tests/test_merge_fingers.py``; the top bench at tt gave the same lead on both netlists (90.850 deg) in 169 s against 418 s.
+   * - 30
+     - In the clean-clone run of a4f942b the band search RTL in d_cosim timed out on its first window (error high near reference cycle 45) and made no decision, although div16 toggled at 94 MHz from 120 ns on. The first cut's run made both decisions correctly.
+     - high
+     - Not found yet. The run differs from the first cut's in its 10 ps time step, the kicks after the bias and the new core, bank and tail legs on code6 and code7.
+     - ``search_tran`` at tt; row ``search_transistor`` is pending with this reason.
+   * - 31
+     - code7 also switches the core's tail legs, so at the 127 to 128 change the swing grows with the bank's MSB, and the tank's step at ss_cold with vtune at its top is 4.2 MHz where the bank's own large-signal step (0.997 LSB) predicts about 3. The varactor span at code 127 falls to 1.61 steps at ss_cold.
+     - low
+     - None yet; the row holds with 7% of margin. A tail leg on code6 alone, or legs that change with code5 too, would make the change at the carry smaller.
+     - ``span`` bench at every corner, row ``varactor_span``.
 
