@@ -204,7 +204,7 @@ Own findings
    * - 30
      - In the clean-clone run of a4f942b the band search RTL in d_cosim timed out on its first window (error high near reference cycle 45) and made no decision, although div16 toggled at 94 MHz from 120 ns on. The first cut's run made both decisions correctly.
      - high
-     - Not found yet. The run differs from the first cut's in its 10 ps time step, the kicks after the bias and the new core, bank and tail legs on code6 and code7.
+     - Not found yet. A VCD of the same deck shows d_clk_div reaching the RTL near 100 MHz throughout, and at a 5 ps step the same deck neither decided nor timed out within 68 cycles, so the 10 ps step alone is not the cause. The run also differs from the first cut's in the kicks after the bias and in the new core, bank and tail legs on code6 and code7.
      - ``search_tran`` at tt; row ``search_transistor`` is pending with this reason.
    * - 31
      - code7 also switches the core's tail legs, so at the 127 to 128 change the swing grows with the bank's MSB, and the tank's step at ss_cold with vtune at its top is 4.2 MHz where the bank's own large-signal step (0.997 LSB) predicts about 3. The varactor span at code 127 falls to 1.61 steps at ss_cold.
