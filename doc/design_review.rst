@@ -92,7 +92,7 @@ Second review
 Review of the first landing
 ---------------------------
 
-The first cut on transistors was read block by block, and the blocks behind its largest misses were simulated alone. The plan was revised for each finding below; the figures come from the clean-clone run named at the top of the README's results table (the clean-clone run of .ci/run on 2026-12-23) unless a row names another.
+The first cut on transistors was read block by block, and the blocks behind its largest misses were simulated alone. The plan was revised for each finding below; the figures come from the clean-clone runs of .ci/run on commits a4f942b and 89420d8 on 2026-12-23, which gave the same figures, unless a row names another.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ The first cut on transistors was read block by block, and the blocks behind its 
      - The clean-clone run took 43 minutes on 8 cores before faults, extraction and the model.
      - medium
      - freq, span and amplitude chain their states in one transient each, holds are 100 to 120 ns, and the largest time step is 10 ps (0.06% in frequency and 0.005 deg in lead against 5 ps, doc/time-step.md). The trim's two trials are one chained run.
-     - .ci/run prints the signoff run's time: 2,574 s (43 minutes) for signoff/pufquadlc.toml and 8 s for signoff/qlc_core.toml in the clean-clone run of a4f942b, against 30 aimed for and 60 at most. About 230 CPU minutes were spread over 8 cores, but the search_tran bench (about 18 minutes) started only after the mismatch samples and ran alone for its last 13 minutes.
+     - .ci/run prints the signoff run's time: 2,258 s for signoff/pufquadlc.toml and 7 s for signoff/qlc_core.toml, 38 minutes for the whole .ci/run, in the clean-clone run of 89420d8, against 30 aimed for and 60 at most. About 190 CPU minutes were spread over 8 cores, but the search_tran bench (about 18 minutes) starts only after the mismatch samples and runs alone at the end.
    * - 20
      - A 0.6 pF off-state with 0.3 pF elsewhere put C(0) at 0.9 pF, 2.50 GHz at code 0.
      - high
