@@ -34,12 +34,12 @@ Plan review
      - Trimming for 0.78 V at code 127 left code 0 above 1.1 V at tt and code 255 below 0.55 V at ss_hot.
      - high
      - Trim is chosen per process at 1.8 V and 27 C from the amplitudes at codes 0 and 255, centring their geometric mean on 0.78 V.
-     - ``amplitude`` bench (trim search, then codes 0, 127, 255 at the corner, with the margin to both window edges) and ``tests/test_trim.py`` on an asymmetric table. Clean-clone CI run of 2026-12-22: still open, 0.296 V at ss_hot code 255 and 1.159 V at ff_cold code 0. The bank Q at code 255 is 71 at ss_hot against 150.
+     - ``amplitude`` bench (trim search, then codes 0, 127, 255 at the corner, with the margin to both window edges) and ``tests/test_trim.py`` on an asymmetric table. Clean-clone run of 89420d8: 0.632 V (ss_hot, code 127) to 0.998 V (ff_cold, code 255) with the core extracted. The bank Q at code 255 is 77.5 at ss_hot against 150 and stays pending (finding 21).
    * - 5
      - A 70 degree lead at 2 GHz left too little gate drive to switch the coupling pair at 1.27 GHz.
      - medium
      - Lead of about 60 degrees at 2.05 GHz, coupling pair at about 0.35 of the tail.
-     - ``coupling`` bench after the reference's Section VI, three C_h values from 1.2 to 2.2 GHz: 61.3 deg at 2.05 GHz at tt, but 53.6 at ss_hot and 56.6 at ss_cold, so row ``coupling_lead_2g05`` is open. The fundamental of the coupling current at codes 0 and 255 is not yet run, because the amplitude bench does not yet probe it.
+     - ``coupling`` bench after the reference's Section VI, three C_h values from 1.2 to 2.2 GHz: 61.3 deg (ss_hot) to 73.6 deg (ff_cold) at 2.05 GHz in the clean-clone run of 89420d8, row ``coupling_lead_2g05`` met after R_b was shortened (doc/failures/core-coupling-lead.md). The fundamental of the coupling current at codes 0 and 255 is not yet run, because the amplitude bench does not yet probe it.
    * - 6
      - One count at 512 cycles was coarser than the smallest bank step, so a search could end two codes off.
      - medium
@@ -54,12 +54,12 @@ Plan review
      - Kind models has no DRC, LVS or extraction, so a layout fault could not fail there.
      - medium
      - The drawn core gets its own configuration of kind analog.
-     - Not yet run, because the core is not drawn yet.
+     - ``signoff run signoff/qlc_core.toml`` in the clean-clone run of 89420d8: DRC, LVS and pex pass, and the planted missing via fails lvs as it must (SIGNOFF PASS).
    * - 9
      - The CPU budget left out the planted faults.
      - low
      - Faults are aimed at short benches.
-     - Not yet run, because no fault is planted yet.
+     - Faults aim at short benches: the coupling-phase fault at ``main_lead_typical`` (one top run at tt, lead 11.7 deg under the fault) and the bank bit-7 fault at ``bank_step_127_128`` (bank bench). The faults check took 142 s in the clean-clone run of 89420d8.
 
 Second review
 -------------
@@ -87,7 +87,7 @@ Second review
      - Off bank switches with their nodes at vdd swung to about 2.4 V across 1.8 V devices at 1.98 V and 1.1 V differential peak.
      - high
      - Off switch nodes are biased at vsw (about 0.6 vdd) through a driver on that rail, and vsw is bypassed by 2 pF in the bias block.
-     - ``bank`` bench large-signal run at code 0, 1.1 V peak: switch nodes 0.52 to 1.65 V, peak Vdg and Vdb 1.65 V at ff_cold against 1.95 V (rows ``bank_peak_*``). The bench feeds vsw from its own 0.6 vdd source through 20 kohm; with the bias block's PMOS rail, vsw at ff_cold is estimated from the gm/ID table near 1.1 V against 1.19 V in the bench, which was not simulated.
+     - ``bank`` bench large-signal run at code 0, 1.1 V peak: switch nodes 0.52 to 1.65 V, peak Vdg and Vdb 1.65 V at ff_cold against 1.95 V (rows ``bank_peak_*``). That rail was replaced under finding 16; the bank bench now takes vsw from the bias block and gives a peak Vdg and Vdb of 0.865 V (ss_hot) in the clean-clone run of 89420d8.
 
 Review of the first landing
 ---------------------------
@@ -175,7 +175,7 @@ Own findings
      - With div16 taken straight from the macro's analog output, the band search RTL in d_cosim lost its edges and timed out at the first collection.
      - medium
      - The bench samples div16 into the RTL with an XSPICE flip-flop at 2 GHz.
-     - ``search_tran`` at tt: 2 correct decisions in the clean-clone CI run.
+     - ``search_tran`` at tt: 2 correct decisions in the first cut's clean-clone run; the bench has since regressed (finding 30).
    * - 25
      - With the extracted core at tt, I led Q by 96.8 deg against 90.0 on the schematic. The devices were common-centroid but the wiring was not: each Q NMOS gate carried 7.4 fF more than its I twin, and ip 8 fF more than in.
      - high
