@@ -2,6 +2,7 @@
 """Whole-macro benches of pufquadlc: the macro in its user's harness, run by ngspice at one corner."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -397,17 +398,13 @@ def search_lines(env, target, window_log2, start):
         f"vrefsrc ref_drive 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)",
         "rref ref_drive clk_ref 100",
         "cref clk_ref 0 10f",
-        f"vrst rst_drive 0 pwl(0 0 40n 0 40.2n {vdd})",
+        # Reset is asserted by a falling edge at 2 ns. Held low from time 0, it reaches Icarus
+        # with no negedge, so the falling-edge counter stays unknown while div16 sits high.
+        f"vrst rst_drive 0 pwl(0 {vdd} 2n {vdd} 2.2n 0 40n 0 40.2n {vdd})",
         "rrst rst_drive rst_n 2k",
         f"vstart start_drive 0 pwl(0 0 {start:.4g} 0 {start + 0.2e-9:.4g} {vdd} {start + 40e-9:.4g} {vdd} {start + 40.2e-9:.4g} 0)",
         "rstart start_drive start 2k",
-        # div16 reaches the RTL through a 2 GHz sampling flop of XSPICE's own: taken straight
-        # from the analog crossing, d_cosim lost its edges and the search timed out
-        f"vsample sample_drive 0 pulse(0 {vdd} 0 20p 20p 230p 500p)",
-        "asample [sample_drive div16] [d_sample d_div16] search_in",
-        "adiv16 d_div16 d_sample null null d_clk_div null div16_sampler",
-        ".model div16_sampler d_dff clk_delay=10p set_delay=10p reset_delay=10p",
-        "asin [clk_ref rst_n start] [d_clk_ref d_rst_n d_start] search_in",
+        "asin [clk_ref rst_n start div16] [d_clk_ref d_rst_n d_start d_clk_div] search_in",
         f"aswin [{window_bits}] [d_w3 d_w2 d_w1 d_w0] search_in",
         f"astgt [{target_bits}] [" + " ".join(f"d_t{bit}" for bit in range(12, -1, -1)) + "] search_in",
         "asearch [d_clk_ref d_rst_n d_start d_clk_div d_w3 d_w2 d_w1 d_w0 "
@@ -434,17 +431,7 @@ def bench_search(env, args):
     start = 155e-9
     first_edge = 165e-9
 
-    # SETTLED FREQUENCY OF EACH TRIAL CODE
-    trials = [128, 64, 192]
-    time, data, _, ends = chain(env, [state(code, vdd / 2) for code in trials], args, TANK[2:], "trials")
-    wave = data[TANK[2]] - data[TANK[3]]
-    settled = {}
-    for code, end in zip(trials, ends):
-        measure.settled(time, wave, end, args.window)
-        settled[code] = settled_frequency(time, wave, end, args.window, 0.5e6)
-        print(f"# code {code}: settled f_Q {settled[code] / 1e9:.5f} GHz")
-
-    # SEARCH
+    # SEARCH DECK
     # decision times of the RTL in reference cycles after the edge that samples start
     windows = [(21, 37, 41), (45, 61, 65)]
     stop = first_edge + (windows[-1][2] + 3) * period
@@ -453,7 +440,26 @@ def bench_search(env, args):
     text = deck(env, states, stop, vectors, extra=i_kick() + search_lines(env, args.target, 4, start), name="search")
     # the dac bridges drive the code pins, so the bench's own code sources go
     text = "\n".join(line for line in text.splitlines() if not re.match(r"^vc\d ", line)) + "\n"
-    time, data = measure.read_wrdata(str(run(env, text, "search")), vectors)
+
+    # TRIAL CODES AND SEARCH
+    # The two transients are independent, so they run side by side, one ngspice each.
+    trials = [128, 64, 192]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        trial_run = pool.submit(chain, env, [state(code, vdd / 2) for code in trials], args, TANK[2:], "trials")
+        search_run = pool.submit(run, env, text, "search")
+        time, data, _, ends = trial_run.result()
+        search_path = search_run.result()
+
+    # SETTLED FREQUENCY OF EACH TRIAL CODE
+    wave = data[TANK[2]] - data[TANK[3]]
+    settled = {}
+    for code, end in zip(trials, ends):
+        measure.settled(time, wave, end, args.window)
+        settled[code] = settled_frequency(time, wave, end, args.window, 0.5e6)
+        print(f"# code {code}: settled f_Q {settled[code] / 1e9:.5f} GHz")
+
+    # DECISIONS
+    time, data = measure.read_wrdata(str(search_path), vectors)
     q_wave = data[TANK[2]] - data[TANK[3]]
 
     def level(name, at):

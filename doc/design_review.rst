@@ -174,8 +174,8 @@ Own findings
    * - 15
      - With div16 taken straight from the macro's analog output, the band search RTL in d_cosim lost its edges and timed out at the first collection.
      - medium
-     - The bench samples div16 into the RTL with an XSPICE flip-flop at 2 GHz.
-     - ``search_tran`` at tt: 2 correct decisions in the first cut's clean-clone run; the bench has since regressed (finding 30).
+     - The bench sampled div16 into the RTL with an XSPICE flip-flop at 2 GHz, which hid the fault for one run. The cause was the reset of finding 30, and the sampler is gone again.
+     - ``search_tran`` at tt, 2 correct decisions (finding 30).
    * - 25
      - With the extracted core at tt, I led Q by 96.8 deg against 90.0 on the schematic. The devices were common-centroid but the wiring was not: each Q NMOS gate carried 7.4 fF more than its I twin, and ip 8 fF more than in.
      - high
@@ -204,8 +204,8 @@ Own findings
    * - 30
      - In the clean-clone run of a4f942b the band search RTL in d_cosim timed out on its first window (error high near reference cycle 45) and made no decision, although div16 toggled at 94 MHz from 120 ns on. The first cut's run made both decisions correctly.
      - high
-     - Not found yet. A VCD of the same deck shows d_clk_div reaching the RTL near 100 MHz throughout, and at a 5 ps step the same deck neither decided nor timed out within 68 cycles, so the 10 ps step alone is not the cause. The run also differs from the first cut's in the kicks after the bias and in the new core, bank and tail legs on code6 and code7.
-     - ``search_tran`` at tt; row ``search_transistor`` is pending with this reason.
+     - A VCD dumped from Icarus inside the co-simulation showed the falling-edge counter unknown throughout. The bench held rst_n low from time 0, so Icarus saw no reset edge, and div16 had no falling edge before reset was released. The bench now asserts reset with a falling edge at 2 ns and takes div16 straight from its bridge (doc/failures/search-cosim-timeout.md).
+     - ``search_tran`` at tt, ``signoff sim`` of 2026-12-23 on the extracted core: 2 correct decisions (code 128 at 1.4995 GHz, 59.98 counts against 66, bit 7 cleared; code 64 at 1.7242 GHz, 68.97 counts, bit 6 kept), in 9.3 minutes against 17.5. ``tests/cases/cosim_reset_held_div.sp`` in ``make test`` holds div16 high through reset.
    * - 31
      - code7 also switches the core's tail legs, so at the 127 to 128 change the swing grows with the bank's MSB, and the tank's step at ss_cold with vtune at its top is 4.2 MHz where the bank's own large-signal step (0.997 LSB) predicts about 3. The varactor span at code 127 falls to 1.61 steps at ss_cold.
      - low

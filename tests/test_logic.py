@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "band_search.sv"
 BENCH = ROOT / "tests" / "logic" / "band_search_tb.sv"
 COSIM_DECK = ROOT / "tests" / "cases" / "cosim_band_search.sp"
+HELD_DIV_DECK = ROOT / "tests" / "cases" / "cosim_reset_held_div.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
@@ -56,3 +57,18 @@ def test_cosim_deck():
     assert values["error_v"] < 0.1
     # The first four decisions are certain (code 176 to 191), the rest depend on edge phase.
     assert int(values["code"]) >> 4 == 0b1011
+
+
+def test_cosim_reset_with_divided_clock_held():
+    subprocess.run(["make", "-f", "mk/logic.mk", "rtl"], check=True, cwd=ROOT)
+    run = subprocess.run([require("ngspice"), "-b", str(HELD_DIV_DECK)], capture_output=True,
+                         text=True, cwd=ROOT, timeout=600)
+    print(run.stdout[-2000:])
+    assert run.returncode == 0
+    values = figures(run.stdout)
+
+    # Start is sampled at 165 ns and the first collection ends 40 reference cycles later.
+    assert 960.0 < values["first_decision_ns"] < 970.0
+    assert values["code7_v"] < 0.1
+    assert values["busy_v"] > 1.7
+    assert values["error_v"] < 0.1
