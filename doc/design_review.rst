@@ -212,3 +212,8 @@ Own findings
      - None yet; the row holds with 7% of margin. A tail leg on code6 alone, or legs that change with code5 too, would make the change at the carry smaller.
      - ``span`` bench at every corner, row ``varactor_span``.
 
+   * - 32
+     - The crossing run of ``make crossings`` put the converter's duty cycle at 0.434 (2.2 GHz) and 0.448 (1.3 GHz) at ss, 1.62 V, -40 C with passives low, and 0.449 at sf, 1.62 V, -40 C, against 0.45 to 0.55. The middle of the pair's swing follows its tail node while the first inverter's trip point follows the supply.
+     - medium
+     - The pair's output is AC-coupled into a first inverter held at its own trip point by a feedback resistor, the mirror is twice as wide, and a sleep leg on nbias turns the self-biased inverter off while the macro is disabled (doc/failures/c2c-duty-crossings.md).
+     - ``c2c`` bench by ``signoff sim`` at the four corners and the five crossing corners, 2026-12-23: duty 0.484 to 0.516 at both frequencies, swing and current rows met. The crossing figures are in doc/crossings.md.

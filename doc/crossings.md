@@ -18,10 +18,10 @@ The table is signoff's own, with each row's worst value over the five crossings.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency at code 0, varactor at its high-frequency end | at least 1.9 | 2.0339 | GHz | fs_cold_lowv | 2.0339 | 2.1943 | met on the schematic |
-| Frequency at code 255, varactor at its low-frequency end | at most 1.4 | 1.3266 | GHz | ss_cold_plow | 1.144 | 1.3266 | met on the schematic |
-| Stretch: coverage up to 2.00 GHz | at least 2 | 2.0339 | GHz | fs_cold_lowv | 2.0339 | 2.1943 | met on the schematic (stretch) |
-| Stretch: coverage down to 1.30 GHz | at most 1.3 | 1.3266 | GHz | ss_cold_plow | 1.144 | 1.3266 | missed on the schematic (stretch) |
+| Frequency at code 0, varactor at its high-frequency end | at least 1.9 | 2.0338 | GHz | fs_cold_lowv | 2.0338 | 2.1947 | met on the schematic |
+| Frequency at code 255, varactor at its low-frequency end | at most 1.4 | 1.3254 | GHz | ss_cold_plow | 1.1434 | 1.3254 | met on the schematic |
+| Stretch: coverage up to 2.00 GHz | at least 2 | 2.0338 | GHz | fs_cold_lowv | 2.0338 | 2.1947 | met on the schematic (stretch) |
+| Stretch: coverage down to 1.30 GHz | at most 1.3 | 1.3254 | GHz | ss_cold_plow | 1.1434 | 1.3254 | missed on the schematic (stretch) |
 | Bank step from code 63 to 64, in average steps of (C255 - C0)/255 | at least 0.9, at most 1.1 | 1.0268 | LSB | ss_cold_plow | 0.98423 | 1.0268 | met on the schematic |
 | Bank step from code 127 to 128, in average steps of (C255 - C0)/255 | at least 0.9, at most 1.1 | 1.0305 | LSB | ss_cold_plow | 0.98576 | 1.0305 | met on the schematic |
 | Bank step from code 63 to 64 at a 1.1 V differential peak and 1.45 GHz, from the fundamental of the tank current, in large-signal average steps | at least 0.9, at most 1.1 | 1.0403 | LSB | ss_cold_plow | 0.98918 | 1.0403 | met on the schematic |
@@ -35,19 +35,19 @@ The table is signoff's own, with each row's worst value over the five crossings.
 | Half-capacitance vtune below vdd - 0.1 V, with the same allowance | at least 0.56 | 0.58603 | V | fs_cold_lowv | 0.58603 | 0.98606 | met on the schematic |
 | Large-signal capacitance change from vtune 0.1 V to vdd - 0.1 V at a 0.8 V differential peak, in bank steps of 9.6 fF, the nominal step at tt | at least 1.5 | 2.6246 | steps | ff_hot_lowv | 2.6246 | 2.9431 | met on the schematic |
 | Lead of the coupling current on the other tank's voltage at 2.05 GHz, C_h of 50 fF | at least 60 | 66.002 | deg | ff_cold_phigh | 66.002 | 72.04 | met on the schematic |
-| Small-signal loop gain at code 0, vtune 0.1 V, trim 8: the core's negative conductance over the loaded tank's conductance at resonance | at least 2 | 1.8208 |  | ff_hot_lowv | 1.8208 | 2.8452 | missed on the schematic |
-| Small-signal loop gain at code 255, vtune vdd - 0.1 V, trim 8: the core's negative conductance over the loaded tank's conductance at resonance | at least 2 | 1.9701 |  | ff_hot_lowv | 1.9701 | 2.7683 | missed on the schematic |
-| Buffer differential output peak at 2.0 GHz from the smallest tank swing, lane load and converter attached | at least 0.3 | 0.46346 | V | ff_hot_lowv | 0.46346 | 0.62604 | met on the schematic |
-| Buffer load on each tank node at 2.0 GHz | at most 30 | 22.661 | fF | ff_cold_phigh | 20.513 | 22.661 | met on the schematic |
-| Buffer supply current, gate divider included | at most 1.8 | 1.5418 | mA | ff_cold_phigh | 1.4396 | 1.5418 | met on the schematic |
-| Converter output swing at 2.2 GHz as a fraction of the supply, one divider stage as load | at least 0.9 | 1.0545 | x vdd | ff_cold_phigh | 1.0545 | 1.1324 | met on the schematic |
-| Converter output swing at 1.3 GHz as a fraction of the supply | at least 0.9 | 1.0529 | x vdd | ff_cold_phigh | 1.0529 | 1.1253 | met on the schematic |
-| Converter output duty cycle at 2.2 GHz | at least 0.45, at most 0.55 | 0.43427 |  | ss_cold_plow | 0.43427 | 0.54415 | missed on the schematic |
-| Converter output duty cycle at 1.3 GHz | at least 0.45, at most 0.55 | 0.44821 |  | ss_cold_plow | 0.44821 | 0.52024 | missed on the schematic |
-| Converter supply current at 2.2 GHz | at most 1 | 0.69672 | mA | ff_cold_phigh | 0.62577 | 0.69672 | met on the schematic |
+| Small-signal loop gain at code 0, vtune 0.1 V, trim 8: the core's negative conductance over the loaded tank's conductance at resonance | at least 2 | 1.7499 |  | ff_hot_lowv | 1.7499 | 2.6774 | missed on the schematic |
+| Small-signal loop gain at code 255, vtune vdd - 0.1 V, trim 8: the core's negative conductance over the loaded tank's conductance at resonance | at least 2 | 1.9111 |  | ff_hot_lowv | 1.9111 | 2.6421 | missed on the schematic |
+| Buffer differential output peak at 2.0 GHz from the smallest tank swing, lane load and converter attached | at least 0.3 | 0.46242 | V | ff_hot_lowv | 0.46242 | 0.62534 | met on the schematic |
+| Buffer load on each tank node at 2.0 GHz | at most 30 | 22.74 | fF | ff_cold_phigh | 20.554 | 22.74 | met on the schematic |
+| Buffer supply current, gate divider included | at most 1.8 | 1.5419 | mA | ff_cold_phigh | 1.4399 | 1.5419 | met on the schematic |
+| Converter output swing at 2.2 GHz as a fraction of the supply, one divider stage as load | at least 0.9 | 1.0587 | x vdd | ff_cold_phigh | 1.0587 | 1.127 | met on the schematic |
+| Converter output swing at 1.3 GHz as a fraction of the supply | at least 0.9 | 1.0512 | x vdd | ff_hot_lowv | 1.0512 | 1.1224 | met on the schematic |
+| Converter output duty cycle at 2.2 GHz | at least 0.45, at most 0.55 | 0.51074 |  | ff_cold_phigh | 0.49699 | 0.51074 | met on the schematic |
+| Converter output duty cycle at 1.3 GHz | at least 0.45, at most 0.55 | 0.48413 |  | ss_cold_plow | 0.48413 | 0.50381 | met on the schematic |
+| Converter supply current at 2.2 GHz | at most 1 | 0.73781 | mA | ff_cold_phigh | 0.65676 | 0.73781 | met on the schematic |
 | Input over output frequency of four stages in series at 2.3 GHz, from a supply ramp | at least 15.99, at most 16.01 | 16 |  | ff_hot_lowv | 16 | 16 | met on the schematic |
 | Input over output frequency of one stage clocked at 80 MHz | at least 1.999, at most 2.001 | 2 |  | ff_hot_lowv | 2 | 2 | met on the schematic |
-| Supply current of four stages in series at 2.3 GHz input | at most 1 | 0.17456 | mA | ff_cold_phigh | 0.13538 | 0.17456 | met on the schematic |
+| Supply current of four stages in series at 2.3 GHz input | at most 1 | 0.17468 | mA | ff_cold_phigh | 0.13546 | 0.17468 | met on the schematic |
 
 ## Values per crossing
 
@@ -55,10 +55,10 @@ Where a bench prints a row more than once, the cell gives the least and greatest
 
 | Row | ff_hot_lowv | ss_cold_plow | ff_cold_phigh | sf_cold_lowv | fs_cold_lowv |
 |---|---|---|---|---|---|
-| f_code0 | 2.191 | 2.096 | 2.155 | 2.194 | 2.034 |
-| f_code255 | 1.326 | 1.327 | 1.144 | 1.225 | 1.229 |
-| f_code0_stretch | 2.191 | 2.096 | 2.155 | 2.194 | 2.034 |
-| f_code255_stretch | 1.326 | 1.327 | 1.144 | 1.225 | 1.229 |
+| f_code0 | 2.189 | 2.095 | 2.152 | 2.195 | 2.034 |
+| f_code255 | 1.325 | 1.325 | 1.143 | 1.226 | 1.228 |
+| f_code0_stretch | 2.189 | 2.095 | 2.152 | 2.195 | 2.034 |
+| f_code255_stretch | 1.325 | 1.325 | 1.143 | 1.226 | 1.228 |
 | bank_step_63_64 | 1.013 | 1.027 | 0.9842 | 1.001 | 0.9996 |
 | bank_step_127_128 | 1.016 | 1.031 | 0.9858 | 1.003 | 1.002 |
 | bank_step_large_63_64 | 1.025 | 1.04 | 0.9892 | 1.009 | 1.006 |
@@ -72,16 +72,16 @@ Where a bench prints a row more than once, the cell gives the least and greatest
 | varactor_margin_high | 0.7494 | 0.602 | 0.9861 | 0.645 | 0.586 |
 | varactor_span_large | 2.625 | 2.658 | 2.943 | 2.827 | 2.725 |
 | coupling_lead_2g05 | 70.75 | 72.04 | 66 | 69.36 | 69.05 |
-| loop_gain_code0 | 1.821 | 2.182 | 2.845 | 2.728 | 2.137 |
-| loop_gain_code255 | 1.97 | 2.535 | 2.753 | 2.768 | 2.343 |
-| cmlbuf_swing | 0.4635 | 0.4667 | 0.626 | 0.5331 | 0.5432 |
-| cmlbuf_input_cap | 20.51 | 21.24 | 22.66 | 21.9 | 22.3 |
-| cmlbuf_current | 1.449 | 1.44 | 1.542 | 1.46 | 1.456 |
-| c2c_swing_2g2 | 1.066 | 1.132 | 1.054 | 1.119 | 1.121 |
-| c2c_swing_1g3 | 1.06 | 1.125 | 1.053 | 1.111 | 1.118 |
-| c2c_duty_2g2 | 0.5156 | 0.4343 | 0.5441 | 0.4494 | 0.4797 |
-| c2c_duty_1g3 | 0.5034 | 0.4482 | 0.5202 | 0.4562 | 0.4792 |
-| c2c_current | 0.6581 | 0.6345 | 0.6967 | 0.6258 | 0.6338 |
+| loop_gain_code0 | 1.75 | 2.298 | 2.677 | 2.472 | 2.376 |
+| loop_gain_code255 | 1.911 | 2.642 | 2.614 | 2.56 | 2.562 |
+| cmlbuf_swing | 0.4624 | 0.4669 | 0.6253 | 0.5344 | 0.5436 |
+| cmlbuf_input_cap | 20.55 | 21.16 | 22.74 | 21.81 | 22.35 |
+| cmlbuf_current | 1.449 | 1.44 | 1.542 | 1.46 | 1.457 |
+| c2c_swing_2g2 | 1.06 | 1.127 | 1.059 | 1.114 | 1.12 |
+| c2c_swing_1g3 | 1.051 | 1.122 | 1.057 | 1.111 | 1.119 |
+| c2c_duty_2g2 | 0.5068 | 0.497 | 0.5107 | 0.5016 | 0.5079 |
+| c2c_duty_1g3 | 0.5003 | 0.4841 | 0.5038 | 0.491 | 0.498 |
+| c2c_current | 0.6964 | 0.6694 | 0.7378 | 0.6568 | 0.6744 |
 | div2_ratio | 16 | 16 | 16 | 16 | 16 |
 | div2_ratio_slow | 2 | 2 | 2 | 2 | 2 |
-| div2_current | 0.1495 | 0.1385 | 0.1746 | 0.1354 | 0.1424 |
+| div2_current | 0.1495 | 0.1388 | 0.1747 | 0.1355 | 0.1424 |
