@@ -122,7 +122,7 @@ The first cut on transistors was read block by block, and the blocks behind its 
      - The clean-clone run took 43 minutes on 8 cores before faults, extraction and the model.
      - medium
      - freq, span and amplitude chain their states in one transient each, holds are 100 to 120 ns, and the largest time step is 10 ps (0.06% in frequency and 0.005 deg in lead against 5 ps, doc/time-step.md). The trim's two trials are one chained run.
-     - .ci/run prints the signoff run's time: 2,258 s for signoff/pufquadlc.toml and 7 s for signoff/qlc_core.toml, 38 minutes for the whole .ci/run, in the clean-clone run of 89420d8, against 30 aimed for and 60 at most. About 190 CPU minutes were spread over 8 cores, but the search_tran bench (about 18 minutes) starts only after the mismatch samples and runs alone at the end.
+     - .ci/run prints the signoff run's time. In the clean-clone run of 54d6bfa it took 1,747 s for signoff/pufquadlc.toml and 8 s for signoff/qlc_core.toml, and 29.7 minutes for the whole .ci/run (177 CPU minutes), against 30 aimed for and 60 at most. The search_tran bench still starts after the mismatch samples, but it now runs its trial codes beside the search and takes its divided clock without the 2 GHz sampler, so it takes about 9 minutes instead of 18 (38 minutes for the run of 89420d8).
    * - 20
      - A 0.6 pF off-state with 0.3 pF elsewhere put C(0) at 0.9 pF, 2.50 GHz at code 0.
      - high
