@@ -41,13 +41,17 @@ def test_band_search_bench(tmp_path):
     assert 4000 < values["ref_cycles"] <= 4200
 
 
-def test_cosim_deck():
+def run_cosim(deck):
     subprocess.run(["make", "-f", "mk/logic.mk", "rtl"], check=True, cwd=ROOT)
-    run = subprocess.run([require("ngspice"), "-b", str(COSIM_DECK)], capture_output=True,
+    run = subprocess.run([require("ngspice"), "-b", str(deck)], capture_output=True,
                          text=True, cwd=ROOT, timeout=600)
     print(run.stdout[-2000:])
     assert run.returncode == 0
-    values = figures(run.stdout)
+    return figures(run.stdout)
+
+
+def test_cosim_deck():
+    values = run_cosim(COSIM_DECK)
 
     # Start is sampled on the reference edge at 125 ns.
     assert 125.0 < values["busy_rise_ns"] < 126.0
@@ -60,12 +64,7 @@ def test_cosim_deck():
 
 
 def test_cosim_reset_with_divided_clock_held():
-    subprocess.run(["make", "-f", "mk/logic.mk", "rtl"], check=True, cwd=ROOT)
-    run = subprocess.run([require("ngspice"), "-b", str(HELD_DIV_DECK)], capture_output=True,
-                         text=True, cwd=ROOT, timeout=600)
-    print(run.stdout[-2000:])
-    assert run.returncode == 0
-    values = figures(run.stdout)
+    values = run_cosim(HELD_DIV_DECK)
 
     # Start is sampled at 165 ns and the first collection ends 40 reference cycles later.
     assert 960.0 < values["first_decision_ns"] < 970.0

@@ -46,7 +46,7 @@ The core (both sections with their coupling stages and tail mirrors) is drawn as
 | out_ip, out_in, out_qp, out_qn | output | buffered I and Q, CML |
 | div2, div4, div8, div16 | output | CMOS divided clocks of Q |
 
-The band search takes clk_ref, rst_n, start, clk_div, window_log2[3:0] and target[12:0] (the expected count of both edges of div16 over 2^window_log2 reference cycles) and gives code[7:0], busy, done and error. start must not be raised before en, and the first window waits 20 reference cycles for the oscillator to start.
+The band search takes clk_ref, rst_n, start, clk_div, window_log2[3:0] and target[12:0] (the expected count of both edges of div16 over 2^window_log2 reference cycles) and gives code[7:0], busy, done and error. start must not be raised before en, and the first window waits 20 reference cycles for the oscillator to start. Every flop has an asynchronous reset. In an RTL or d_cosim simulation, rst_n must fall after time 0, because a level held low from time 0 gives the simulator no reset edge, and the falling-edge counter then stays unknown until div16 falls during reset.
 
 ## Results
 
