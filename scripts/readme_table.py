@@ -25,15 +25,28 @@ def schematic_ranges(path):
     return ranges
 
 
-def row_names(config):
-    """Row name of each row's about text, from a configuration and its includes."""
-    names = {}
+# Benches that simulate the whole macro or the core with the core extracted; other
+# transistor benches run on their blocks' own schematics.
+EXTRACTED = {"freq", "span", "startup", "amplitude", "mismatch", "power", "top", "search_tran", "core"}
+OTHER_SOURCES = {"model": "model", "search_model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
+
+
+def row_specs(config):
+    """Each row's spec entry by its about text, from a configuration and its includes."""
+    specs = {}
     data = tomllib.loads(pathlib.Path(config).read_text())
     for included in data.get("include", []):
-        names.update(row_names(included))
+        specs.update(row_specs(included))
     for spec in data.get("spec", []):
-        names[spec.get("about", spec["name"])] = spec["name"]
-    return names
+        specs[spec.get("about", spec["name"])] = spec
+    return specs
+
+
+def source(spec):
+    bench = spec["figure"].split(".", 1)[0]
+    if bench in OTHER_SOURCES:
+        return OTHER_SOURCES[bench]
+    return "extracted core" if bench in EXTRACTED else "schematic"
 
 
 def main(argv=None):
@@ -44,24 +57,29 @@ def main(argv=None):
     parser.add_argument("--schematic-words", default="", help="words that name that run")
     parser.add_argument("--config", default="signoff/pufquadlc.toml", help="the run's configuration, for its row names")
     parser.add_argument("--core", help="report.json of the drawn core's run, for its area and wiring")
-    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--readme", default="README.md", help="the file whose marked table is replaced")
     args = parser.parse_args(argv)
     run = pathlib.Path(args.run)
     try:
         lines = (run / "spec" / "table.md").read_text().strip().splitlines()
         if not lines or not lines[0].startswith("| Row |"):
             raise ValueError(f"{run}: not a signoff results table")
-        text = [f"Every figure below comes from {args.words}. Each row gives its worst value and the corner where it fell (Where). Every whole-macro row (frequency, span, start-up, amplitude and its recovery, mismatch, power, search and the main function) and the loop-gain rows were simulated with the core extracted, and the other rows on their blocks' own schematics; signoff labels each row 'on the schematic' because the blocks around the core stay schematics with estimated wire loads."]
+        text = [f"Every figure below comes from {args.words}. Each row gives its worst value and the corner where it fell (Where), and From says what was simulated: the whole macro or the core with the core extracted (the blocks around it on their schematics with estimated wire loads), a block's own schematic, the Python model, or the logic. signoff labels each transistor row 'on the schematic' because the blocks around the core stay schematics."]
+        specs = row_specs(args.config)
+        lines[0] += " From |"
+        lines[1] += "---|"
+        for index in range(2, len(lines)):
+            about = lines[index].split("|")[1].strip()
+            if about not in specs:
+                raise ValueError(f"table row '{about}' is no row of {args.config}")
+            lines[index] += f" {source(specs[about])} |"
         if args.schematic:
             ranges = schematic_ranges(args.schematic)
-            names = row_names(args.config)
             lines[0] += " Schematic |"
             lines[1] += "---|"
             for index in range(2, len(lines)):
                 about = lines[index].split("|")[1].strip()
-                if about not in names:
-                    raise ValueError(f"table row '{about}' is no row of {args.config}")
-                low, high = ranges.get(names[about], (None, None))
+                low, high = ranges.get(specs[about]["name"], (None, None))
                 cell = "" if low is None else (f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}")
                 lines[index] += f" {cell} |"
             text.append(f"The Schematic column gives the least and greatest value of the same row on the schematic core, from {args.schematic_words}.")
