@@ -12,11 +12,12 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import trim as trim_procedure  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 EN_TIME = 5e-9
 EDGE = 0.2e-9
 CODE_1P65 = 90  # near 1.65 GHz at tt, vtune mid-range
