@@ -385,6 +385,16 @@ def bench_top(env, args):
     emit("div_ratio", f_q / f_div)
 
 
+def bench_point(env, args):
+    """One sweep point: code 127, vtune at mid-supply, default trim."""
+    text = deck(env, [(0.0, state(127, env["vdd"] / 2))], args.settle, TANK, name="point")
+    time, i_wave, q_wave, _ = differential(run(env, text, "point"), TANK)
+    stop = args.settle
+    emit("f_ghz", settled_frequency(time, i_wave, stop, args.window, 1e-3 * 1.4e9) / 1e9)
+    emit("i_lead_deg", measure.lead_deg(time, i_wave, q_wave, stop - args.window, stop))
+    emit("amp_vpk", measure.settled(time, i_wave, stop, args.window))
+
+
 def search_lines(env, target, window_log2, start):
     """The band search RTL in d_cosim between the reference clock, div16 and the code pins."""
     image = ROOT / "build" / "rtl" / "band_search.vvp"
@@ -509,6 +519,7 @@ BENCHES = {
     "mismatch": bench_mismatch,
     "power": bench_power,
     "top": bench_top,
+    "point": bench_point,
 }
 
 
