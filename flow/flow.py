@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""The band search through the kit's stock OpenROAD flow on sky130hd, with its violations and worst slack."""
-
 import argparse
 import json
 import math
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 import time
@@ -117,6 +116,17 @@ def step(command, log, env):
         raise FlowError(f"{' '.join(command[:3])} ... exited {result.returncode}, see {log}")
 
 
+def single_thread_runset(flow_home, work):
+    """A run-time copy of the platform's DRC runset on one thread, because the machine is shared."""
+    stock = pathlib.Path(flow_home) / "platforms" / PLATFORM / "drc" / f"{PLATFORM}.lydrc"
+    text = read(stock)
+    if text.count("threads(4)") != 1:
+        raise FlowError(f"{stock}: no single threads(4) line to replace")
+    copy = work / f"{PLATFORM}_one_thread.lydrc"
+    copy.write_text(text.replace("threads(4)", "threads(1)"))
+    return copy
+
+
 def run_flow(work, cores):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.environ.get("PDK_ROOT"):
@@ -126,7 +136,7 @@ def run_flow(work, cores):
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
             f"PROJECT_ROOT={ROOT}", f"NUM_CORES={cores}"]
     step(make + ["finish"], work / "finish.log", env)
-    step(make + ["drc"], work / "drc.log", env)
+    step(make + ["drc", f"KLAYOUT_DRC_FILE={single_thread_runset(flow_home, work)}"], work / "drc.log", env)
     step(make + ["run", f"RUN_SCRIPT={FLOW / 'report.tcl'}", "RUN_LOG_NAME_STEM=7_timing"], work / "timing.log", env)
 
 
@@ -145,7 +155,8 @@ def judge(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Run the band search through the stock OpenROAD flow on sky130hd and print its violations and worst slack.")
     parser.add_argument("--work", type=pathlib.Path, help="flow folder, emptied first (default $SIGNOFF_DIR/orfs or build/flow)")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--reports-only", action="store_true", help="judge the reports of an earlier run")
@@ -159,10 +170,10 @@ def main(argv=None):
     try:
         if not args.reports_only:
             if args.work.exists():
-                subprocess.run(["rm", "-rf", str(args.work)], check=True)
+                shutil.rmtree(args.work)
             run_flow(args.work, args.cores)
         counts, slacks = judge(args.work)
-    except (FlowError, OSError, subprocess.CalledProcessError) as error:
+    except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 

@@ -125,6 +125,8 @@ def document(folder):
         "",
         "The frequency, the I/Q lead and the amplitude are transistor figures from one transient of 220 ns per point (benches/macro.py point). "
         "The core is its schematic in these runs, because C_h is a device of the drawn core, so the core's extracted wiring is absent and the frequencies read higher than the signed-off ones at the same code. "
+        "The trim stays at 8 for every point, whereas the amplitude rows are judged at the trim that the amplitude procedure chooses per process (15 at ss), "
+        "so an amplitude here shows the sensitivity and is not held to the 0.55 to 1.1 V window. "
         "Phase noise is the model's Leeson-type estimate, not a simulation of noise in the oscillator.",
         "",
         f"The runs were read on {datetime.date.today().isoformat()}.",
