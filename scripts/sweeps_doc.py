@@ -13,8 +13,8 @@ POINT_FIGURES = ("f_ghz", "i_lead_deg", "amp_vpk")
 MODEL_FIGURE = "pn_1m_dbc"
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 SWEEPS = {
-    "ch": {"title": "Coupling capacitance", "column": "C_h (fF)", "target": "sweep-ch"},
-    "q": {"title": "Coil Q", "column": "Q", "target": "sweep-q"},
+    "ch": {"title": "Coupling capacitance", "column": "C_h (fF)", "target": "sweep-ch", "unit": " fF", "symbol": "C_h"},
+    "q": {"title": "Coil Q", "column": "Q", "target": "sweep-q", "unit": "", "symbol": "Q"},
 }
 
 
@@ -95,14 +95,27 @@ def sweep_section(sweep, rows, command):
             f"{cell(point, 'i_lead_deg', 2)} | {cell(point, 'amp_vpk', 3)} | {cell(model, MODEL_FIGURE, 1) or row['model_error']} |"
         )
     lines.append("")
+    for corner in CORNERS:
+        done = [row for row in rows if row["corner"] == corner and row["point"]]
+        if len(done) < 2:
+            continue
+        first, last = done[0], done[-1]
+        lines.append(
+            f"- At {corner}, as {words['symbol']} goes from {first['value']:g} to {last['value']:g}{words['unit']}, the frequency goes from {first['point']['f_ghz']:.4f} to "
+            f"{last['point']['f_ghz']:.4f} GHz, the phase by which I leads Q from {first['point']['i_lead_deg']:.2f} to {last['point']['i_lead_deg']:.2f} deg "
+            f"and the amplitude from {first['point']['amp_vpk']:.3f} to {last['point']['amp_vpk']:.3f} V."
+        )
+    lines.append("")
     failures = [row for row in rows if row["point_error"] and row["point_error"] != "not run"]
     failures += [row for row in rows if row["model_error"] and row["model_error"] != "not run"]
     if failures:
         lines += ["The following runs failed, and their figures are missing from the table:", ""]
         lines += [f"- {row['name']} at {row['corner']}: {row['point_error'] or row['model_error']}" for row in failures]
         lines.append("")
-    if any(row["model_error"] == "not run" for row in rows):
-        lines += ["The phase-noise column reads 'not run' where the model bench was not part of the sweep run.", ""]
+    if all(row["model_error"] == "not run" for row in rows):
+        lines += ["The model bench was not part of this run, so the phase-noise column reads 'not run'.", ""]
+    elif any(row["model_error"] == "not run" for row in rows):
+        lines += ["The phase-noise column reads 'not run' where the model bench was not part of the run.", ""]
     return lines
 
 
