@@ -2,6 +2,7 @@ current_design band_search
 
 # CLOCKS
 create_clock -name clk_ref -period 20.0 [get_ports clk_ref]
+# 150 MHz is div16 of 2.4 GHz, above the macro's fastest corner (2.22 GHz at code 0)
 create_clock -name clk_div -period 6.667 [get_ports clk_div]
 set_clock_uncertainty 0.1 [all_clocks]
 
