@@ -1,0 +1,155 @@
+import numpy as np
+
+from .spice import ModelError, deck, parallel, read_table, run
+
+BITS = 8
+TANK_WIRE_F = 40e-15  # top-level estimate on each tank node
+
+
+def bias_lines(suffix=""):
+    """The macro's own bias block on a 100 uA bench reference."""
+    return [
+        f"iref{suffix} vdd iref{suffix} 100u",
+        f"rref{suffix} vdd iref{suffix} 1meg",
+        f"xbias{suffix} iref{suffix} vdd nbias{suffix} vbn{suffix} vbc{suffix} vsw{suffix} vvar{suffix} vdd 0 qlc_bias",
+    ]
+
+
+def code_pins(code):
+    return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(BITS))
+
+
+# BANK
+
+def bank_admittance(env, frequencies, header=None, name="bank"):
+    """Differential admittance of the coil, and of the bank at code 0 and with each bit alone on.
+
+    Returns the frequencies, the coil's complex admittance and, per code in (0, 1, 2, ..., 128),
+    the bank's conductance (S) and capacitance (F).
+    """
+    codes = [0] + [1 << bit for bit in range(BITS)]
+    body = ["vdd vdd 0 {vdd}"] + bias_lines()
+    for code in codes:
+        body += [
+            f"vp{code} p{code} 0 dc {{vdd-0.9}} ac 0.5",
+            f"vn{code} n{code} 0 dc {{vdd-0.9}} ac -0.5",
+            f"xbank{code} p{code} n{code} {code_pins(code)} vsw vdd 0 qlc_bank",
+        ]
+    body += [
+        "vpl pl 0 dc 0 ac 0.5",
+        "vnl nl 0 dc 0 ac -0.5",
+        "xcoil pl nl qlc_coil",
+    ]
+    control = [f"ac lin {len(frequencies)} {frequencies[0]:.6g} {frequencies[-1]:.6g}", "let w = 2*pi*real(frequency)"]
+    control += ["let ycoil = (i(vnl) - i(vpl))/2", "let gcoil = real(ycoil)", "let bcoil = imag(ycoil)"]
+    names = ["gcoil", "bcoil"]
+    for code in codes:
+        control += [
+            f"let y{code} = (i(vn{code}) - i(vp{code}))/2",
+            f"let g{code} = real(y{code})",
+            f"let cap{code} = imag(y{code})/w",
+        ]
+        names += [f"g{code}", f"cap{code}"]
+    control.append(f"wrdata {name}.dat " + " ".join(names))
+    run(env, name, deck(env, "model bank admittance per bit", body, control, header=header))
+    table = read_table(env["dir"] / f"{name}.dat", names)
+    coil = table["gcoil"] + 1j * table["bcoil"]
+    return table["frequency"], coil, {code: (table[f"g{code}"], table[f"cap{code}"]) for code in codes}
+
+
+# LARGE-SIGNAL DRIVES
+
+def _driven_run(env, name, title, body, sensors, stop, step, header=None):
+    """One transient with every instance driven from t = 0; returns time and the sensed currents."""
+    vectors = [f"i(v{sensor})" for sensor in sensors]
+    control = [
+        "save " + " ".join(f"v{sensor}#branch" for sensor in sensors),
+        f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
+    ]
+    control += [f"let s_{sensor} = i(v{sensor})" for sensor in sensors]
+    control.append(f"wrdata {name}.dat " + " ".join(f"s_{sensor}" for sensor in sensors))
+    run(env, name, deck(env, title, ["vdd vdd 0 {vdd}"] + body, control, header=header))
+    table = read_table(env["dir"] / f"{name}.dat", [f"s_{sensor}" for sensor in sensors])
+    return table["time"], {sensor: table[f"s_{sensor}"] for sensor in sensors}
+
+
+# VARACTOR
+
+def varactor_admittance(env, vtunes, amplitudes, frequency, header=None, name="varactor"):
+    """Fundamental (G, C) of the varactor pair at each vtune and differential peak amplitude.
+
+    The internal nodes keep the charge of their operating point for the few periods simulated,
+    as they do in the oscillator, whose bias resistors are 100 kohm.
+    """
+    from .tank import fundamental
+
+    body = bias_lines()
+    cases = []
+    for index_v, vtune in enumerate(vtunes):
+        body.append(f"vt{index_v} vt{index_v} 0 {vtune:.4g}")
+        for index_a, amplitude in enumerate(amplitudes):
+            tag = f"{index_v}_{index_a}"
+            body += [
+                f"vp{tag} p{tag} 0 sin({{vdd-0.8}} {amplitude / 2:.4g} {frequency:.6g})",
+                f"vn{tag} n{tag} 0 sin({{vdd-0.8}} {-amplitude / 2:.4g} {frequency:.6g})",
+                f"xvar{tag} p{tag} n{tag} vt{index_v} vvar 0 qlc_varactor",
+            ]
+            cases.append((vtune, amplitude, tag))
+    sensors = [f"{side}{tag}" for _, _, tag in cases for side in ("p", "n")]
+    period = 1.0 / frequency
+    time, currents = _driven_run(env, name, "model varactor large signal", body, sensors, 6 * period, period / 200, header)
+    result = {}
+    for vtune, amplitude, tag in cases:
+        # current drawn differentially from the drive
+        drawn = (currents[f"n{tag}"] - currents[f"p{tag}"]) / 2
+        result[(vtune, amplitude)] = fundamental(time, drawn, frequency, amplitude, 2 * period, 6 * period)
+    return result
+
+
+# CORE AND BUFFERS
+
+def core_admittance(env, cases, header=None, name="core", settle=10e-9, periods=6):
+    """Fundamental (G, C) of core section I with its buffer and wires, tanks driven in quadrature.
+
+    cases holds dicts of amplitude, frequency, code (for the tail legs on code6 and code7), trim
+    and quadrature (False holds tank Q still, so that the coupling's share can be taken apart).
+    The tank's common mode floats, set by the PMOS pair as in the oscillator. Each case is a deck
+    of its own, because cases in one deck share the smallest time step and run several times
+    slower. Returns (G, C) and the core's supply current for each case, in order.
+    """
+    indexed = list(enumerate(cases))
+    return parallel(lambda item: _core_case(env, item[1], header, f"{name}_{item[0]}", settle, periods), indexed)
+
+
+def _core_case(env, case, header, name, settle, periods):
+    from .tank import fundamental
+
+    code, trim = case["code"], case["trim"]
+    trim_pins = " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(4))
+    leg_pins = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in (6, 7))
+    amplitude, frequency = case["amplitude"], case["frequency"]
+    q_amplitude = amplitude if case.get("quadrature", True) else 0.0
+    body = bias_lines() + [
+        "vcore vdd vc 0",
+        f"xcore ip in qp qn {trim_pins} {leg_pins} nbias vbn vbc vc 0 qlc_core",
+        "vsp ip tp 0",
+        "vsn in tn 0",
+        f"vdi tp tn sin(0 {amplitude:.4g} {frequency:.6g})",
+        f"vdq qp qn sin(0 {q_amplitude:.4g} {frequency:.6g} 0 0 -90)",
+        "xbufi ip in oip oin nbias vdd 0 qlc_cmlbuf",
+        "xbufq qp qn oqp oqn nbias vdd 0 qlc_cmlbuf",
+    ]
+    for node in ("ip", "in", "qp", "qn"):
+        body.append(f"cw{node} {node} 0 {TANK_WIRE_F:g}")
+    # lane input and wire on each buffer output
+    for node in ("oip", "oin", "oqp", "oqn"):
+        body.append(f"cl{node} {node} 0 70f")
+    stop = settle + periods / frequency
+    time, currents = _driven_run(env, name, "model core and buffers driven in quadrature", body,
+                                 ["sp", "sn", "core"], stop, 1.0 / (200 * frequency), header)
+    # the sensed currents flow from the core, buffer and wires into the tank side
+    drawn = (currents["sn"] - currents["sp"]) / 2
+    admittance = fundamental(time, drawn, frequency, amplitude, settle, stop)
+    keep = time >= settle
+    supply = float(np.trapezoid(currents["core"][keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+    return admittance, supply
