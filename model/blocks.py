@@ -1,6 +1,6 @@
 import numpy as np
 
-from .spice import ModelError, deck, parallel, read_table, run
+from .spice import ModelError, deck, parallel, read_table, read_values, run
 
 BITS = 8
 TANK_WIRE_F = 40e-15  # top-level estimate on each tank node
@@ -153,3 +153,81 @@ def _core_case(env, case, header, name, settle, periods):
     keep = time >= settle
     supply = float(np.trapezoid(currents["core"][keep], time[keep]) / (time[keep][-1] - time[keep][0]))
     return admittance, supply
+
+
+# NOISE
+
+def _noise_checks():
+    """A kit poly resistor of each kind and an nfet, each driven by its own test current.
+
+    Their .noise must give 4kTR for the resistors and about 4kT gamma gm for the nfet, or the
+    noise factor would leave out the coupling's R_b and the devices.
+    """
+    body = [
+        "ihigh 0 rh dc 0 ac 1",
+        "xrh rh 0 0 sky130_fd_pr__res_high_po w=0.35 l=10",
+        "igen 0 rg dc 0 ac 1",
+        "xrg rg 0 sky130_fd_pr__res_generic_po w=1 l=6.5",
+        "vgate g 0 0.9",
+        "vdrain dsup 0 0.9",
+        "ldrain dsup d 1",
+        "inf 0 d dc 0 ac 1",
+        "xmn d g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    ]
+    control = []
+    names = []
+    for node, source in (("rh", "ihigh"), ("rg", "igen"), ("d", "inf")):
+        control += [
+            "ac lin 1 1e8 1e8",
+            f"let z_{node} = mag(v({node}))",
+            f"echo \"impedance_{node} = $&z_{node}\"",
+            f"noise v({node}) {source} lin 2 1e8 1.1e8",
+            "setplot previous",
+            f"let n_{node} = onoise_spectrum[0]^2",
+            f"echo \"noise_{node} = $&n_{node}\"",
+        ]
+        names += [f"noise_{node}", f"impedance_{node}"]
+    return body, control, names
+
+
+def noise_density(env, code, vtune, trim, frequency, header=None, name="noise"):
+    """Noise at tank I from .noise of both tanks with the core, bias and buffers at their operating point.
+
+    Returns the echoed values: tank_impedance in ohm and tank_noise_v2 in V^2/Hz at the frequency,
+    and the checks of the kit's noise sources. The equivalent noise current is the output noise over the transimpedance from a test
+    current at the same nodes, so it holds whether or not the biased core outweighs the tank's loss.
+    """
+    trim_pins = " ".join("vdd" if (trim >> bit) & 1 else "0" for bit in range(4))
+    leg_pins = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in (6, 7))
+    body = ["vdd vdd 0 {vdd}"] + bias_lines() + [
+        f"vtune vtune 0 {vtune:.4g}",
+        f"xcore ip in qp qn {trim_pins} {leg_pins} nbias vbn vbc vdd 0 qlc_core",
+    ]
+    for tank_name, p, n in (("i", "ip", "in"), ("q", "qp", "qn")):
+        body += [
+            f"xcoil{tank_name} {p} {n} qlc_coil",
+            f"xbank{tank_name} {p} {n} {code_pins(code)} vsw vdd 0 qlc_bank",
+            f"xvar{tank_name} {p} {n} vtune vvar 0 qlc_varactor",
+            f"xbuf{tank_name} {p} {n} o{p} o{n} nbias vdd 0 qlc_cmlbuf",
+            f"cw{p} {p} 0 {TANK_WIRE_F:g}",
+            f"cw{n} {n} 0 {TANK_WIRE_F:g}",
+            f"cl{p} o{p} 0 70f",
+            f"cl{n} o{n} 0 70f",
+        ]
+    body.append("itest in ip dc 0 ac 1")
+    check_body, check_control, check_names = _noise_checks()
+    body += check_body
+    low, high = 0.995 * frequency, 1.005 * frequency
+    control = [
+        "op",
+        f"ac lin 3 {low:.6g} {high:.6g}",
+        "let z = mag(v(ip) - v(in))",
+        "let zmid = z[1]",
+        "echo \"tank_impedance = $&zmid\"",
+        f"noise v(ip, in) itest lin 3 {low:.6g} {high:.6g}",
+        "setplot previous",
+        "let vmid = onoise_spectrum[1]^2",
+        "echo \"tank_noise_v2 = $&vmid\"",
+    ] + check_control
+    output = run(env, name, deck(env, "model noise of the tanks and core at the operating point", body, control, header=header))
+    return read_values(output, ["tank_impedance", "tank_noise_v2"] + check_names)
