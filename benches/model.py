@@ -2,7 +2,6 @@
 """The pufquadlc model at one corner against the same corner's transistors: frequency agreement and phase noise."""
 
 import argparse
-import math
 import pathlib
 import sys
 import threading
@@ -91,11 +90,13 @@ def main(argv=None):
         # AGREEMENT
         predicted = {code: oscillator.solve(code, vtune)[0] for code, vtune in check_points(vdd)}
         for code, vtune in check_points(vdd):
-            f_model = predicted[code]
+            f_model, a_model = oscillator.solve(code, vtune)
             f_tran, a_tran = reference[code]
+            conductance, _ = oscillator.loaded(code, vtune, a_model, f_model)
+            limit = tank.current_limited_amplitude(oscillator.core.tail_current(code), 1 / conductance)
             print(f"# code {code}, vtune {vtune:.2f} V: model {f_model / 1e9:.5f} GHz, transistors {f_tran / 1e9:.5f} GHz "
-                  f"({100 * (f_model - f_tran) / f_tran:+.2f}%); amplitude model {oscillator.solve(code, vtune)[1]:.3f} V, "
-                  f"transistors {a_tran:.3f} V")
+                  f"({100 * (f_model - f_tran) / f_tran:+.2f}%); amplitude model {a_model:.3f} V "
+                  f"((4/pi) I_tail Rp {limit:.3f} V), transistors {a_tran:.3f} V")
         error, worst = tank.worst_error_pct(predicted, {code: value[0] for code, value in reference.items()})
         reversed_codes = tank.reversals(tables[vdd / 2])
         if reversed_codes:

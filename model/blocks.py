@@ -1,6 +1,6 @@
 import numpy as np
 
-from .spice import ModelError, deck, parallel, read_table, read_values, run
+from .spice import deck, parallel, read_table, read_values, run
 
 BITS = 8
 TANK_WIRE_F = 40e-15  # top-level estimate on each tank node
