@@ -53,16 +53,32 @@ def main(argv=None):
     parser.add_argument("--hold", type=float, default=120e-9, help="transistor run: time in each later state")
     parser.add_argument("--window", type=float, default=20e-9, help="transistor run: measurement window")
     parser.add_argument("--tmax", default="10p", help="transistor run: largest time step")
+    parser.add_argument("--estimate-only", action="store_true",
+                        help="print the phase-noise estimate alone, with no transistor run (sweeps)")
+    parser.add_argument("--trim", type=int, help="use this trim instead of the one the procedure chooses")
     args = parser.parse_args(argv)
     try:
         env = model.corner_env()
         vdd = env["vdd"]
 
         # TRIM AT 1.8 V AND 27 C
-        trim, trim_table = model.choose_trim(env)
-        print(f"# model trim table at 1.8 V, 27 C (trim: A at code 0, code 255 in V): "
-              + ", ".join(f"{code}: {a0:.4f}, {a255:.4f}" for code, (a0, a255) in trim_table.items())
-              + f"; chosen trim {trim}")
+        if args.trim is None:
+            trim, trim_table = model.choose_trim(env)
+            print(f"# model trim table at 1.8 V, 27 C (trim: A at code 0, code 255 in V): "
+                  + ", ".join(f"{code}: {a0:.4f}, {a255:.4f}" for code, (a0, a255) in trim_table.items())
+                  + f"; chosen trim {trim}")
+        else:
+            trim = args.trim
+            print(f"# trim {trim}, given")
+
+        if args.estimate_only:
+            oscillator, _ = model.corner_model(env, [vdd / 2], trim)
+            noise = model.phase_noise(env, [1e6], CARRIER, oscillator=oscillator)
+            print(f"# phase noise estimate (Leeson, from .noise at the operating point): code {noise['code']} at "
+                  f"{noise['frequency'] / 1e9:.4f} GHz, {noise['amplitude']:.3f} V peak, loaded Q {noise['loaded_q']:.2f}, "
+                  f"noise factor {noise['noise_factor']:.2f}")
+            measure.report("pn_1m_dbc", float(noise["dbc_hz"][0]))
+            return 0
 
         # TRANSISTORS, BESIDE THE MODEL'S BLOCKS
         reference = {}

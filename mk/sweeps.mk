@@ -3,7 +3,7 @@
 # corners side by side: about 12 minutes per sweep on two cores.
 SWEEP_CONFIG := signoff/sweeps/pufquadlc-sweeps.toml
 SWEEP_CORNERS := tt,ss_hot
-SWEEP_BENCHES := point
+SWEEP_BENCHES := point model
 SWEEP_CH := ch_w3 ch_w4 ch_w5 ch_w6 ch_w7
 SWEEP_Q := q8 q10 q12 q14 q16
 

@@ -31,7 +31,7 @@ TRIM_FREQUENCIES = {0: 2.05e9, 255: 1.25e9}
 
 
 def _trim_procedure():
-    spec = importlib.util.spec_from_file_location("trim", ROOT / "benches" / "trim.py")
+    spec = importlib.util.spec_from_file_location("trim", ROOT / "scripts" / "trim.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
