@@ -31,7 +31,7 @@ define run_sweep
 	@for point in $(2); do \
 	  echo "== $$point"; \
 	  signoff sim $(SWEEP_CONFIG) $(SWEEP_BENCHES) -D point=$$point --corner $(SWEEP_CORNERS) -j 2 \
-	    --out build/sweeps/$(1)/$$point > build/sweeps/$(1)/$$point.log 2>&1 || echo "$$point failed"; \
+	    --out build/sweeps/$(1)/$$point > build/sweeps/$(1)/$$point.log 2>&1 || echo "$$point: signoff sim exit non-zero, also given by a row missed at the point"; \
 	  grep -E "^point|^model" build/sweeps/$(1)/$$point.log || true; \
 	done
 	$(PYTHON) scripts/sweeps_doc.py build/sweeps

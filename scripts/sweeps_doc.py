@@ -140,7 +140,9 @@ def document(folder):
         "The core is its schematic in these runs, because C_h is a device of the drawn core, so the core's extracted wiring is absent and the frequencies read higher than the signed-off ones at the same code. "
         "The trim stays at 8 for every point, whereas the amplitude rows are judged at the trim that the amplitude procedure chooses per process (15 at ss), "
         "so an amplitude here shows the sensitivity and is not held to the 0.55 to 1.1 V window. "
-        "Phase noise is the model's Leeson-type estimate, not a simulation of noise in the oscillator.",
+        "Phase noise is the model's Leeson-type estimate, not a simulation of noise in the oscillator. "
+        "It is taken at 1 MHz from 1.90 GHz, at the code nearest 1.90 GHz with vtune at vdd/2 and at the same trim 8 (benches/model.py --estimate-only), "
+        "so a point where it fails is one where the model finds no oscillation at that code, not at code 127.",
         "",
         f"The runs were read on {datetime.date.today().isoformat()}.",
         "",
