@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "band_search.sv"
 BENCH = ROOT / "tests" / "logic" / "band_search_tb.sv"
+TANK_TABLE = ROOT / "tests" / "cases" / "tank_table.txt"
 COSIM_DECK = ROOT / "tests" / "cases" / "cosim_band_search.sp"
 HELD_DIV_DECK = ROOT / "tests" / "cases" / "cosim_reset_held_div.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
@@ -25,8 +26,8 @@ def test_band_search_bench(tmp_path):
     image = tmp_path / "band_search_tb.vvp"
     subprocess.run([require("iverilog"), "-g2012", "-s", "band_search_tb", "-o", str(image),
                     str(RTL), str(BENCH)], check=True, cwd=ROOT)
-    run = subprocess.run([require("vvp"), "-n", str(image)], capture_output=True, text=True,
-                         cwd=ROOT, timeout=600)
+    run = subprocess.run([require("vvp"), "-n", str(image), f"+table={TANK_TABLE}"],
+                         capture_output=True, text=True, cwd=ROOT, timeout=600)
     print(run.stdout)
 
     summary = re.search(r"^(\d+) passed, (\d+) failed$", run.stdout, re.MULTILINE)
@@ -71,3 +72,20 @@ def test_cosim_reset_with_divided_clock_held():
     assert values["code7_v"] < 0.1
     assert values["busy_v"] > 1.7
     assert values["error_v"] < 0.1
+
+
+def test_band_search_bench_refuses_bad_table(tmp_path):
+    image = tmp_path / "band_search_tb.vvp"
+    subprocess.run([require("iverilog"), "-g2012", "-s", "band_search_tb", "-o", str(image),
+                    str(RTL), str(BENCH)], check=True, cwd=ROOT)
+    rows = TANK_TABLE.read_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(rows[:-1]) + "\n")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(rows).replace("100 ", "100 x", 1) + "\n")
+
+    for arguments in ([], [f"+table={tmp_path / 'missing.txt'}"], [f"+table={short}"], [f"+table={garbled}"]):
+        run = subprocess.run([require("vvp"), "-n", str(image)] + arguments, capture_output=True,
+                             text=True, cwd=ROOT, timeout=60)
+        assert run.returncode != 0, arguments
+        assert "failures = " not in run.stdout

@@ -3,17 +3,22 @@
 module band_search_tb;
 
     localparam real REF_PERIOD = 20.0;  // ns, 50 MHz
-    localparam real L_TANK     = 2.5e-9;
+    localparam real L_TANK     = 4.5e-9;
     localparam real PI         = 3.14159265358979;
     localparam int  MAX_CYCLES = 4200;
     localparam int  RUN_LIMIT  = 6000;
+
+    // Widest tuning range that the freq bench has shown at any corner and vtune end.
+    localparam real F_WIDEST_TOP    = 2.22e9;
+    localparam real F_WIDEST_BOTTOM = 1.13e9;
 
     localparam int OSC_RUNNING = 0;
     localparam int OSC_WITH_EN = 1;
     localparam int OSC_NEVER   = 2;
 
+    // Reset is asserted by an edge after time 0, because a level held from time 0 gives no reset edge.
     logic        clk_ref = 1'b0;
-    logic        rst_n;
+    logic        rst_n = 1'b1;
     logic        start = 1'b0;
     logic        clk_div = 1'b0;
     logic [3:0]  window_log2 = 4'd9;
@@ -32,7 +37,8 @@ module band_search_tb;
     always #(REF_PERIOD / 2.0) clk_ref = ~clk_ref;
 
     // BEHAVIOURAL OSCILLATOR AND DIVIDER
-    real freq [0:255];                  // Hz, tank frequency per code
+    real freq [0:255];                  // Hz, tank frequency per code, as the oscillator runs
+    real model_freq [0:255];            // Hz, the model's tuning table
     bit  osc_on = 1'b0;
     bit  osc_running = 1'b0;
     real osc_first_edge = 0.0;          // ns after osc_on
@@ -58,6 +64,37 @@ module band_search_tb;
     end
 
     // TANK TABLES
+    // Lines of "code frequency_hz", code 0 first; lines starting with # are comments.
+    task automatic load_table(input string path);
+        int    fd, read_code, rows;
+        real   value;
+        string line;
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "table %s: cannot open", path);
+        rows = 0;
+        while ($fgets(line, fd) > 0) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+                continue;
+            if ($sscanf(line, "%d %f", read_code, value) != 2)
+                $fatal(1, "table %s: unreadable line: %s", path, line);
+            if (rows > 255 || read_code != rows)
+                $fatal(1, "table %s: code %0d where code %0d was expected", path, read_code, rows);
+            if (!(value > 1.0e8 && value < 1.0e10))
+                $fatal(1, "table %s: code %0d has frequency %e Hz", path, read_code, value);
+            model_freq[rows] = value;
+            rows++;
+        end
+        $fclose(fd);
+        if (rows != 256)
+            $fatal(1, "table %s: %0d codes, 256 expected", path, rows);
+    endtask
+
+    task automatic use_model_table();
+        for (int c = 0; c < 256; c++)
+            freq[c] = model_freq[c];
+    endtask
+
     // C(code) = C0 + code * dC on a fixed coil.
     task automatic table_by_ends(input real f_first, input real f_last);
         real c_first, c_last, c_step;
@@ -106,6 +143,15 @@ module band_search_tb;
         return best;
     endfunction
 
+    function automatic int lowest_count(input int log2_window);
+        real lowest;
+        lowest = exact_count(0, log2_window);
+        for (int c = 1; c < 256; c++)
+            if (exact_count(c, log2_window) < lowest)
+                lowest = exact_count(c, log2_window);
+        return $rtoi(lowest);
+    endfunction
+
     function automatic real div_period(input int c);
         return 16.0e9 / freq[c];
     endfunction
@@ -131,9 +177,6 @@ module band_search_tb;
     int passed = 0;
     int failed = 0;
     int max_cycles = 0;
-    int sweep_total = 0;
-    int sweep_misses = 0;
-    int sweep_worst = 0;
 
     task automatic record(input string name, input bit ok, input string detail);
         if (ok) begin
@@ -181,6 +224,7 @@ module band_search_tb;
             osc_on = 1'b1;
         end
 
+        // Cycles count from the edge that samples start to the edge at which done or error is seen.
         cycles = 0;
         while (cycles < RUN_LIMIT) begin
             @(posedge clk_ref);
@@ -219,6 +263,20 @@ module band_search_tb;
                exact_count(result, log2_window), cycles, ended_done, ended_error));
     endtask
 
+    // Search expected to keep every bit, so it ends at code 255 on the longest path.
+    task automatic expect_longest(input string name, input real first_edge);
+        int result, cycles, target_count;
+        bit ended_done, ended_error, ended_busy;
+        target_count = lowest_count(9) - 1;
+        run_search(target_count, 9, OSC_RUNNING, first_edge, -1,
+                   result, cycles, ended_done, ended_error, ended_busy);
+        if (cycles > max_cycles)
+            max_cycles = cycles;
+        record(name, ended_done && !ended_error && result == 255 && cycles <= MAX_CYCLES,
+               $sformatf("target %0d first edge %.3f ns result %0d cycles %0d done %0b error %0b",
+                         target_count, first_edge, result, cycles, ended_done, ended_error));
+    endtask
+
     // Search expected to stop with error high and done low.
     task automatic expect_error(input string name, input int target_count, input int osc_mode,
                                 input int stop_cycle);
@@ -231,13 +289,49 @@ module band_search_tb;
                          stop_cycle, cycles, result, ended_done, ended_error, ended_busy));
     endtask
 
+    // TARGET LIST
+    // Lines of "target_count first_edge_ns"; each search is printed for the caller to judge.
+    task automatic run_list(input string path);
+        int    fd, target_count, result, cycles, searches;
+        real   first_edge;
+        bit    ended_done, ended_error, ended_busy;
+        string line;
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "targets %s: cannot open", path);
+        searches = 0;
+        while ($fgets(line, fd) > 0) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+                continue;
+            if ($sscanf(line, "%d %f", target_count, first_edge) != 2)
+                $fatal(1, "targets %s: unreadable line: %s", path, line);
+            if (target_count < 0 || target_count > 8191)
+                $fatal(1, "targets %s: target %0d does not fit 13 bits", path, target_count);
+            run_search(target_count, 9, OSC_RUNNING, first_edge, -1,
+                       result, cycles, ended_done, ended_error, ended_busy);
+            $display("search %0d target %0d first_edge_ns %.4f code %0d cycles %0d done %0b error %0b",
+                     searches, target_count, first_edge, result, cycles, ended_done, ended_error);
+            searches++;
+        end
+        $fclose(fd);
+        $display("searches = %0d", searches);
+        $display("unknown_outputs = %0d", unknown_outputs);
+    endtask
+
     // STIMULUS
     initial begin : cases
-        int  target_count, result, cycles, nearest, distance;
-        bit  ended_done, ended_error, ended_busy, was_busy;
-        real period, target_hz, count_scale;
+        int    target_count, result, cycles, nearest;
+        bit    ended_done, ended_error, ended_busy, was_busy;
+        real   period, target_hz, count_scale;
+        string table_path, targets_path;
+
+        if (!$value$plusargs("table=%s", table_path))
+            $fatal(1, "no tuning table: give +table=FILE");
+        load_table(table_path);
+        use_model_table();
 
         // RESET
+        #2;
         rst_n = 1'b0;
         #1;
         reset_applied = 1'b1;
@@ -249,7 +343,11 @@ module band_search_tb;
         record("reset_release", !outputs_unknown() && code == 8'd0 && !busy && !done && !error,
                $sformatf("after release: code %b busy %b done %b error %b", code, busy, done, error));
 
-        table_by_ends(1.95e9, 1.38e9);
+        if ($value$plusargs("targets=%s", targets_path)) begin
+            run_list(targets_path);
+            $finish;
+        end
+
         target = count_for(1.65e9, 9);
         osc_first_edge = 2.0;
         osc_on = 1'b1;
@@ -269,15 +367,29 @@ module band_search_tb;
         #100;
         rst_n = 1'b1;
 
-        // NOMINAL TABLE
-        expect_near("tt_1400MHz", count_for(1.40e9, 9), 9, OSC_RUNNING, 1.0);
-        expect_near("tt_1500MHz", count_for(1.50e9, 9), 9, OSC_RUNNING, 4.0);
-        expect_near("tt_1650MHz", count_for(1.65e9, 9), 9, OSC_RUNNING, 7.0);
-        expect_near("tt_1800MHz", count_for(1.80e9, 9), 9, OSC_RUNNING, 2.5);
-        expect_near("tt_1900MHz", count_for(1.90e9, 9), 9, OSC_RUNNING, 5.5);
-        expect_near("tt_code0_edge", $rtoi(exact_count(0, 9)), 9, OSC_RUNNING, 3.0);
-        expect_near("tt_above_band", $rtoi(exact_count(0, 9)) + 40, 9, OSC_RUNNING, 3.0);
-        expect_near("tt_below_band", $rtoi(exact_count(255, 9)) - 40, 9, OSC_RUNNING, 3.0);
+        // MODEL TABLE
+        // Targets spread over the band, each with its own window phase.
+        for (int i = 0; i < 64; i++) begin
+            target_hz = 1.40e9 + 0.50e9 * (i + 0.5) / 64.0;
+            period = div_period(nearest_code(count_for(target_hz, 9), 9));
+            expect_near($sformatf("model_%0dMHz", $rtoi(target_hz / 1.0e6)), count_for(target_hz, 9), 9,
+                        OSC_RUNNING, 0.25 + (i * 0.618 - $floor(i * 0.618)) * period);
+        end
+        expect_near("model_code0_edge", $rtoi(exact_count(0, 9)), 9, OSC_RUNNING, 3.0);
+        expect_near("model_above_band", $rtoi(exact_count(0, 9)) + 40, 9, OSC_RUNNING, 3.0);
+        expect_near("model_below_band", $rtoi(exact_count(255, 9)) - 40, 9, OSC_RUNNING, 3.0);
+
+        // LONGEST PATH
+        // Every bit kept, so every window runs at the lowest frequencies; the phase sweep finds the
+        // slowest return of the window-done toggles.
+        period = div_period(255);
+        for (int phase = 0; phase < 64; phase++)
+            expect_longest($sformatf("longest_model_phase%0d", phase), 0.1 + phase * period / 64.0);
+
+        table_by_ends(F_WIDEST_TOP, F_WIDEST_BOTTOM);
+        period = div_period(255);
+        for (int phase = 0; phase < 32; phase++)
+            expect_longest($sformatf("longest_widest_phase%0d", phase), 0.1 + phase * period / 32.0);
 
         // STEP OF 1.1 COUNTS
         // Target just above code k + 1 and just below code k, at a major carry and elsewhere.
@@ -298,12 +410,12 @@ module band_search_tb;
             end
         end
 
-        // GATE PHASE SWEEP AT ODD TARGETS
+        // SYNCHRONISER PHASES AT ODD TARGETS
         table_by_step(250, 1401.0e6, 1.73e6);
         target_count = count_for(1400.43e6, 9);
         period = div_period(250);
         for (int phase = 0; phase < 32; phase++)
-            expect_near($sformatf("ff_odd_%0d_phase%0d", target_count, phase),
+            expect_near($sformatf("odd_%0d_phase%0d", target_count, phase),
                         target_count, 9, OSC_RUNNING, 0.25 + phase * period / 32.0);
 
         table_by_step(250, (1793 + 0.9) / count_scale, 1.1 / count_scale);
@@ -313,7 +425,7 @@ module band_search_tb;
                         1793, 9, OSC_RUNNING, 0.25 + phase * period / 16.0);
 
         // START WITH EN
-        table_by_ends(1.95e9, 1.38e9);
+        use_model_table();
         period = div_period(128);
         for (int phase = 0; phase < 4; phase++)
             expect_near($sformatf("start_with_en_phase%0d", phase),
@@ -333,36 +445,11 @@ module band_search_tb;
         expect_error("clk_div_stops_in_wait", count_for(1.65e9, 9), OSC_RUNNING, 538);
         expect_error("clk_div_stops_in_last_window", count_for(1.65e9, 9), OSC_RUNNING, 3900);
 
-        // TARGET SWEEP
-        // Listed, but not part of the pass count.
-        for (int i = 0; i < 64; i++) begin
-            target_hz = 1.38e9 + (1.95e9 - 1.38e9) * (i + 0.37) / 64.0;
-            target_count = count_for(target_hz, 9);
-            period = div_period(128);
-            run_search(target_count, 9, OSC_RUNNING, (i * 0.618 - $floor(i * 0.618)) * period, -1,
-                       result, cycles, ended_done, ended_error, ended_busy);
-            nearest = nearest_code(target_count, 9);
-            distance = result > nearest ? result - nearest : nearest - result;
-            sweep_total++;
-            if (cycles > max_cycles)
-                max_cycles = cycles;
-            if (distance > sweep_worst)
-                sweep_worst = distance;
-            if (!ended_done || distance > 1 || cycles > MAX_CYCLES) begin
-                sweep_misses++;
-                $display("SWEEP MISS target %0d nearest %0d result %0d cycles %0d", target_count, nearest,
-                         result, cycles);
-            end
-        end
-        $display("sweep: %0d targets, %0d misses, worst %0d codes", sweep_total, sweep_misses, sweep_worst);
-
         // SUMMARY
         $display("ref_cycles = %0d", max_cycles);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0 || unknown_outputs != 0)
-            $fatal(1, "band_search bench failed");
         $finish;
     end
 
