@@ -69,10 +69,13 @@ def model_table(workdir):
     vdd = os.environ.get("SIGNOFF_VDD")
     if not vdd:
         raise LogicError("not run by signoff: SIGNOFF_VDD unset")
-    env = model.corner_env()
-    table = check_table(model.tuning_table(env, float(vdd) / 2), "model.tuning_table")
     path = pathlib.Path(workdir) / "tuning_table.txt"
-    model.write_table(path, table)
+    try:
+        env = model.corner_env()
+        table = check_table(model.tuning_table(env, float(vdd) / 2), "model.tuning_table")
+        model.write_table(path, table)
+    except model.ModelError as error:
+        raise LogicError(f"model: {error}") from error
     if not np.allclose(read_table(path), table, rtol=1e-6):
         raise LogicError(f"{path}: the written table does not read back as the model's")
     return path, table
