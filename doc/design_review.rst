@@ -44,7 +44,7 @@ Plan review
      - One count at 512 cycles was coarser than the smallest bank step, so a search could end two codes off.
      - medium
      - Both edges of div16 are counted and a bit is kept while the count is at least the target.
-     - Icarus bench ``tests/logic/band_search_tb.sv``: 1.1-count steps at codes 127/128 and 200/201, target near either code, 16 start phases each. The model search over 64 targets is not yet built.
+     - Icarus bench ``tests/logic/band_search_tb.sv``: 1.1-count steps at codes 127/128 and 200/201, target near either code, 16 start phases each. ``search_model`` bench at every corner (signoff sim, 2026-12-23, on the model's tuning table at vdd/2): 64 targets over 1.40 to 1.90 GHz, the counts next to codes 127, 128 and 250 to 255 at 8 phases each, and the longest path at 16 phases, worst code_error 1 at every corner.
    * - 7
      - A stopped divided clock gave code 0 with done high.
      - low
@@ -142,7 +142,7 @@ The first cut on transistors was read block by block, and the blocks behind its 
      - The band search's cycle count was stated loosely (4,184 at most, 16 cycles of margin).
      - low
      - The plan states 4,184 at most.
-     - Not yet run: the logic bench that drives the longest path with the window's phase swept comes with the model. The Icarus bench counts 4,177 cycles a search at 512-cycle windows.
+     - ``logic`` bench (the testbench around the model's table at tt, signoff sim of 2026-12-23): every bit kept at 64 window phases on the model's table and at 32 phases on a table down to 1.13 GHz for the slowest window-done return, longest search 4,181 cycles, 0 failures. ``search_model`` at every corner: 4,177 to 4,180 cycles.
    * - 24
      - A large bit switching under oscillation quenched the tank; at ss_hot, loop gain near 1.2, it had regrown only to 0.296 V 70 ns after a 127 to 255 change.
      - high
@@ -217,3 +217,18 @@ Own findings
      - medium
      - The pair's output is AC-coupled into a first inverter held at its own trip point by a feedback resistor, the mirror is twice as wide, and a sleep leg on nbias turns the self-biased inverter off while the macro is disabled (doc/failures/c2c-duty-crossings.md).
      - ``c2c`` bench by ``signoff sim`` at the four corners and the five crossing corners, 2026-12-23: duty 0.484 to 0.516 at both frequencies, swing and current rows met. The crossing figures are in doc/crossings.md.
+   * - 33
+     - The model's amplitude reads 5 to 8% above the transistors, so the trim procedure on the model picks a lower trim than the amplitude bench on transistors: 4 against 8 at tt, 14 against 15 at ss and 0 against 1 at ff.
+     - low
+     - None yet. About 2% of it is the core's gate bias, which still drifts at the end of the model's 10 ns settle; the rest is not explained. The phase-noise estimate is taken at the model's own trim, the lower current, and keeps 4.5 dB of margin at its worst corner.
+     - ``model`` bench at every corner prints both amplitudes and the current-limited one beside them (signoff sim of 2026-12-23: pn_1m_dbc -116.5 dBc/Hz at ss_hot to -118.2 at ff_cold, estimate).
+   * - 34
+     - The model's first run read the frequency 1.6% high at code 0 at tt (2.1394 against 2.1054 GHz), because the core testbench's current sensors sat between the core and the buffers and wires, whose 31 fF were then in no block.
+     - medium
+     - The buffers and the wire estimates hang on the core side of the sensors (doc/failures/model-buffer-load.md).
+     - ``model`` bench at every corner, row ``model_agreement``: 0.12% (ss_hot) to 0.41% (ff_cold) against 2% (signoff sim of 2026-12-23).
+   * - 35
+     - The kit's fastest Liberty view for sky130hd is 1.95 V at -40 C, 30 mV under the macro's top supply of 1.98 V, so the flow's fast corner is slightly slower than the fastest case, which is the hold side.
+     - low
+     - None; the worst hold slack at the fast corner is 0.106 ns with the 5% derate, against the 1 to 2% that 30 mV more supply takes off a cell delay of a few hundred picoseconds.
+     - ``flow`` bench (signoff sim of 2026-12-23): 0 violations, worst slack 0.106 ns (hold, fast).

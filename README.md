@@ -2,7 +2,7 @@
 
 pufquadlc is a quadrature LC oscillator hard macro on SKY130 for the half-rate clocks of an optical-link CDR lane. Two identical LC tanks, I and Q, are locked in quadrature by high-pass V/I coupling: in each tank a common-source pair, driven from the other tank through a series cap_mim_m3_1 and a poly resistor, injects a current that leads by about 60 to 80 degrees, so it adds nearly in phase with the cross-coupled pair's current. Each tank is a 4.5 nH coil tuned by an 8-bit binary MIM bank and an inversion-mode varactor, and its amplitude is set by a 4-bit tail trim. CML buffers drive both phases out, and a CML-to-CMOS converter and a divide-by-16 chain serve the lane's frequency counter. Band-search logic in SystemVerilog finds the bank code against the 50 MHz reference.
 
-The core (both sections with their coupling stages and tail mirrors) is drawn as one common-centroid array by a gdstk script, and every whole-macro bench simulates its extraction. The bank, varactor, coils, bias, buffers, converters and dividers are schematics with estimated wire loads. With the core extracted the macro covers 2.01 to 1.33 GHz at its worst corners, keeps its amplitude in the window at every corner with one trim per process, and starts in quadrature within 172 ns. The band search makes its first two decisions correctly on transistors at tt. The loop gain at ss_hot (1.83 and 1.73 against 2) and at the hot, low-supply crossing, the bank Q at code 255, the model, the logic bench and flow, the sweeps and the datasheet are still open, as the pending list says.
+The core (both sections with their coupling stages and tail mirrors) is drawn as one common-centroid array by a gdstk script, and every whole-macro bench simulates its extraction. The bank, varactor, coils, bias, buffers, converters and dividers are schematics with estimated wire loads. With the core extracted the macro covers 2.01 to 1.33 GHz at its worst corners, keeps its amplitude in the window at every corner with one trim per process, and starts in quadrature within 172 ns. A Python model, whose parameters come from block benches at the same corner, agrees with the transistors on frequency and estimates the phase noise. The band search makes its first two decisions correctly on transistors at tt, and on the model's tuning tables it ends within one code of its target in under 4,200 reference cycles; the logic passes its own testbench and the stock OpenROAD flow. The loop gain at ss_hot (1.83 and 1.73 against 2) and at the hot, low-supply crossing, and the bank Q at code 255, are still open, as the pending list says. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -116,15 +116,22 @@ The commands are:
 make tt          # the whole macro at the typical corner: frequency, I/Q lead, div16 ratio, power
 make layout      # build/gds/qlc_core.gds from layout/core.py
 make crossings   # each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
+make sweep-ch    # coupling capacitance sweep at tt and ss_hot, outside CI (doc/sweeps.md)
+make sweep-q     # coil Q sweep from 8 to 16 at tt and ss_hot, outside CI (doc/sweeps.md)
+make test        # the project's own tests
+python3 scripts/trim.py PART.csv   # trim code from amplitudes measured on a part
 .ci/run          # builds from source, runs the tests (make test) and signoff run, prints signoff/pending
 ```
 
-The test command is `make test`. The sign-off tool `signoff` is required; it is installed on the design machines and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints. `signoff/pufquadlc.toml` holds the whole macro, with the core simulated from its extraction, and `signoff/qlc_core.toml` the drawn core alone (DRC, LVS, extraction and its own row).
+The test command is `make test`. The sign-off tool `signoff` is required; it is installed on the design machines and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints. `signoff/pufquadlc.toml` holds the whole macro, with the core simulated from its extraction, and `signoff/qlc_core.toml` the drawn core alone (DRC, LVS, extraction and its own row). The flow bench also needs the OpenROAD flow scripts at `$FLOW_HOME` with openroad and yosys on the path, which, like signoff, are installed on the design machines and not by `.ci/run`.
 
 The Python scripts need numpy, scipy, pytest, matplotlib and gdstk (`requirements.txt`). The gm/ID tables are made by `make gmid` into `build/gmid/`.
 
 ## Documents
 
+- `doc/datasheet.md`: the macro's pins, operating conditions, results, procedures and plots.
+- `doc/model.md`: the Python model's equations and the bench behind each parameter.
+- `doc/sweeps.md`: the coupling-capacitance and coil-Q sweeps.
 - `doc/design_review.rst`: the findings of the plan's reviews, with their fixes and the runs that cover them.
 - `doc/operating-point.md`: pair and tail operating point from the gm/ID tables.
 - `doc/layout.md`: the drawn core, its floorplan, interleaving and wiring balance.

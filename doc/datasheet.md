@@ -53,7 +53,18 @@ The bank sets the band and the varactor covers the steps between codes, with at 
 
 ## Amplitude and trim
 
-The tail current is trimmed once per process, at 1.8 V and 27 C. Two trial trims (0 and 15) are run and the amplitude is measured at codes 0 and 255 for each. The trim code is the one that puts the geometric mean of the two amplitudes on 0.78 V, interpolated between the trials. This leaves about 15% to each edge of the 0.55 to 1.1 V window for supply and temperature.
+The tail current is trimmed once per process, at 1.8 V and 27 C, with vtune at 0.9 V. Two trial trims (0 and 15) are run and the differential peak amplitude is measured at codes 0 and 255 for each. The trim code is the one that puts the geometric mean of the two amplitudes on 0.78 V, interpolated between the trials and rounded. This leaves about 15% to each edge of the 0.55 to 1.1 V window for supply and temperature. `scripts/trim.py` takes the measurements of a part as a CSV file and prints the code:
+
+```
+$ cat part.csv
+trim,amp_code0_v,amp_code255_v
+0,0.712,0.598
+15,0.905,0.771
+$ python3 scripts/trim.py part.csv
+trim = 10
+```
+
+More than two trims may be listed, and the two that bracket the target are used. The whole-macro amplitude bench chooses 8 at tt, 15 at ss and 1 at ff in this way.
 
 ![Amplitude against code from the model](amplitude.png)
 
