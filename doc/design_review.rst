@@ -44,7 +44,7 @@ Plan review
      - One count at 512 cycles was coarser than the smallest bank step, so a search could end two codes off.
      - medium
      - Both edges of div16 are counted and a bit is kept while the count is at least the target.
-     - Icarus bench ``tests/logic/band_search_tb.sv``: 1.1-count steps at codes 127/128 and 200/201, target near either code, 16 start phases each. ``search_model`` bench at every corner (signoff sim, 2026-12-23, on the model's tuning table at vdd/2): 64 targets over 1.40 to 1.90 GHz, the counts next to codes 127, 128 and 250 to 255 at 8 phases each, and the longest path at 16 phases, worst code_error 1 at every corner.
+     - Icarus bench ``tests/logic/band_search_tb.sv``: 1.1-count steps at codes 127/128 and 200/201, target near either code, 16 start phases each. ``search_model`` bench at every corner (clean-clone run of 9d923aa, on the model's tuning table at vdd/2): 64 targets over 1.40 to 1.90 GHz, the counts next to codes 127, 128 and 250 to 255 at 8 phases each, and the longest path at 16 phases, worst code_error 1 at every corner.
    * - 7
      - A stopped divided clock gave code 0 with done high.
      - low
@@ -59,7 +59,7 @@ Plan review
      - The CPU budget left out the planted faults.
      - low
      - Faults are aimed at short benches.
-     - Faults aim at short benches: the coupling-phase fault at ``main_lead_typical`` (one top run at tt, lead 11.7 deg under the fault) and the bank bit-7 fault at ``bank_step_127_128`` (bank bench). The faults check took 142 s in the clean-clone run of 89420d8.
+     - Faults aim at short benches: the coupling-phase fault at ``main_lead_typical`` (one top run at tt), the bank bit-7 fault at ``bank_step_127_128`` (bank bench) and again at ``search_code`` (the model's table turns back at the carry, so the search on the model ends far from its target), and the reversed compare of the search at ``logic_bench``. In the clean-clone run of 9d923aa the faults check caught all four in 242 s.
 
 Second review
 -------------
@@ -122,7 +122,7 @@ The first cut on transistors was read block by block, and the blocks behind its 
      - The clean-clone run took 43 minutes on 8 cores before faults, extraction and the model.
      - medium
      - freq, span and amplitude chain their states in one transient each, holds are 100 to 120 ns, and the largest time step is 10 ps (0.06% in frequency and 0.005 deg in lead against 5 ps, doc/time-step.md). The trim's two trials are one chained run.
-     - .ci/run prints the signoff run's time. In the clean-clone run of 54d6bfa it took 1,747 s for signoff/pufquadlc.toml and 8 s for signoff/qlc_core.toml, and 29.7 minutes for the whole .ci/run (177 CPU minutes), against 30 aimed for and 60 at most. The search_tran bench still starts after the mismatch samples, but it now runs its trial codes beside the search and takes its divided clock without the 2 GHz sampler, so it takes about 9 minutes instead of 18 (38 minutes for the run of 89420d8).
+     - .ci/run prints the signoff run's time. In the clean-clone run of 9d923aa, which adds the model, the band search on the model, the logic bench, the flow and two faults, it took 2,226 s for signoff/pufquadlc.toml and 8 s for signoff/qlc_core.toml, and 38 minutes for the whole .ci/run, against 30 aimed for and 60 at most (29.7 minutes for the run of 54d6bfa without them). The search_tran bench still starts after the mismatch samples, and it runs its trial codes beside the search and takes its divided clock without the 2 GHz sampler, so it takes about 9 minutes.
    * - 20
      - A 0.6 pF off-state with 0.3 pF elsewhere put C(0) at 0.9 pF, 2.50 GHz at code 0.
      - high
@@ -142,7 +142,7 @@ The first cut on transistors was read block by block, and the blocks behind its 
      - The band search's cycle count was stated loosely (4,184 at most, 16 cycles of margin).
      - low
      - The plan states 4,184 at most.
-     - ``logic`` bench (the testbench around the model's table at tt, signoff sim of 2026-12-23): every bit kept at 64 window phases on the model's table and at 32 phases on a table down to 1.13 GHz for the slowest window-done return, longest search 4,181 cycles, 0 failures. ``search_model`` at every corner: 4,177 to 4,180 cycles.
+     - ``logic`` bench (the testbench around the model's table at tt, clean-clone run of 9d923aa): every bit kept at 64 window phases on the model's table and at 32 phases on a table down to 1.13 GHz for the slowest window-done return, longest search 4,181 cycles, 0 failures. ``search_model`` at every corner: 4,177 to 4,180 cycles.
    * - 24
      - A large bit switching under oscillation quenched the tank; at ss_hot, loop gain near 1.2, it had regrown only to 0.296 V 70 ns after a 127 to 255 change.
      - high
@@ -221,14 +221,19 @@ Own findings
      - The model's amplitude reads 5 to 8% above the transistors, so the trim procedure on the model picks a lower trim than the amplitude bench on transistors: 4 against 8 at tt, 14 against 15 at ss and 0 against 1 at ff.
      - low
      - None yet. About 2% of it is the core's gate bias, which still drifts at the end of the model's 10 ns settle; the rest is not explained. The phase-noise estimate is taken at the model's own trim, the lower current, and keeps 4.5 dB of margin at its worst corner.
-     - ``model`` bench at every corner prints both amplitudes and the current-limited one beside them (signoff sim of 2026-12-23: pn_1m_dbc -116.5 dBc/Hz at ss_hot to -118.2 at ff_cold, estimate).
+     - ``model`` bench at every corner prints both amplitudes and the current-limited one beside them (clean-clone run of 9d923aa: pn_1m_dbc -116.5 dBc/Hz at ss_hot to -118.2 at ff_cold, estimate).
    * - 34
      - The model's first run read the frequency 1.6% high at code 0 at tt (2.1394 against 2.1054 GHz), because the core testbench's current sensors sat between the core and the buffers and wires, whose 31 fF were then in no block.
      - medium
      - The buffers and the wire estimates hang on the core side of the sensors (doc/failures/model-buffer-load.md).
-     - ``model`` bench at every corner, row ``model_agreement``: 0.12% (ss_hot) to 0.41% (ff_cold) against 2% (signoff sim of 2026-12-23).
+     - ``model`` bench at every corner, row ``model_agreement``: 0.12% (ss_hot) to 0.41% (ff_cold) against 2% (clean-clone run of 9d923aa).
    * - 35
      - The kit's fastest Liberty view for sky130hd is 1.95 V at -40 C, 30 mV under the macro's top supply of 1.98 V, so the flow's fast corner is slightly slower than the fastest case, which is the hold side.
      - low
      - None; the worst hold slack at the fast corner is 0.106 ns with the 5% derate, against the 1 to 2% that 30 mV more supply takes off a cell delay of a few hundred picoseconds.
-     - ``flow`` bench (signoff sim of 2026-12-23): 0 violations, worst slack 0.106 ns (hold, fast).
+     - ``flow`` bench (clean-clone run of 9d923aa): 0 violations, worst slack 0.106 ns (hold, fast).
+   * - 36
+     - The model's amplitude against code is a sawtooth, because the tail legs on code6 and code7 step the current while the bank lowers Rp between them. Its extremes fall between the codes that the amplitude row is judged at, just below code 64 and just above code 192. On the extracted core the amplitude is 0.572 V at code 63 at ss_hot and 1.062 V at code 195 at ff_cold, inside 0.55 to 1.1 V by 22 and 38 mV.
+     - medium
+     - None yet. The row is judged at codes 0, 127 and 255, as the specification states. A third leg on code5 would halve the sawtooth's steps.
+     - The amplitude bench with code 195 (ff_cold, tt: 1.062 and 0.931 V) or code 63 (ss_hot, ss_cold: 0.572 and 0.602 V) in place of its fourth state, run by signoff sim on a copy of 9d923aa on 2026-12-23. It is not part of CI.
