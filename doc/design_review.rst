@@ -235,5 +235,5 @@ Own findings
    * - 36
      - The model's amplitude against code is a sawtooth, because the tail legs on code6 and code7 step the current while the bank lowers Rp between them. Its extremes fall between the codes that the amplitude row is judged at, just below code 64 and just above code 192. On the extracted core the amplitude is 0.572 V at code 63 at ss_hot and 1.062 V at code 195 at ff_cold, inside 0.55 to 1.1 V by 22 and 38 mV.
      - medium
-     - None yet. The row is judged at codes 0, 127 and 255, as the specification states. A third leg on code5 would halve the sawtooth's steps.
+     - None yet. The row is judged at codes 0, 127 and 255, as the specification states. A further leg on code5 would make the steps smaller.
      - The amplitude bench with code 195 (ff_cold, tt: 1.062 and 0.931 V) or code 63 (ss_hot, ss_cold: 0.572 and 0.602 V) in place of its fourth state, run by signoff sim on a copy of 9d923aa on 2026-12-23. It is not part of CI.
