@@ -60,12 +60,16 @@ def klayout_drc(path):
     return len(items.findall("item"))
 
 
-def metrics(path, keys):
-    """Named integer metrics from one of the flow's JSON logs."""
+def read_json(path):
     try:
-        data = json.loads(read(path))
+        return json.loads(read(path))
     except json.JSONDecodeError as error:
         raise FlowError(f"{path}: {error}") from error
+
+
+def metrics(path, keys):
+    """Named integer metrics from one of the flow's JSON logs."""
+    data = read_json(path)
     found = {}
     for key in keys:
         value = data.get(key) if isinstance(data, dict) else None
@@ -77,10 +81,7 @@ def metrics(path, keys):
 
 def worst_slack(path):
     """Worst slack in ns over every path group of one report_checks -format json report."""
-    try:
-        data = json.loads(read(path))
-    except json.JSONDecodeError as error:
-        raise FlowError(f"{path}: {error}") from error
+    data = read_json(path)
     checks = data.get("checks") if isinstance(data, dict) else None
     if not checks:
         raise FlowError(f"{path}: no timed path")

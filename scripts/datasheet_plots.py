@@ -66,6 +66,13 @@ def stamp(axes, run):
               fontsize=6, color="#777777")
 
 
+def save(figure, axes, run, out):
+    stamp(axes, run)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def plot_tuning(spec, run, out):
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
     for corner in CORNERS:
@@ -81,10 +88,7 @@ def plot_tuning(spec, run, out):
     axes.set_title("Tuning at each corner, model")
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
-    stamp(axes, run)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, axes, run, out)
 
 
 def plot_amplitude(spec, run, out):
@@ -99,10 +103,7 @@ def plot_amplitude(spec, run, out):
     axes.set_title("Tank amplitude at the chosen trim, model")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    stamp(axes, run)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, axes, run, out)
 
 
 def plot_phase_noise(spec, run, out):
@@ -116,10 +117,7 @@ def plot_phase_noise(spec, run, out):
     axes.set_title("Phase noise after trim, Leeson estimate from the model")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3, which="both")
-    stamp(axes, run)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, axes, run, out)
 
 
 def plot_mismatch(spec, run, out):
@@ -132,10 +130,7 @@ def plot_mismatch(spec, run, out):
     axes.set_ylabel("samples")
     axes.set_title(f"I/Q error at 1.65 GHz, tt, {len(values)} mismatch samples: sigma {sigma:.2f} deg")
     axes.grid(alpha=0.3)
-    stamp(axes, run)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save(figure, axes, run, out)
     return len(values), sigma
 
 

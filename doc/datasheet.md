@@ -139,7 +139,7 @@ Phase noise is not simulated on transistors. It is a Leeson-type estimate by the
 
 ![Phase noise estimate after trim](phase_noise.png)
 
-The I/Q phase error was simulated on the whole macro with the core extracted, at tt, 1.65 GHz and no trim, over 30 fixed-seed mismatch samples. Its sigma is 0.87 deg, and its mean of about 0.9 deg is the systematic lead of the drawn core (I leads Q by 90.86 deg at tt).
+The I/Q phase error was simulated on the whole macro with the core extracted, at tt, 1.65 GHz and no trim, over 30 fixed-seed mismatch samples in the clean-clone run of 9d923aa. Its sigma is 0.87 deg, and its mean of about 0.9 deg is the systematic lead of the drawn core (I leads Q by 90.86 deg at tt in the top bench of the same run).
 
 ![I/Q error over 30 mismatch samples](iq_error.png)
 
@@ -147,15 +147,15 @@ The coupling capacitance and coil Q sweeps are in doc/sweeps.md.
 
 ## Layout
 
-The core is drawn as one common-centroid array of both sections and measures 26,849 um2. The coils, bank, varactor, bias, buffers, converters and dividers are not drawn, and are simulated as schematics with estimated wire loads.
+The core is drawn as one common-centroid array of both sections and measures 26,849 um2 (qlc_core configuration of the clean-clone run of 9d923aa). The coils, bank, varactor, bias, buffers, converters and dividers are not drawn, and are simulated as schematics with estimated wire loads.
 
 ![The drawn core](layout.png)
 
 ## Open items
 
-The rows below miss on the extracted core and are listed in signoff/pending with their figures:
+The rows below miss in the clean-clone run of 9d923aa and are listed in signoff/pending with their figures. The loop-gain rows are AC benches of the extracted core, and the bank Q is the bank's own schematic bench:
 
 - small-signal loop gain at ss_hot, 1.83 at code 0 and 1.73 at code 255 against 2 at trim 8 (1.97 and 1.80 at trim 15, the trim that ss uses), and 1.75 and 1.91 at ff, 1.62 V, 105 C;
 - bank Q at code 255, 77.5 at ss_hot against 150.
 
-The amplitude and its recovery after a code change, which the loop gain serves, are met at every corner. The stretch coverage down to 1.30 GHz misses (1.333 GHz at ff_cold).
+The amplitude and its recovery after a code change, which the loop gain serves, are met at every corner. The stretch coverage down to 1.30 GHz misses (1.333 GHz at ff_cold, whole macro with the core extracted, same run).
