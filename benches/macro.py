@@ -15,7 +15,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
+from model.spice import ModelError, nominal_header  # noqa: E402
 import trim as trim_procedure  # noqa: E402
 
 EN_TIME = 5e-9
@@ -309,18 +311,6 @@ def report_startup(env, path, args):
     emit("i_lead_deg", measure.lead_deg(time, i_wave, q_wave, stop - args.window, stop))
 
 
-def nominal_header(env):
-    """The corner's header at 1.8 V and 27 C, where the trim of each process is chosen."""
-    text = pathlib.Path(env["header"]).read_text()
-    text = re.sub(r"^\.temp .*$", ".temp 27", text, flags=re.MULTILINE)
-    text = re.sub(r"^\.param vdd=.*$", ".param vdd=1.8", text, flags=re.MULTILINE)
-    if ".temp 27" not in text or ".param vdd=1.8" not in text:
-        raise BenchError("header has no .temp or vdd line to set")
-    path = env["dir"] / "header_nominal.spice"
-    path.write_text(text)
-    return str(path)
-
-
 def bench_amplitude(env, args):
     """Trim chosen at 1.8 V and 27 C from trims 0 and 15, then codes 0, 127, 255 and 128 at the corner."""
     vtune = 0.9
@@ -540,7 +530,7 @@ def main(argv=None):
         env = corner()
         env["tmax"] = args.tmax
         BENCHES[args.bench](env, args)
-    except (BenchError, measure.MeasureError, OSError) as error:
+    except (BenchError, ModelError, measure.MeasureError, OSError) as error:
         print(f"macro: {error}", file=sys.stderr)
         return 1
     return 0

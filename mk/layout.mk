@@ -13,7 +13,7 @@ build/extracted/qlc_core.merged.spice: $(LAYOUT_BUILD)/qlc_core.gds scripts/merg
 	signoff extract signoff/qlc_core.toml
 	$(PYTHON) scripts/merge_fingers.py build/extracted/qlc_core.spice --out $@
 
-$(LAYOUT_BUILD)/qlc_core.gds: layout/core.py netlist/qlc_core.spice
+$(LAYOUT_BUILD)/qlc_core.gds: layout/core.py netlist/qlc_core.spice | pydeps
 	@mkdir -p $(@D)
 	$(PYTHON) layout/core.py --netlist netlist/qlc_core.spice --out $@
 

@@ -1,12 +1,11 @@
 import importlib.util
 import math
 import pathlib
-import re
 
 import numpy as np
 
 from . import blocks, tank
-from .spice import ModelError
+from .spice import ModelError, nominal_header
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CODES = 256
@@ -35,18 +34,6 @@ def _trim_procedure():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def nominal_header(env):
-    """The corner's header at 1.8 V and 27 C, where the trim of each process is chosen."""
-    text = pathlib.Path(env["header"]).read_text()
-    text, temps = re.subn(r"^\.temp .*$", ".temp 27", text, flags=re.MULTILINE)
-    text, supplies = re.subn(r"^\.param vdd=.*$", ".param vdd=1.8", text, flags=re.MULTILINE)
-    if temps != 1 or supplies != 1:
-        raise ModelError("header has no single .temp or vdd line to set")
-    path = env["dir"] / "header_nominal.spice"
-    path.write_text(text)
-    return str(path)
 
 
 def leg_state(code):

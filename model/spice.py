@@ -42,6 +42,26 @@ def corner_env(environ=None):
     return env
 
 
+def header_at(env, vdd=None, temp=None, name="header_nominal.spice"):
+    """The corner's header with its supply or temperature replaced, written beside the run."""
+    text = pathlib.Path(env["header"]).read_text()
+    count = {}
+    if temp is not None:
+        text, count["temp"] = re.subn(r"^\.temp .*$", f".temp {temp:g}", text, flags=re.MULTILINE)
+    if vdd is not None:
+        text, count["vdd"] = re.subn(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.MULTILINE)
+    if any(found != 1 for found in count.values()):
+        raise ModelError("header has no single .temp or vdd line to set")
+    path = env["dir"] / name
+    path.write_text(text)
+    return str(path)
+
+
+def nominal_header(env):
+    """The corner's header at 1.8 V and 27 C, where the trim of each process is chosen."""
+    return header_at(env, vdd=1.8, temp=27)
+
+
 # DECKS
 
 # The machine is shared, so every deck of a run, the model's and the transistors', waits here.
