@@ -500,8 +500,50 @@ def bench_search(env, args):
     emit("correct_decisions", correct)
 
 
+def bench_dac_step(env, args):
+    """Frequency steps from DAC 128 to 64 and to 192 with fll high, against the model's steps.
+
+    Code 90 sits near 1.65 GHz at tt, the middle of the band, clear of the 127/128 carry and of
+    the bank's ends, where the varactor's share of the tank is typical. Each step runs in its
+    own transient, and the two run side by side.
+    """
+    from model import fll
+
+    vdd = env["vdd"]
+    code, trim, reference, delay = CODE_1P65, TRIM_DEFAULT, 128, 320e-9
+    targets = (64, 192)
+
+    # MODEL
+    modelled, predicted, source = fll.model_steps(env, code, trim, targets, reference)
+    print(f"# model at code {code}, trim {trim}, DAC levels from {source}: "
+          + ", ".join(f"DAC {dac} {frequency / 1e9:.5f} GHz" for dac, frequency in sorted(predicted.items())))
+
+    # TRANSISTORS
+    timing = argparse.Namespace(**vars(args))
+    timing.hold = delay + args.window
+    plans = {dac: [dict(state(code, vdd / 2, trim), fll=1, dac=level) for level in (reference, dac)] for dac in targets}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {dac: pool.submit(chain, env, plan, timing, TANK[:2], f"dac_step_{dac}") for dac, plan in plans.items()}
+        found = {dac: future.result() for dac, future in runs.items()}
+    measured = {}
+    for dac, (time, data, changes, _) in found.items():
+        wave = data[TANK[0]] - data[TANK[1]]
+        change = changes[0]
+        measure.settled(time, wave, change, args.window)
+        before = settled_frequency(time, wave, change, args.window, 1e-3 * 1.4e9)
+        after = measure.frequency(time, wave, change + delay, change + delay + args.window)
+        measured[dac] = after - before
+        print(f"# DAC {reference} to {dac}: {before / 1e9:.5f} to {after / 1e9:.5f} GHz, step {measured[dac] / 1e6:+.3f} MHz, "
+              f"model {modelled[dac] / 1e6:+.3f} MHz")
+
+    error, worst = fll.worst_step_error_pct(measured, modelled)
+    print(f"# worst step at DAC {worst}")
+    emit("dac_step_error_pct", error)
+
+
 BENCHES = {
     "search_tran": bench_search,
+    "dac_step": bench_dac_step,
     "freq": bench_freq,
     "span": bench_span,
     "startup": bench_startup,

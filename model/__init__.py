@@ -67,3 +67,6 @@ def phase_noise(env, offsets, carrier=1.9e9, trim=None, oscillator=None):
         "coupling_conductance": coupling_g,
         "iq_error_deg_per_pct": noise.quadrature_error_deg(omega, 0.01 * capacitance, coupling_g, phase),
     }
+
+
+from .fll import FineTuning, dac_table, read_dac_table, write_dac_table  # noqa: E402
