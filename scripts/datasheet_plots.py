@@ -44,19 +44,27 @@ def read_csv(path):
     return names, columns
 
 
+def figure_in_log(log, name):
+    """The one value printed as 'name = value' in a run's log."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", log.read_text(), flags=re.MULTILINE) if log.is_file() else []
+    if len(found) != 1:
+        raise PlotError(f"{log}: expected one {name} line, found {len(found)}")
+    return float(found[0])
+
+
 def mismatch_samples(spec):
     """iq_error_deg of every mismatch sample, in sample order."""
     folders = sorted(spec.glob("mismatch/*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not folders:
         raise PlotError(f"no mismatch samples under {spec}")
-    values = []
-    for folder in folders:
-        log = folder / "command.log"
-        found = re.findall(r"^iq_error_deg = (\S+)$", log.read_text(), flags=re.MULTILINE) if log.is_file() else []
-        if len(found) != 1:
-            raise PlotError(f"{log}: expected one iq_error_deg line, found {len(found)}")
-        values.append(float(found[0]))
-    return values
+    return [figure_in_log(folder / "command.log", "iq_error_deg") for folder in folders]
+
+
+def slowest_lock_corner(spec):
+    """Corner whose FLL run took the most reference cycles to lock, and that count."""
+    cycles = {corner: figure_in_log(spec / "fll_model" / corner / "command.log", "fll_cycles") for corner in CORNERS}
+    corner = max(cycles, key=cycles.get)
+    return corner, cycles[corner]
 
 
 # PLOTS
@@ -134,6 +142,31 @@ def plot_mismatch(spec, run, out):
     return len(values), sigma
 
 
+def plot_fll_lock(spec, run, out):
+    corner, _ = slowest_lock_corner(spec)
+    names, columns = read_csv(spec / "fll_model" / corner / "fll_trace.csv")
+    if names[:5] != ["cycle", "frequency_hz", "code", "dac", "target_hz"]:
+        raise PlotError(f"fll_trace.csv at {corner} has columns {names}")
+    target = columns["target_hz"][0]
+    error = [1e6 * (value - target) / target for value in columns["frequency_hz"]]
+    figure, (whole, near) = plt.subplots(2, 1, figsize=(7, 5.5), dpi=100, sharex=True)
+    whole.step(columns["cycle"], [value / 1e9 for value in columns["frequency_hz"]], where="post")
+    whole.axhline(target / 1e9, color="k", linewidth=0.8, linestyle=":", label=f"target {target / 1e9:.4f} GHz")
+    whole.set_ylabel("frequency (GHz)")
+    whole.set_title(f"One lock on the model at {corner}, the corner with the slowest lock")
+    whole.legend(fontsize=8)
+    whole.grid(alpha=0.3)
+    near.step(columns["cycle"], error, where="post")
+    near.axhspan(-200, 200, color="#dddddd", zorder=0, label="200 ppm")
+    near.set_ylim(-1500, 1500)
+    near.set_xlabel("reference cycles from start (50 MHz)")
+    near.set_ylabel("error (ppm)")
+    near.legend(fontsize=8)
+    near.grid(alpha=0.3)
+    save(figure, near, run, out)
+    return corner
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from one signoff run of the whole macro.")
     parser.add_argument("run", type=pathlib.Path, help="the run's folder, for example build/signoff/pufquadlc")
@@ -146,10 +179,12 @@ def main(argv=None):
         plot_amplitude(spec, args.name, args.out / "amplitude.png")
         plot_phase_noise(spec, args.name, args.out / "phase_noise.png")
         count, sigma = plot_mismatch(spec, args.name, args.out / "iq_error.png")
+        lock_corner = plot_fll_lock(spec, args.name, args.out / "fll_lock.png")
     except (PlotError, OSError, KeyError, IndexError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
-    print(f"# wrote tuning.png, amplitude.png, phase_noise.png and iq_error.png ({count} samples, sigma {sigma:.3f} deg)")
+    print(f"# wrote tuning.png, amplitude.png, phase_noise.png, iq_error.png ({count} samples, sigma {sigma:.3f} deg) "
+          f"and fll_lock.png ({lock_corner})")
     return 0
 
 

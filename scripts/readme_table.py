@@ -27,8 +27,8 @@ def schematic_ranges(path):
 
 # Benches that simulate the whole macro or the core with the core extracted; other
 # transistor benches run on their blocks' own schematics.
-EXTRACTED = {"freq", "span", "startup", "amplitude", "mismatch", "power", "top", "search_tran", "core"}
-OTHER_SOURCES = {"model": "model", "search_model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
+EXTRACTED = {"freq", "span", "startup", "amplitude", "mismatch", "power", "top", "search_tran", "dac_step", "core"}
+OTHER_SOURCES = {"model": "model", "search_model": "model", "fll_model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
 
 
 def row_specs(config):

@@ -41,3 +41,21 @@ def test_sample_without_figure_fails(tmp_path):
     write(tmp_path / "mismatch" / "tt_sample_1" / "command.log", "macro: ngspice exit 1\n")
     with pytest.raises(datasheet_plots.PlotError):
         datasheet_plots.mismatch_samples(tmp_path)
+
+
+def test_slowest_lock_corner_either_order(tmp_path):
+    for order in ((100, 900), (900, 100)):
+        cycles = dict(zip(datasheet_plots.CORNERS, (500, 700) + order))
+        for corner, count in cycles.items():
+            write(tmp_path / "fll_model" / corner / "command.log", f"# table\nfll_cycles = {count}\n")
+        corner, count = datasheet_plots.slowest_lock_corner(tmp_path)
+        assert count == 900
+        assert cycles[corner] == 900
+
+
+def test_lock_corner_without_figure_fails(tmp_path):
+    for corner in datasheet_plots.CORNERS:
+        write(tmp_path / "fll_model" / corner / "command.log", "fll_cycles = 10\n")
+    write(tmp_path / "fll_model" / "ss_hot" / "command.log", "fll_model: vvp exit 1\n")
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.slowest_lock_corner(tmp_path)
