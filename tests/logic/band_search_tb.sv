@@ -499,8 +499,11 @@ module band_search_tb;
     endtask
 
     // Target half a bank step below code c at DAC code 128, so the bank search ends on c.
+    // Code 255 has no code below it, so its step is taken as the one above it.
     function automatic int mid_target(input int c);
-        return $rtoi((exact_count(c, 9) + exact_count(c + 1, 9)) / 2.0 + 0.5);
+        real next_count;
+        next_count = c < 255 ? exact_count(c + 1, 9) : 2.0 * exact_count(255, 9) - exact_count(254, 9);
+        return $rtoi((exact_count(c, 9) + next_count) / 2.0 + 0.5);
     endfunction
 
     function automatic string lock_text(input int target_count);
@@ -594,12 +597,18 @@ module band_search_tb;
     // A target beyond the band: the DAC must stop at its end with limit high, and limit must fall
     // once the oscillator moves so that a window no longer asks to go past the end.
     task automatic expect_end(input string name, input bit above_band, input real first_edge);
-        int  target_count, end_code, end_dac, back_dac;
+        int  target_count, end_code, end_dac, back_dac, inward;
         bit  ok;
         use_fll_table();
         end_code = above_band ? 0 : 255;
         end_dac = above_band ? 0 : 255;
-        back_dac = above_band ? 12 : 243;
+        inward = above_band ? 1 : -1;
+
+        // The tuning curve is flat near the DAC ends, so a fixed number of codes can stay inside the
+        // lock band. The drift moves the target onto the first code three counts in from the end.
+        back_dac = end_dac;
+        while (back_dac != 128 && magnitude(fll_count(end_code, back_dac) - fll_count(end_code, end_dac)) < 3.0)
+            back_dac += inward;
         target_count = above_band ? $rtoi(fll_count(0, 0) / 8.0) + 2 : $rtoi(fll_count(255, 255) / 8.0) - 2;
         fll_start(target_count, first_edge, 1'b1);
         run_to(BANK_END + 9 * FLL_WINDOW);
@@ -610,7 +619,7 @@ module band_search_tb;
         ok = dac_moves == 0 && code_moves == 0 && limit && !locked;
         record({name, "_held"}, ok, $sformatf("3 windows at the end: dac moves %0d, %s", dac_moves, lock_text(target_count)));
         drift = target_count * TARGET_HZ / tank_frequency(end_code, back_dac);
-        run_windows(18);
+        run_windows(inward * (back_dac - end_dac) + 8);
         record({name, "_back"}, lock_good(target_count) && dac != end_dac,
                $sformatf("drift %.5f toward dac %0d: %s", drift, back_dac, lock_text(target_count)));
     endtask
