@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "band_search.sv"
 BENCH = ROOT / "tests" / "logic" / "band_search_tb.sv"
@@ -89,3 +91,67 @@ def test_band_search_bench_refuses_bad_table(tmp_path):
                              text=True, cwd=ROOT, timeout=60)
         assert run.returncode != 0, arguments
         assert "failures = " not in run.stdout
+
+
+# LOCK TRACE
+
+def write_fine_table(path, span=0.01):
+    """The 2-D table from the 1-D one, each bank code with a linear fine range of span over the DAC."""
+    coarse = [float(line.split()[1]) for line in TANK_TABLE.read_text().splitlines()
+              if line.strip() and not line.startswith("#")]
+    lines = [f"{code} {dac} {frequency * (1 + span * (0.5 - dac / 255)):.9e}"
+             for code, frequency in enumerate(coarse) for dac in range(256)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return coarse
+
+
+def trace_bench(tmp_path):
+    image = tmp_path / "band_search_tb.vvp"
+    subprocess.run([require("iverilog"), "-g2012", "-s", "band_search_tb", "-o", str(image),
+                    str(RTL), str(BENCH)], check=True, cwd=ROOT)
+    table = tmp_path / "table2d.txt"
+    write_fine_table(table)
+    targets = tmp_path / "targets.txt"
+    targets.write_text("# target first_edge_ns\n2112 0.7\n2304 1.3\n")
+    return image, table, targets
+
+
+def test_lock_trace(tmp_path):
+    image, table, targets = trace_bench(tmp_path)
+    trace = tmp_path / "trace.txt"
+    run = subprocess.run([require("vvp"), "-n", str(image), f"+table2d={table}", f"+fll_targets={targets}",
+                          f"+fll_trace={trace}"], capture_output=True, text=True, cwd=ROOT, timeout=600)
+    print(run.stdout[-2000:])
+    assert run.returncode == 0
+    assert "locks = 2" in run.stdout
+    first = re.search(r"^lock 0 target 2112 code (\d+) dac (\d+) cycles (\d+) locked 1", run.stdout, re.MULTILINE)
+    assert first, "the first lock did not lock"
+
+    frequencies = {}
+    for line in table.read_text().splitlines():
+        code, dac, value = line.split()
+        frequencies[int(code), int(dac)] = float(value)
+    lines = trace.read_text().splitlines()
+    assert lines[0].startswith("#")
+    rows = [line.split() for line in lines[1:]]
+    assert 20 < len(rows) < 500
+    cycles = [int(row[0]) for row in rows]
+    assert cycles == sorted(cycles) and cycles[0] >= 1
+    for cycle, code, dac, value in rows:
+        assert float(value) == pytest.approx(frequencies[int(code), int(dac)], rel=1e-6)
+
+    # Eight bank windows come first; the trace stops at the first lock.
+    assert int(rows[0][1]) == 128 and int(rows[0][2]) == 128
+    assert cycles[-1] <= int(first.group(3))
+    assert (int(rows[-1][1]), int(rows[-1][2])) == (int(first.group(1)), int(first.group(2)))
+
+
+@pytest.mark.parametrize("arguments", [["table2d", "fll_trace"], ["table", "fll_targets", "fll_trace"]])
+def test_lock_trace_refuses_incomplete_arguments(tmp_path, arguments):
+    image, table, targets = trace_bench(tmp_path)
+    values = {"table2d": table, "table": TANK_TABLE, "fll_targets": targets, "fll_trace": tmp_path / "trace.txt"}
+    run = subprocess.run([require("vvp"), "-n", str(image)] + [f"+{name}={values[name]}" for name in arguments],
+                         capture_output=True, text=True, cwd=ROOT, timeout=120)
+    assert run.returncode != 0
+    assert not (tmp_path / "trace.txt").exists() or "lock 0" not in run.stdout
+

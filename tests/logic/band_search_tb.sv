@@ -418,19 +418,27 @@ module band_search_tb;
     int         code_moves = 0;
     logic [7:0] last_dac;
     logic [7:0] last_code;
+    logic       last_gate = 1'b0;
+    int         trace_fd = 0;           // open while one lock is traced
 
     task automatic tick();
+        bit moved, window_end;
         @(posedge clk_ref);
         #1;
         run_cycle++;
+        moved = dac !== last_dac || code !== last_code;
+        window_end = last_gate === 1'b1 && dut.gate === 1'b0;
         if (dac !== last_dac)
             dac_moves++;
         if (code !== last_code)
             code_moves++;
         last_dac = dac;
         last_code = code;
+        last_gate = dut.gate;
         if (locked && lock_cycle < 0)
             lock_cycle = run_cycle;
+        if (trace_fd != 0 && (moved || window_end))
+            $fdisplay(trace_fd, "%0d %0d %0d %.6e", run_cycle, code, dac, tank_frequency(code, dac) * drift);
     endtask
 
     task automatic mark();
@@ -675,13 +683,23 @@ module band_search_tb;
 
     // FLL TARGET LIST
     // Lines of "target_count first_edge_ns"; each lock is printed for the caller to judge.
+    // With +fll_trace=FILE the first lock writes "cycle code dac frequency_hz" at every change of
+    // code or DAC and at every window end.
     task automatic run_fll_list(input string path);
         int    fd, target_count, locks;
         real   first_edge;
-        string line;
+        string line, trace_path;
         fd = $fopen(path, "r");
         if (fd == 0)
             $fatal(1, "FLL targets %s: cannot open", path);
+        if ($value$plusargs("fll_trace=%s", trace_path)) begin
+            if (!loaded_2d)
+                $fatal(1, "FLL trace %s: needs +table2d", trace_path);
+            trace_fd = $fopen(trace_path, "w");
+            if (trace_fd == 0)
+                $fatal(1, "FLL trace %s: cannot open", trace_path);
+            $fdisplay(trace_fd, "# cycle code dac frequency_hz");
+        end
         locks = 0;
         while ($fgets(line, fd) > 0) begin
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
@@ -692,6 +710,10 @@ module band_search_tb;
                 $fatal(1, "FLL targets %s: target %0d does not fit 13 bits", path, target_count);
             fll_start(target_count, first_edge, 1'b1);
             run_until_locked(LOCK_RUN_LIMIT);
+            if (trace_fd != 0) begin
+                $fclose(trace_fd);
+                trace_fd = 0;
+            end
             $display("lock %0d target %0d code %0d dac %0d cycles %0d locked %0b limit %0b",
                      locks, target_count, code, dac, lock_cycle > 0 ? lock_cycle : LOCK_RUN_LIMIT, locked, limit);
             locks++;
@@ -768,6 +790,8 @@ module band_search_tb;
             run_fll_list(targets_path);
             $finish;
         end
+        if ($test$plusargs("fll_trace="))
+            $fatal(1, "+fll_trace needs +fll_targets");
         if ($value$plusargs("targets=%s", targets_path)) begin
             track_low_only = 1'b1;
             run_list(targets_path);
