@@ -385,15 +385,48 @@ def bench_point(env, args):
     emit("amp_vpk", measure.settled(time, i_wave, stop, args.window))
 
 
+# d_cosim joins the image's inputs, then its outputs, in the order of the module's ports.
+SEARCH_PORTS = [
+    ("INPUT", 1, "clk_ref"), ("INPUT", 1, "rst_n"), ("INPUT", 1, "start"), ("INPUT", 1, "track"),
+    ("INPUT", 1, "clk_div"), ("INPUT", 4, "window_log2"), ("INPUT", 13, "target"),
+    ("OUTPUT", 8, "code"), ("OUTPUT", 8, "dac"), ("OUTPUT", 1, "busy"), ("OUTPUT", 1, "done"),
+    ("OUTPUT", 1, "error"), ("OUTPUT", 1, "locked"), ("OUTPUT", 1, "limit"),
+]
+PORT_INFO = re.compile(r'^\s*\.port_info (\d+) /(INPUT|OUTPUT|INOUT) (\d+) "(\w+)";\s*$')
+
+
+def image_ports(text):
+    """Ports of an Icarus image as (direction, width, name), in their order."""
+    ports = []
+    for line in text.splitlines():
+        if ".port_info" not in line:
+            continue
+        found = PORT_INFO.match(line)
+        if not found:
+            raise BenchError(f"unreadable port line {line.strip()!r}")
+        index, direction, width, name = found.groups()
+        if int(index) != len(ports):
+            raise BenchError(f"port {index} where port {len(ports)} was expected")
+        ports.append((direction, int(width), name))
+    if not ports:
+        raise BenchError("the image names no port")
+    return ports
+
+
 def search_lines(env, target, window_log2, start):
     """The band search RTL in d_cosim between the reference clock, div16 and the code pins."""
     image = ROOT / "build" / "rtl" / "band_search.vvp"
     if not image.is_file():
         raise BenchError(f"{image} is missing: run make rtl")
+    # A stale image with other ports still runs, with a warning only, so its ports are checked here.
+    ports = image_ports(image.read_text(errors="replace"))
+    if ports != SEARCH_PORTS:
+        raise BenchError(f"{image} has ports {ports}, not those of the cosim lines: run make rtl")
     vdd = env["vdd"]
     window_bits = " ".join("vdd" if (window_log2 >> bit) & 1 else "0" for bit in range(3, -1, -1))
     target_bits = " ".join("vdd" if (target >> bit) & 1 else "0" for bit in range(12, -1, -1))
     codes = " ".join(f"d_code{bit}" for bit in range(7, -1, -1))
+    dacs = " ".join(f"d_dac{bit}" for bit in range(7, -1, -1))
     lines = [
         # 50 MHz reference from the lane's clock buffer: 100 ps edges through 100 ohm
         f"vrefsrc ref_drive 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)",
@@ -406,11 +439,13 @@ def search_lines(env, target, window_log2, start):
         f"vstart start_drive 0 pwl(0 0 {start:.4g} 0 {start + 0.2e-9:.4g} {vdd} {start + 40e-9:.4g} {vdd} {start + 40.2e-9:.4g} 0)",
         "rstart start_drive start 2k",
         "asin [clk_ref rst_n start div16] [d_clk_ref d_rst_n d_start d_clk_div] search_in",
+        # the search alone, so track is tied low and the DAC outputs stay off the pins
+        "astrack [0] [d_track] search_in",
         f"aswin [{window_bits}] [d_w3 d_w2 d_w1 d_w0] search_in",
         f"astgt [{target_bits}] [" + " ".join(f"d_t{bit}" for bit in range(12, -1, -1)) + "] search_in",
-        "asearch [d_clk_ref d_rst_n d_start d_clk_div d_w3 d_w2 d_w1 d_w0 "
+        "asearch [d_clk_ref d_rst_n d_start d_track d_clk_div d_w3 d_w2 d_w1 d_w0 "
         + " ".join(f"d_t{bit}" for bit in range(12, -1, -1))
-        + f"] [{codes} d_busy d_done d_error] band_search_rtl",
+        + f"] [{codes} {dacs} d_busy d_done d_error d_locked d_limit] band_search_rtl",
         f"asout [{codes} d_busy d_done d_error] ["
         + " ".join(f"code_drive{bit}" for bit in range(7, -1, -1))
         + " busy done error] search_out",
@@ -450,6 +485,10 @@ def bench_search(env, args):
         search_run = pool.submit(run, env, text, "search")
         time, data, _, ends = trial_run.result()
         search_path = search_run.result()
+    cosim_warnings = [line for line in (env["dir"] / "search.log").read_text(errors="replace").splitlines()
+                      if "mismatched XSPICE/co-simulator" in line]
+    if cosim_warnings:
+        raise BenchError(f"search: {cosim_warnings[0].strip()}")
 
     # SETTLED FREQUENCY OF EACH TRIAL CODE
     wave = data[TANK[2]] - data[TANK[3]]

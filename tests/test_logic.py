@@ -1,11 +1,15 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import macro  # noqa: E402
+
 RTL = ROOT / "rtl" / "band_search.sv"
 BENCH = ROOT / "tests" / "logic" / "band_search_tb.sv"
 TANK_TABLE = ROOT / "tests" / "cases" / "tank_table.txt"
@@ -50,6 +54,8 @@ def run_cosim(deck):
                          text=True, cwd=ROOT, timeout=600)
     print(run.stdout[-2000:])
     assert run.returncode == 0
+    # d_cosim runs on with a warning when the deck and the image disagree on their ports
+    assert "mismatched XSPICE/co-simulator" not in run.stdout + run.stderr
     return figures(run.stdout)
 
 
@@ -155,3 +161,31 @@ def test_lock_trace_refuses_incomplete_arguments(tmp_path, arguments):
     assert run.returncode != 0
     assert not (tmp_path / "trace.txt").exists() or "lock 0" not in run.stdout
 
+
+# PORTS OF THE COSIM IMAGE
+
+def test_image_ports_match_the_cosim_lines(tmp_path):
+    image = tmp_path / "band_search.vvp"
+    subprocess.run([require("iverilog"), "-g2012", "-s", "band_search", "-o", str(image), str(RTL)],
+                   check=True, cwd=ROOT)
+    text = image.read_text()
+    assert macro.image_ports(text) == macro.SEARCH_PORTS
+
+    # the image before track and the DAC outputs
+    older = [port for port in macro.SEARCH_PORTS if port[2] not in ("track", "dac", "locked", "limit")]
+    older_text = "".join(f'    .port_info {index} /{direction} {width} "{name}";\n'
+                         for index, (direction, width, name) in enumerate(older))
+    assert macro.image_ports(older_text) == older != macro.SEARCH_PORTS
+
+
+@pytest.mark.parametrize("edit", ["garble", "order", "empty"])
+def test_image_ports_refuse_bad_text(tmp_path, edit):
+    text = '.port_info 0 /INPUT 1 "clk_ref";\n.port_info 1 /INPUT 1 "rst_n";\n'
+    if edit == "garble":
+        text = text.replace("/INPUT 1", "/INPUT x", 1)
+    elif edit == "order":
+        text = text.replace(".port_info 1", ".port_info 2")
+    else:
+        text = "; no ports here\n"
+    with pytest.raises(macro.BenchError):
+        macro.image_ports(text)

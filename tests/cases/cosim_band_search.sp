@@ -12,9 +12,9 @@ rrst rst_source rst_n 1k
 vstart start_source 0 pwl(0 0 112n 0 112.1n {vdd} 132n {vdd} 132.1n 0)
 rstart start_source start 1k
 
-* 16-cycle window and a target of 62 edges
+* Track low, a 16-cycle window and a target of 62 edges
 aref_in [clk_ref rst_n start] [d_clk_ref d_rst_n d_start] input_bridge
-aconst_in [0 vdd 0 0] [d_w3 d_w2 d_w1 d_w0] input_bridge
+aconst_in [0 0 vdd 0 0] [d_track d_w3 d_w2 d_w1 d_w0] input_bridge
 atarget_in [0 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0]
 + [d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] input_bridge
 
@@ -27,9 +27,10 @@ adiv code_value d_clk_div divided_clock
 + duty_cycle=0.5 init_phase=0 rise_delay=50p fall_delay=50p
 
 * SEARCH
-asearch [d_clk_ref d_rst_n d_start d_clk_div d_w3 d_w2 d_w1 d_w0
+asearch [d_clk_ref d_rst_n d_start d_track d_clk_div d_w3 d_w2 d_w1 d_w0
 + d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
-+ [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_busy d_done d_error]
++ [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_busy d_done d_error d_locked d_limit]
 + band_search_rtl
 .model band_search_rtl d_cosim simulation="ivlng" sim_args=["build/rtl/band_search.vvp"] delay=300p
 
