@@ -11,7 +11,7 @@ set_clock_uncertainty 0.1 [all_clocks]
 set_clock_groups -asynchronous -group {clk_ref} -group {clk_div}
 
 # PORTS
-set reference_inputs [get_ports {rst_n start window_log2[*] target[*]}]
+set reference_inputs [get_ports {rst_n start track window_log2[*] target[*]}]
 set_input_delay 4.0 -clock clk_ref $reference_inputs
 set_input_transition 0.2 [all_inputs]
 set_output_delay 4.0 -clock clk_ref [all_outputs]
