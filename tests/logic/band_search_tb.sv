@@ -588,6 +588,8 @@ module band_search_tb;
             run_windows(1);
         end
         run_windows(10);
+        // A step in the last window holds locked low until the next window, so one more is allowed.
+        run_until_locked(run_cycle + FLL_WINDOW + 100);
         high_dac = dac;
         ok = lock_good(target_count) && high_dac >= locked_dac + 3;
         record({name, "_up"}, ok, $sformatf("locked at dac %0d, after f rose 0.1 steps dac %0d: %s",
@@ -597,6 +599,7 @@ module band_search_tb;
             run_windows(1);
         end
         run_windows(12);
+        run_until_locked(run_cycle + FLL_WINDOW + 100);
         ok = lock_good(target_count) && dac + 3 <= locked_dac && !limit;
         record({name, "_down"}, ok, $sformatf("locked at dac %0d, after f fell 0.1 steps below dac %0d: %s",
                                               locked_dac, dac, lock_text(target_count)));
