@@ -8,4 +8,4 @@ The SDC listed the reference-domain inputs by name, and track was not added to t
 
 ## Fix
 
-track is listed with rst_n, start, window_log2 and target, 4 ns after the reference edge. It is read in the reference domain like start, so the same delay applies. With this change the flow bench at tt routed with 0 violations, a worst setup slack of 1.366 ns at the slow corner and a worst hold slack of 0.106 ns at the fast corner, both with the 5 % derate (flow bench at tt on the commit that adds track to the SDC).
+track is listed with rst_n, start, window_log2 and target, 4 ns after the reference edge. It is read in the reference domain like start, so the same delay applies. With this change the flow bench at tt routed with 0 violations, a worst setup slack of 1.366 ns at the slow corner and a worst hold slack of 0.106 ns at the fast corner, both with the 5 % derate (flow bench at tt on 6234c58).
