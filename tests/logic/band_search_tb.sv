@@ -418,19 +418,27 @@ module band_search_tb;
     int         code_moves = 0;
     logic [7:0] last_dac;
     logic [7:0] last_code;
+    logic       last_gate = 1'b0;
+    int         trace_fd = 0;           // open while one lock is traced
 
     task automatic tick();
+        bit moved, window_end;
         @(posedge clk_ref);
         #1;
         run_cycle++;
+        moved = dac !== last_dac || code !== last_code;
+        window_end = last_gate === 1'b1 && dut.gate === 1'b0;
         if (dac !== last_dac)
             dac_moves++;
         if (code !== last_code)
             code_moves++;
         last_dac = dac;
         last_code = code;
+        last_gate = dut.gate;
         if (locked && lock_cycle < 0)
             lock_cycle = run_cycle;
+        if (trace_fd != 0 && (moved || window_end))
+            $fdisplay(trace_fd, "%0d %0d %0d %.6e", run_cycle, code, dac, tank_frequency(code, dac) * drift);
     endtask
 
     task automatic mark();
@@ -499,8 +507,11 @@ module band_search_tb;
     endtask
 
     // Target half a bank step below code c at DAC code 128, so the bank search ends on c.
+    // Code 255 has no code below it, so its step is taken as the one above it.
     function automatic int mid_target(input int c);
-        return $rtoi((exact_count(c, 9) + exact_count(c + 1, 9)) / 2.0 + 0.5);
+        real next_count;
+        next_count = c < 255 ? exact_count(c + 1, 9) : 2.0 * exact_count(255, 9) - exact_count(254, 9);
+        return $rtoi((exact_count(c, 9) + next_count) / 2.0 + 0.5);
     endfunction
 
     function automatic string lock_text(input int target_count);
@@ -577,6 +588,8 @@ module band_search_tb;
             run_windows(1);
         end
         run_windows(10);
+        // A step in the last window holds locked low until the next window, so one more is allowed.
+        run_until_locked(run_cycle + FLL_WINDOW + 100);
         high_dac = dac;
         ok = lock_good(target_count) && high_dac >= locked_dac + 3;
         record({name, "_up"}, ok, $sformatf("locked at dac %0d, after f rose 0.1 steps dac %0d: %s",
@@ -586,6 +599,7 @@ module band_search_tb;
             run_windows(1);
         end
         run_windows(12);
+        run_until_locked(run_cycle + FLL_WINDOW + 100);
         ok = lock_good(target_count) && dac + 3 <= locked_dac && !limit;
         record({name, "_down"}, ok, $sformatf("locked at dac %0d, after f fell 0.1 steps below dac %0d: %s",
                                               locked_dac, dac, lock_text(target_count)));
@@ -594,12 +608,18 @@ module band_search_tb;
     // A target beyond the band: the DAC must stop at its end with limit high, and limit must fall
     // once the oscillator moves so that a window no longer asks to go past the end.
     task automatic expect_end(input string name, input bit above_band, input real first_edge);
-        int  target_count, end_code, end_dac, back_dac;
+        int  target_count, end_code, end_dac, back_dac, inward;
         bit  ok;
         use_fll_table();
         end_code = above_band ? 0 : 255;
         end_dac = above_band ? 0 : 255;
-        back_dac = above_band ? 12 : 243;
+        inward = above_band ? 1 : -1;
+
+        // The tuning curve is flat near the DAC ends, so a fixed number of codes can stay inside the
+        // lock band. The drift moves the target onto the first code three counts in from the end.
+        back_dac = end_dac;
+        while (back_dac != 128 && magnitude(fll_count(end_code, back_dac) - fll_count(end_code, end_dac)) < 3.0)
+            back_dac += inward;
         target_count = above_band ? $rtoi(fll_count(0, 0) / 8.0) + 2 : $rtoi(fll_count(255, 255) / 8.0) - 2;
         fll_start(target_count, first_edge, 1'b1);
         run_to(BANK_END + 9 * FLL_WINDOW);
@@ -610,7 +630,7 @@ module band_search_tb;
         ok = dac_moves == 0 && code_moves == 0 && limit && !locked;
         record({name, "_held"}, ok, $sformatf("3 windows at the end: dac moves %0d, %s", dac_moves, lock_text(target_count)));
         drift = target_count * TARGET_HZ / tank_frequency(end_code, back_dac);
-        run_windows(18);
+        run_windows(inward * (back_dac - end_dac) + 8);
         record({name, "_back"}, lock_good(target_count) && dac != end_dac,
                $sformatf("drift %.5f toward dac %0d: %s", drift, back_dac, lock_text(target_count)));
     endtask
@@ -666,13 +686,23 @@ module band_search_tb;
 
     // FLL TARGET LIST
     // Lines of "target_count first_edge_ns"; each lock is printed for the caller to judge.
+    // With +fll_trace=FILE the first lock writes "cycle code dac frequency_hz" at every change of
+    // code or DAC and at every window end.
     task automatic run_fll_list(input string path);
         int    fd, target_count, locks;
         real   first_edge;
-        string line;
+        string line, trace_path;
         fd = $fopen(path, "r");
         if (fd == 0)
             $fatal(1, "FLL targets %s: cannot open", path);
+        if ($value$plusargs("fll_trace=%s", trace_path)) begin
+            if (!loaded_2d)
+                $fatal(1, "FLL trace %s: needs +table2d", trace_path);
+            trace_fd = $fopen(trace_path, "w");
+            if (trace_fd == 0)
+                $fatal(1, "FLL trace %s: cannot open", trace_path);
+            $fdisplay(trace_fd, "# cycle code dac frequency_hz");
+        end
         locks = 0;
         while ($fgets(line, fd) > 0) begin
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
@@ -683,6 +713,10 @@ module band_search_tb;
                 $fatal(1, "FLL targets %s: target %0d does not fit 13 bits", path, target_count);
             fll_start(target_count, first_edge, 1'b1);
             run_until_locked(LOCK_RUN_LIMIT);
+            if (trace_fd != 0) begin
+                $fclose(trace_fd);
+                trace_fd = 0;
+            end
             $display("lock %0d target %0d code %0d dac %0d cycles %0d locked %0b limit %0b",
                      locks, target_count, code, dac, lock_cycle > 0 ? lock_cycle : LOCK_RUN_LIMIT, locked, limit);
             locks++;
@@ -759,6 +793,8 @@ module band_search_tb;
             run_fll_list(targets_path);
             $finish;
         end
+        if ($test$plusargs("fll_trace="))
+            $fatal(1, "+fll_trace needs +fll_targets");
         if ($value$plusargs("targets=%s", targets_path)) begin
             track_low_only = 1'b1;
             run_list(targets_path);
