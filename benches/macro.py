@@ -62,12 +62,15 @@ def bit_levels(states, bit, vdd, key):
 
 
 def sources(states, vdd, en_time=EN_TIME):
-    """Bench sources for a list of (time, {'code', 'trim', 'vtune'}) states."""
+    """Bench sources for a list of (time, {'code', 'trim', 'vtune', 'fll', 'dac'}) states."""
     lines = [
         f"vsup vdd 0 {vdd}",
         f"ven en_drive 0 {pwl([(0.0, 0.0), (en_time, vdd)])}",
         f"vvt vtune_drive 0 {pwl([(time, state['vtune']) for time, state in states], edge=1e-9)}",
+        f"vfll fll_drive 0 {pwl(bit_levels(states, 0, vdd, 'fll'))}",
     ]
+    for bit in range(8):
+        lines.append(f"vd{bit} dac_drive{bit} 0 {pwl(bit_levels(states, bit, vdd, 'dac'))}")
     for bit in range(8):
         lines.append(f"vc{bit} code_drive{bit} 0 {pwl(bit_levels(states, bit, vdd, 'code'))}")
     for bit in range(4):
@@ -75,8 +78,8 @@ def sources(states, vdd, en_time=EN_TIME):
     return lines
 
 
-PINS = "iref en vtune code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3 out_ip out_in out_qp out_qn div2 div4 div8 div16"
-DRIVES = "en_drive vtune_drive " + " ".join(f"code_drive{bit}" for bit in range(8)) + " " + " ".join(f"trim_drive{bit}" for bit in range(4))
+PINS = "iref en vtune fll dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3 out_ip out_in out_qp out_qn div2 div4 div8 div16"
+DRIVES = "en_drive vtune_drive fll_drive " + " ".join(f"dac_drive{bit}" for bit in range(8)) + " " + " ".join(f"code_drive{bit}" for bit in range(8)) + " " + " ".join(f"trim_drive{bit}" for bit in range(4))
 
 
 def kit_cells(env, names=("sky130_fd_sc_hd__inv_2",)):
@@ -170,8 +173,8 @@ def differential(path, vectors):
     return time, i_wave, q_wave, data
 
 
-def state(code, vtune, trim=TRIM_DEFAULT):
-    return {"code": code, "vtune": vtune, "trim": trim}
+def state(code, vtune, trim=TRIM_DEFAULT, fll=0, dac=128):
+    return {"code": code, "vtune": vtune, "trim": trim, "fll": fll, "dac": dac}
 
 
 def emit(name, value):
@@ -521,7 +524,7 @@ def bench_dac_step(env, args):
     # TRANSISTORS
     timing = argparse.Namespace(**vars(args))
     timing.hold = delay + args.window
-    plans = {dac: [dict(state(code, vdd / 2, trim), fll=1, dac=level) for level in (reference, dac)] for dac in targets}
+    plans = {dac: [state(code, vdd / 2, trim, fll=1, dac=level) for level in (reference, dac)] for dac in targets}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = {dac: pool.submit(chain, env, plan, timing, TANK[:2], f"dac_step_{dac}") for dac, plan in plans.items()}
         found = {dac: future.result() for dac, future in runs.items()}

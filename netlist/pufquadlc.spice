@@ -1,5 +1,6 @@
 * pufquadlc: quadrature LC oscillator, top level with estimated wire loads
-.subckt pufquadlc vdd vss iref en vtune code0 code1 code2 code3 code4 code5 code6 code7
+.subckt pufquadlc vdd vss iref en vtune fll dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
++ code0 code1 code2 code3 code4 code5 code6 code7
 + trim0 trim1 trim2 trim3 out_ip out_in out_qp out_qn div2 div4 div8 div16
 
 * BIAS
@@ -8,15 +9,19 @@ xbias iref en nbias vbn vbc vsw vvar vdd vss qlc_bias
 * CORE
 xcore ip in qp qn trim0 trim1 trim2 trim3 code6 code7 nbias vbn vbc vdd vss qlc_core
 
+* TUNING DAC AND MODE SWITCH
+* The vtune pin reaches the varactors only through the mode switch, on while fll is low.
+xdac vtune vtune_int fll dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 vdd vss qlc_vdac
+
 * TANK I
 xcoili ip in qlc_coil
 xbanki ip in code0 code1 code2 code3 code4 code5 code6 code7 vsw vdd vss qlc_bank
-xvari ip in vtune vvar vss qlc_varactor
+xvari ip in vtune_int vvar vss qlc_varactor
 
 * TANK Q
 xcoilq qp qn qlc_coil
 xbankq qp qn code0 code1 code2 code3 code4 code5 code6 code7 vsw vdd vss qlc_bank
-xvarq qp qn vtune vvar vss qlc_varactor
+xvarq qp qn vtune_int vvar vss qlc_varactor
 
 * BUFFERS
 xbufi ip in out_ip out_in nbias vdd vss qlc_cmlbuf
@@ -51,4 +56,5 @@ cwd4 div4 vss 5f
 cwd8 div8 vss 5f
 cwd16 div16 vss 5f
 cwnb nbias vss 20f
+cwvt vtune_int vss 15f ; to both tanks' varactors
 .ends pufquadlc
