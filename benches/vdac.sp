@@ -92,11 +92,11 @@ let lsb = (levels[255] - levels[0])/255
 let steps = levels[1,255] - levels[0,254]
 let dnl = steps/lsb - 1
 let inl = (levels - levels[0])/lsb - vector(256)
-let dnl_worst = min(dnl)
-let dnl_high = max(dnl)
-let inl_worst = max(abs(inl))
+let dnl_worst = vecmin(dnl)
+let dnl_high = vecmax(dnl)
+let inl_worst = vecmax(abs(inl))
 let lsb_mv = lsb*1e3
-let current_high = max(supply)*1e6
+let current_high = vecmax(supply)*1e6
 let vzero = levels[0]
 let vfull = levels[255]
 echo "lsb_mv = $&lsb_mv"
@@ -113,7 +113,10 @@ let worst_noise = 0
 let noise_ratio = 0
 let trial = 0
 while trial < 5
-  let code = min(trial*64, 255)
+  let code = trial*64
+  if code > 255
+    let code = 255
+  end
   alter vb0 dc = vsup*(floor(code/1) - 2*floor(code/2))
   alter vb1 dc = vsup*(floor(code/2) - 2*floor(code/4))
   alter vb2 dc = vsup*(floor(code/4) - 2*floor(code/8))
@@ -128,7 +131,8 @@ while trial < 5
   ac lin 1 1e6 1e6
   let zreal = real(v(vtune_int))
   set zreal = "$&zreal"
-  noise v(vtune_int) vdd lin 1 1e6 1e6
+  * Two points, because one leaves no integrated plot and setplot previous would then land on the ac run
+  noise v(vtune_int) itest lin 2 1e6 1.1e6
   setplot previous
   let density = onoise_spectrum[0]
   set density = "$&density"
@@ -178,7 +182,10 @@ meas tran vrise find v(vtune_int) at=1.3202u
 meas tran vhigh find v(vtune_int) at=2.5u
 meas tran vfall find v(vtune_int) at=2.8202u
 meas tran vlow find v(vtune_int) at=4u
-let settle_error = max(abs(vrise - vhigh), abs(vfall - vlow))/lsb
+let settle_error = abs(vrise - vhigh)/lsb
+if abs(vfall - vlow)/lsb > settle_error
+  let settle_error = abs(vfall - vlow)/lsb
+end
 echo "settle_lsb = $&settle_error"
 .endc
 .end
