@@ -10,8 +10,8 @@ cbn vn vss 5.2f
 * Sized for a fine range of at least 1 + 2 delta bank steps at ss, delta being the drift from -40 to
 * 105 C at the same code and vtune, so that a lock made at either end holds at the other. The
 * model at ss gives 3.12, 2.86 and 3.12 steps at codes 0, 127 and 255 against 2.74, 2.42 and 1.99
-* needed; the first cut's 16 um gave 2.40, 2.21 and 2.40.
-xmp vp vtune vp vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.5 nf=4 ad=6.03 as=6.03 pd=44.6 ps=44.6 ; 1.3 times the first cut's 16 um
+* needed, where 16 um gave 2.40, 2.21 and 2.40.
+xmp vp vtune vp vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.5 nf=4 ad=6.03 as=6.03 pd=44.6 ps=44.6
 xmn vn vtune vn vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.5 nf=4 ad=6.03 as=6.03 pd=44.6 ps=44.6
 
 * SOURCE AND DRAIN BIAS

@@ -100,7 +100,7 @@ xrtb midt legt vss sky130_fd_pr__res_high_po w=0.69 l=270
 * TERMINATION SWITCH
 * The 2R termination returns to vss through its own switch, open while fll is low, or the
 * ladder would load the vtune pin with 5R (640 kohm) to vss.
-xdnt legt fll vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the two series nfets of a lower leg's pull-down
+xdnt legt fll vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as strong as a lower leg's two series pull-down nfets
 
 * FILTER
 xcf vtune_int vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, 4 ns with the ladder against bit skew, small beside the pin's 2 pF
