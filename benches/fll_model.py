@@ -164,20 +164,20 @@ def judge_locks(table, results):
 
 # HOLD BAND
 
+def band_gap(row, window=TRACK_WINDOW):
+    """Largest distance, in counts, from a whole count inside a code's fine range to the count of
+    the nearest DAC code; a fine range holding no whole count reads infinite."""
+    expected = counts(row, window)
+    wanted = np.arange(math.ceil(expected.min()), math.floor(expected.max()) + 1)
+    if wanted.size == 0:
+        return math.inf
+    return float(np.max(np.min(np.abs(expected[None, :] - wanted[:, None]), axis=1)))
+
+
 def band_failures(table, window=TRACK_WINDOW):
     """Bank codes at which some whole count inside the fine range has no DAC code within one count."""
     table = check_table(table)
-    failing = []
-    for code in range(table.shape[0]):
-        expected = counts(table[code], window)
-        wanted = np.arange(math.ceil(expected.min()), math.floor(expected.max()) + 1)
-        if wanted.size == 0:
-            failing.append(code)
-            continue
-        distance = np.min(np.abs(expected[None, :] - wanted[:, None]), axis=1)
-        if np.any(distance > 1.0):
-            failing.append(code)
-    return failing
+    return [code for code in range(table.shape[0]) if band_gap(table[code], window) > 1.0]
 
 
 # ACQUISITION RULES
@@ -224,21 +224,41 @@ def dac_position(row, frequency):
     return float(np.interp(frequency, row[::-1], np.arange(len(row))[::-1]))
 
 
+def lock_codes(table, target, guards=GUARDS):
+    """Bank codes on which an acquisition can end for a target: every code whose DAC code for it
+    lies between the guards, and the code that the search rules give.
+
+    The bank search reads whole counts of a 512-cycle window, so it can end a code away from the
+    exact-count search, and either code can then hold the lock.
+    """
+    table = check_table(table)
+    frequency = target_frequency(target)
+    codes = {acquire(table, target, guards)[0]}
+    for code in range(table.shape[0]):
+        if table[code, LAST_DAC] <= frequency <= table[code, 0]:
+            if guards[0] <= dac_position(table[code], frequency) <= guards[1]:
+                codes.add(code)
+    return sorted(codes)
+
+
 def hold_margin(lock_table, hold_table, plan, guards=GUARDS):
     """Least distance (LSB) to a DAC end of the DAC code that holds each lock on the other table.
 
-    Returns the margin and the (target, code, dac at lock, dac on hold) where it falls.
+    Every code that the acquisition can end on for a target is held. Returns the margin and the
+    (target, code, dac at lock, dac on hold) where it falls.
     """
     lock_table, hold_table = check_table(lock_table), check_table(hold_table)
     if not plan:
         raise FllError("no targets to hold")
     worst = None
     for target, _ in plan:
-        code, dac = acquire(lock_table, target, guards)
-        position = dac_position(hold_table[code], target_frequency(target))
-        margin = min(position, LAST_DAC - position)
-        if worst is None or margin < worst[0]:
-            worst = (margin, (target, code, dac, position))
+        frequency = target_frequency(target)
+        for code in lock_codes(lock_table, target, guards):
+            dac = dac_position(lock_table[code], frequency)
+            position = dac_position(hold_table[code], frequency)
+            margin = min(position, LAST_DAC - position)
+            if worst is None or margin < worst[0]:
+                worst = (margin, (target, code, dac, position))
     return worst
 
 
@@ -343,10 +363,14 @@ def main(argv=None):
         # HOLD BAND
         failing = band_failures(table)
         if failing:
-            print(f"# codes with a count of the 2^12-cycle window that no DAC code holds within one: {failing[:20]}")
+            print("# codes with a count of the 2^12-cycle window that no DAC code holds within one: "
+                  + ", ".join(f"{code} ({band_gap(table[code]):.2f} counts)" for code in failing[:20]))
 
         # DAC NOISE AT THE 1.90 GHZ LOCK
-        code, dac = acquire(table, target_for(CARRIER), guards)
+        # The steepest slope over the codes that a lock at 1.90 GHz can end on
+        locks = [(code, int(round(dac_position(table[code], CARRIER))))
+                 for code in lock_codes(table, target_for(CARRIER), guards)]
+        code, dac = max(locks, key=lambda point: abs(fine.slope_at(*point)))
         kv = fine.slope_at(code, dac)
         pn = None
         if fll.VDAC_NETLIST.is_file():
@@ -373,7 +397,7 @@ def main(argv=None):
             for label, (margin, (target, code, dac, position)) in (("cold lock held hot", cold_to_hot),
                                                                    ("hot lock held cold", hot_to_cold)):
                 print(f"# {label}: least margin {margin:.1f} LSB at target {target}, code {code}, "
-                      f"DAC {dac} at lock, {position:.1f} on hold")
+                      f"DAC {dac:.1f} at lock, {position:.1f} on hold")
             suggested = guard_codes(cold.table, table, band_codes([cold.table, table]))
             if suggested is None:
                 print("# no DAC code holds over temperature at some code in the band")

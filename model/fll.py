@@ -47,15 +47,14 @@ def dac_levels(env, header=None, name="vdac_dc"):
         return ideal_levels(env["vdd"]), "ideal"
     if not vdac_in_netlist(env):
         raise ModelError("netlist/qlc_vdac.spice exists but the bench's cells lack qlc_vdac")
-    body = ["vdd vdd 0 {vdd}", "vpin pin_drive 0 {vdd/2}"]
+    # One DAC stepped through the codes by alter: 256 copies in one operating point took minutes.
+    body = ["vdd vdd 0 {vdd}", "vpin pin_drive 0 {vdd/2}", f"rpin pin_drive pin {PIN_RESISTANCE}"]
+    body += [f"vbit{bit} bit{bit} 0 0" for bit in range(8)]
+    body.append("xdac pin out vdd " + " ".join(f"bit{bit}" for bit in range(8)) + " vdd 0 qlc_vdac")
+    control = []
     for code in range(LEVELS):
-        body += [
-            f"rpin{code} pin_drive pin{code} {PIN_RESISTANCE}",
-            f"xdac{code} pin{code} out{code} vdd {dac_pins(code)} vdd 0 qlc_vdac",
-        ]
-    control = ["op"]
-    for code in range(LEVELS):
-        control += [f"let level{code} = v(out{code})", f"echo \"level{code} = $&level{code}\""]
+        control += [f"alter vbit{bit} dc={env['vdd'] if (code >> bit) & 1 else 0:g}" for bit in range(8)]
+        control += ["op", f"let level{code} = v(out)", f"echo \"level{code} = $&level{code}\"", "destroy all"]
     output = run(env, name, deck(env, "model DAC levels with fll high", body, control, header=header))
     found = read_values(output, [f"level{code}" for code in range(LEVELS)])
     levels = np.array([found[f"level{code}"] for code in range(LEVELS)])
@@ -73,7 +72,7 @@ def dac_noise(env, code, frequency=1e6, header=None, name="vdac_noise"):
     if not VDAC_NETLIST.is_file() or not vdac_in_netlist(env):
         raise ModelError("no qlc_vdac in the bench's cells, so the DAC's noise can't be run")
     body = ["vdd vdd 0 {vdd}"] + blocks.bias_lines() + [
-        "vpin pin_drive 0 {vdd/2}",
+        "vpin pin_drive 0 dc {vdd/2} ac 1",
         f"rpin pin_drive pin {PIN_RESISTANCE}",
         f"xcpin pin 0 {PIN_CAPACITOR}",
         f"xdac pin vint vdd {dac_pins(code)} vdd 0 qlc_vdac",

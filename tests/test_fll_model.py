@@ -167,15 +167,32 @@ def test_hold_margin_follows_the_drift_in_both_directions():
     hot = cold * (1 - 0.004)
     shift = 0.004 / 0.02 * 255
     target = fll_model.target_for(1.65e9)
+    code = fll_model.acquire(cold, target)[0]
+    step = (cold[code, 128] - cold[code + 1, 128]) / (cold[code, 0] - cold[code, 255]) * 255
     plan = [(target, 0.0)]
-    _, cold_dac = fll_model.acquire(cold, target)
-    _, hot_dac = fll_model.acquire(hot, target)
+
+    # the lock nearest GUARD_LOW moves furthest toward DAC 0 when hot
     margin, where = fll_model.hold_margin(cold, hot, plan)
-    assert where[3] == pytest.approx(cold_dac - shift, abs=2)
-    assert margin == pytest.approx(min(cold_dac - shift, 255 - cold_dac + shift), abs=2)
+    assert 64 <= where[2] <= 64 + step
+    assert where[3] == pytest.approx(where[2] - shift, abs=1)
+    assert margin == pytest.approx(where[3], abs=1e-9)
+
+    # and the lock nearest GUARD_HIGH toward DAC 255 when cold
     margin, where = fll_model.hold_margin(hot, cold, plan)
-    assert where[3] == pytest.approx(hot_dac + shift, abs=2)
-    assert margin == pytest.approx(min(hot_dac + shift, 255 - hot_dac - shift), abs=2)
+    assert 191 - step <= where[2] <= 191
+    assert where[3] == pytest.approx(where[2] + shift, abs=1)
+    assert margin == pytest.approx(255 - where[3], abs=1e-9)
+
+
+def test_lock_codes_lie_between_the_guards():
+    table = fine_table(span=0.02)
+    target = fll_model.target_for(1.65e9)
+    codes = fll_model.lock_codes(table, target)
+    assert fll_model.acquire(table, target)[0] in codes
+    assert len(codes) >= 4
+    for code in codes:
+        assert 63 <= fll_model.dac_position(table[code], fll_model.target_frequency(target)) <= 192
+    assert fll_model.lock_codes(table, target, guards=(100, 110)) != codes
 
 
 def test_hold_margin_takes_the_least_and_goes_negative():
@@ -294,3 +311,12 @@ def test_a_step_of_the_wrong_sign_or_none_fails():
         fll.worst_step_error_pct({64: 2.0e6}, modelled)
     with pytest.raises(spice.ModelError):
         fll.worst_step_error_pct({64: 1.0, 192: 1.0}, {64: 0.0, 192: 1.0})
+
+
+def test_band_gap_in_counts():
+    per_hz = fll_model.counts(1.0, 4096)
+    # DAC steps of 2.5 counts leave a whole count 1.25 from its nearest DAC code at worst
+    row = (20000.0 - 2.5 * np.arange(256) + 0.25) / per_hz
+    assert fll_model.band_gap(row) == pytest.approx(1.25, abs=1e-6)
+    assert fll_model.band_gap(row[::-1]) == pytest.approx(1.25, abs=1e-6)
+    assert fll_model.band_gap(np.full(256, 20000.4 / per_hz)) == math.inf
