@@ -2,6 +2,7 @@
 """Frequency-locked loop in Icarus on the model's two-dimensional tuning table at one corner."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -32,6 +33,7 @@ GUARDS = (64, 191)
 LAST_DAC = fll.LEVELS - 1
 GOLDEN = (math.sqrt(5) - 1) / 2
 RUN_LIMIT = 120000
+RUNS = 2  # testbench runs side by side
 
 # A lock that never rises gives no frequency, so it counts as an error far beyond any row.
 NO_LOCK_PPM = 1e6
@@ -110,11 +112,27 @@ def run_locks(image, table_path, targets_path, timeout=3600):
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise FllError(f"vvp did not finish in {timeout} s") from error
-    log = pathlib.Path(image).with_name("fll_locks.log")
+    log = pathlib.Path(targets_path).with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise FllError(f"vvp exit {result.returncode}, see {log}: {(result.stdout + result.stderr).strip()[-500:]}")
     return result.stdout
+
+
+def lock_all(image, table_path, folder, plan, runs=RUNS):
+    """Every planned lock, the plan split in order over parallel runs of the testbench."""
+    size = math.ceil(len(plan) / runs)
+    parts = [plan[index:index + size] for index in range(0, len(plan), size)]
+    paths = []
+    for index, part in enumerate(parts):
+        paths.append(pathlib.Path(folder) / f"fll_targets_{index}.txt")
+        write_targets(paths[-1], part)
+    with concurrent.futures.ThreadPoolExecutor(runs) as pool:
+        outputs = list(pool.map(lambda path: run_locks(image, table_path, path), paths))
+    results = []
+    for part, output in zip(parts, outputs):
+        results += parse_locks(output, part)
+    return results
 
 
 def parse_locks(text, plan):
@@ -136,11 +154,13 @@ def parse_locks(text, plan):
         results.append({"target": target, "code": code, "dac": dac, "cycles": cycles,
                         "locked": locked == 1, "limit": limit == 1})
     try:
-        count = summary(text, ["locks"])["locks"]
+        found = summary(text, ["locks", "unknown_outputs"])
     except LogicError as error:
         raise FllError(str(error)) from error
-    if count != len(results) or count != len(plan):
-        raise FllError(f"{len(results)} locks read and {count} reported, {len(plan)} planned")
+    if found["locks"] != len(results) or found["locks"] != len(plan):
+        raise FllError(f"{len(results)} locks read and {found['locks']} reported, {len(plan)} planned")
+    if found["unknown_outputs"]:
+        raise FllError(f"{found['unknown_outputs']} samples of unknown outputs from the logic")
     return results
 
 
@@ -347,10 +367,8 @@ def main(argv=None):
 
         # LOCKS IN ICARUS
         plan = targets(table)
-        targets_path = folder / "fll_targets.txt"
-        write_targets(targets_path, plan)
         image = compile_bench(folder)
-        results = parse_locks(run_locks(image, table_path, targets_path), plan)
+        results = lock_all(image, table_path, folder, plan)
         error_ppm, cycles = judge_locks(table, results)
         for result in results:
             wanted = target_frequency(result["target"])

@@ -24,6 +24,7 @@ EN_TIME = 5e-9
 EDGE = 0.2e-9
 CODE_1P65 = 90  # near 1.65 GHz at tt, vtune mid-range
 TRIM_DEFAULT = 8
+STEP_DRIFT = 0.02  # share of a DAC step that the frequency may still drift by when measured
 
 
 class BenchError(RuntimeError):
@@ -526,12 +527,15 @@ def bench_dac_step(env, args):
         runs = {dac: pool.submit(chain, env, plan, timing, TANK[:2], f"dac_step_{dac}") for dac, plan in plans.items()}
         found = {dac: future.result() for dac, future in runs.items()}
     measured = {}
-    for dac, (time, data, changes, _) in found.items():
+    for dac, (time, data, changes, ends) in found.items():
         wave = data[TANK[0]] - data[TANK[1]]
         change = changes[0]
+        # a drift of 2% of the step between two windows would move the figure by as much
+        tolerance = STEP_DRIFT * abs(modelled[dac])
         measure.settled(time, wave, change, args.window)
-        before = settled_frequency(time, wave, change, args.window, 1e-3 * 1.4e9)
-        after = measure.frequency(time, wave, change + delay, change + delay + args.window)
+        measure.settled(time, wave, ends[-1], args.window)
+        before = settled_frequency(time, wave, change, args.window, tolerance)
+        after = settled_frequency(time, wave, ends[-1], args.window, tolerance)
         measured[dac] = after - before
         print(f"# DAC {reference} to {dac}: {before / 1e9:.5f} to {after / 1e9:.5f} GHz, step {measured[dac] / 1e6:+.3f} MHz, "
               f"model {modelled[dac] / 1e6:+.3f} MHz")

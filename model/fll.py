@@ -13,7 +13,7 @@ from .spice import ModelError, deck, read_values, run
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VDAC_NETLIST = ROOT / "netlist" / "qlc_vdac.spice"
 LEVELS = 256
-GRID_STEP = 0.05  # V; 0.1 V already interpolates within 2 ppm of a direct solve at tt
+GRID_STEP = 0.05  # V; 0.1 V was 5 ppm off a direct solve at ss_hot, a tenth of a count
 CHECK_SHARES = (0.25, 0.4, 0.5, 0.6, 0.75)  # grid midpoints checked by a direct solve
 CHECK_CODES = (0, 127, 255)
 WORKERS = 2
@@ -56,11 +56,17 @@ def dac_levels(env, header=None, name="vdac_dc"):
         control += [f"alter vbit{bit} dc={env['vdd'] if (code >> bit) & 1 else 0:g}" for bit in range(8)]
         control += ["op", f"let level{code} = v(out)", f"echo \"level{code} = $&level{code}\"", "destroy all"]
     output = run(env, name, deck(env, "model DAC levels with fll high", body, control, header=header))
+    levels = read_levels(output, env["vdd"])
+    return levels, "qlc_vdac"
+
+
+def read_levels(output, vdd):
+    """The 256 levels echoed as 'levelN = volts', each inside the supply."""
     found = read_values(output, [f"level{code}" for code in range(LEVELS)])
     levels = np.array([found[f"level{code}"] for code in range(LEVELS)])
-    if np.any(levels < -0.05) or np.any(levels > env["vdd"] + 0.05):
+    if np.any(levels < -0.05) or np.any(levels > vdd + 0.05):
         raise ModelError("a DAC level lies outside the supply")
-    return levels, "qlc_vdac"
+    return levels
 
 
 def dac_noise(env, code, frequency=1e6, header=None, name="vdac_noise"):

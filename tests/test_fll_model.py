@@ -53,7 +53,7 @@ def test_locks_read_in_order():
     assert results[0]["cycles"] == 75310
 
 
-@pytest.mark.parametrize("edit", ["garble", "order", "target", "count", "missing", "range"])
+@pytest.mark.parametrize("edit", ["garble", "order", "target", "count", "missing", "range", "unknown", "no_unknown"])
 def test_bad_lock_output_fails(edit):
     text = LOCKS.read_text()
     if edit == "garble":
@@ -66,10 +66,29 @@ def test_bad_lock_output_fails(edit):
         text = text.replace("locks = 3", "locks = 4")
     elif edit == "missing":
         text = text.replace("locks = 3\n", "")
+    elif edit == "unknown":
+        text = text.replace("unknown_outputs = 0", "unknown_outputs = 2")
+    elif edit == "no_unknown":
+        text = text.replace("unknown_outputs = 0", "")
     else:
         text = text.replace("dac 140", "dac 256")
     with pytest.raises(fll_model.FllError):
         fll_model.parse_locks(text, PLAN)
+
+
+def test_locks_split_over_runs_keep_their_order(tmp_path, monkeypatch):
+    plan = [(1800 + 10 * index, 0.5) for index in range(5)]
+
+    def fake_run(image, table_path, targets_path):
+        lines = pathlib.Path(targets_path).read_text().splitlines()
+        text = "".join(f"lock {index} target {line.split()[0]} code {index} dac 128 cycles 41221 locked 1 limit 0\n"
+                       for index, line in enumerate(lines))
+        return text + f"locks = {len(lines)}\nunknown_outputs = 0\n"
+
+    monkeypatch.setattr(fll_model, "run_locks", fake_run)
+    results = fll_model.lock_all("image", "table", tmp_path, plan)
+    assert [result["target"] for result in results] == [target for target, _ in plan]
+    assert [result["code"] for result in results] == [0, 1, 2, 0, 1]
 
 
 def test_missing_plan_entry_fails():
@@ -320,3 +339,16 @@ def test_band_gap_in_counts():
     assert fll_model.band_gap(row) == pytest.approx(1.25, abs=1e-6)
     assert fll_model.band_gap(row[::-1]) == pytest.approx(1.25, abs=1e-6)
     assert fll_model.band_gap(np.full(256, 20000.4 / per_hz)) == math.inf
+
+
+def test_dac_levels_read_from_the_log():
+    output = "\n".join(f"level{code} = {1.8 * code / 256:.6g}" for code in range(256))
+    levels = fll.read_levels("Note: start\n" + output + "\n", 1.8)
+    assert levels[128] == pytest.approx(0.9, rel=1e-5)
+    assert levels[255] == pytest.approx(1.793, abs=1e-3)
+    with pytest.raises(spice.ModelError):
+        fll.read_levels(output.replace("level77 = ", "level77 = x"), 1.8)
+    with pytest.raises(spice.ModelError):
+        fll.read_levels(output.replace("level200 =", "levl200 ="), 1.8)
+    with pytest.raises(spice.ModelError):
+        fll.read_levels(output.replace("level255 = 1.79297", "level255 = 3.6"), 1.8)
