@@ -24,7 +24,7 @@ EN_TIME = 5e-9
 EDGE = 0.2e-9
 CODE_1P65 = 90  # near 1.65 GHz at tt, vtune mid-range
 TRIM_DEFAULT = 8
-STEP_DRIFT = 0.02  # share of a DAC step that the frequency may still drift by when measured
+STEP_DRIFT = 0.02  # share of the smaller DAC step that f may still drift by when measured
 
 
 class BenchError(RuntimeError):
@@ -508,8 +508,8 @@ def bench_dac_step(env, args):
     """Frequency steps from DAC 128 to 64 and to 192 with fll high, against the model's steps.
 
     Code 90 sits near 1.65 GHz at tt, the middle of the band, clear of the 127/128 carry and of
-    the bank's ends, where the varactor's share of the tank is typical. Each step runs in its
-    own transient, and the two run side by side.
+    the bank's ends, where the varactor's share of the tank is typical. A third run stays at DAC
+    128, and each step is the difference from it over the same window, 320 ns after the change.
     """
     from model import fll
 
@@ -523,25 +523,28 @@ def bench_dac_step(env, args):
           + ", ".join(f"DAC {dac} {frequency / 1e9:.5f} GHz" for dac, frequency in sorted(predicted.items())))
 
     # TRANSISTORS
+    # The tank's common mode still creeps at 250 ns and moves f through the varactor by about
+    # 0.3 MHz in 20 ns at DAC 128, so a step taken against the frequency before the change read
+    # 28% large; the run that stays at DAC 128 carries the same creep.
     timing = argparse.Namespace(**vars(args))
     timing.hold = delay + args.window
-    plans = {dac: [state(code, vdd / 2, trim, fll=1, dac=level) for level in (reference, dac)] for dac in targets}
+    plans = {dac: [state(code, vdd / 2, trim, fll=1, dac=level) for level in (reference, dac)]
+             for dac in (reference,) + targets}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = {dac: pool.submit(chain, env, plan, timing, TANK[:2], f"dac_step_{dac}") for dac, plan in plans.items()}
         found = {dac: future.result() for dac, future in runs.items()}
-    measured = {}
+
+    # a drift of 2% of a step between two windows would move the figure by as much
+    tolerance = STEP_DRIFT * min(abs(step) for step in modelled.values())
+    final = {}
     for dac, (time, data, changes, ends) in found.items():
         wave = data[TANK[0]] - data[TANK[1]]
-        change = changes[0]
-        # a drift of 2% of the step between two windows would move the figure by as much
-        tolerance = STEP_DRIFT * abs(modelled[dac])
-        measure.settled(time, wave, change, args.window)
         measure.settled(time, wave, ends[-1], args.window)
-        before = settled_frequency(time, wave, change, args.window, tolerance)
-        after = settled_frequency(time, wave, ends[-1], args.window, tolerance)
-        measured[dac] = after - before
-        print(f"# DAC {reference} to {dac}: {before / 1e9:.5f} to {after / 1e9:.5f} GHz, step {measured[dac] / 1e6:+.3f} MHz, "
-              f"model {modelled[dac] / 1e6:+.3f} MHz")
+        final[dac] = settled_frequency(time, wave, ends[-1], args.window, tolerance)
+    measured = {dac: final[dac] - final[reference] for dac in targets}
+    for dac in targets:
+        print(f"# DAC {reference} to {dac}, {delay * 1e9:.0f} ns after the change: {final[reference] / 1e9:.5f} to "
+              f"{final[dac] / 1e9:.5f} GHz, step {measured[dac] / 1e6:+.3f} MHz, model {modelled[dac] / 1e6:+.3f} MHz")
 
     error, worst = fll.worst_step_error_pct(measured, modelled)
     print(f"# worst step at DAC {worst}")
