@@ -56,6 +56,31 @@ The `model` bench (benches/model.py) prints:
 
 It also writes tuning.csv, amplitude.csv and phase_noise.csv into the run's folder for the datasheet, and tuning_table.txt (256 lines of code and frequency at vdd/2).
 
+## Frequency-locked loop
+
+`model.FineTuning` gives the frequency at every bank code and DAC code at the corner. The DAC's 256 levels come from DC runs of qlc_vdac with fll high, the vtune pin held at vdd/2 through 10 kohm, one DAC stepped through the codes with `alter`. The oscillator is solved at every bank code on a vtune grid of 0.05 V and interpolated to the DAC levels by a monotone cubic. A direct solve at five grid midpoints at codes 0, 127 and 255 checks the interpolation, and the bench prints the worst distance: 0.07 ppm at tt (fll_model run on 2bd6c55), 2.80 ppm at ss_hot and 3.73 ppm in its -40 C table (run on 77e8de2). A trial run at ss_hot with a 0.1 V grid gave 5.09 ppm, a tenth of a count at the top codes, so the finer grid is kept.
+
+The fll_model bench (benches/fll_model.py) writes the table in the logic testbench's two-dimensional form and runs the band search with track high on it in Icarus, the targets split over two runs side by side. It prints:
+
+| Figure | Meaning |
+|---|---|
+| fll_error_ppm | worst distance of f(code, DAC) at lock from the target, over 64 targets across 1.40 to 1.90 GHz, three at the 127/128 carry and two just inside the fine range of codes 0, 64, 127, 128, 191 and 255; a lock that never rises reads 10^6 |
+| fll_cycles | longest time from start to locked, in reference cycles |
+| fll_band | bank codes at which some whole count of the 2^12-cycle window inside the fine range lies more than one count from the count of every DAC code |
+| fll_hold_lsb | ss_hot only: least margin to a DAC end of the DAC code that holds an in-band target after a lock at the other temperature, in either direction |
+| fll_pn_dbc | estimate of the DAC's phase noise at 1 MHz from 1.90 GHz, Kv^2 Sv / (2 fm^2) |
+
+The hold uses a second table at -40 C, built in the same run from the ss_hot header with only its temperature changed (ss_cold differs from ss_hot only in temperature). The bank search reads whole counts of a 512-cycle window and can end a code away from the exact-count search, so every code whose DAC code for the target lies between GUARD_LOW and GUARD_HIGH is held, together with the code that the search rules give. The bench also prints the fine range and the drift in bank steps at codes 0, 127 and 255, and the DAC codes between which every lock holds at the other temperature, which is where the guards belong.
+
+Sv comes from .noise of qlc_vdac at the lock's DAC code, loaded by both tanks' varactors and the pin's 10 kohm and 2 pF. Kv is the slope of the table at the steepest of the codes on which a lock at 1.90 GHz can end.
+
+The dac_step bench (benches/macro.py) checks the DAC slope on transistors at tt. The whole macro runs at code 90 and trim 8 with fll high, and the model's steps are solved at the same code, trim and DAC levels. The bench runs three transients, which stay at DAC 128 or step to 64 or 192 at 250 ns, and each step is read 320 ns after the change against the run that stays at 128.
+
+| Run | Corner | Step 128 to 64 | Step 128 to 192 | dac_step_error_pct |
+|---|---|---|---|---|
+| dac_step on 2bd6c55, transistors | tt | +4.852 MHz | -3.868 MHz | 4.59 |
+| model, same run | tt | +4.639 MHz | -3.858 MHz | |
+
 ## Bank MSB fault
 
 The bank's steps are measured bit by bit, so the planted bank fault (bit 7 with half its units) halves bit 7's step in the model. The tuning table then rises from code 127 to code 128, which `model.tank.reversals` reports and the bench prints.
