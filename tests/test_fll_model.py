@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -352,3 +353,9 @@ def test_dac_levels_read_from_the_log():
         fll.read_levels(output.replace("level200 =", "levl200 ="), 1.8)
     with pytest.raises(spice.ModelError):
         fll.read_levels(output.replace("level255 = 1.79297", "level255 = 3.6"), 1.8)
+
+
+def test_guards_match_the_logic():
+    text = (ROOT / "rtl" / "band_search.sv").read_text()
+    found = {name: int(value) for name, value in re.findall(r"parameter\s+logic\s*\[7:0\]\s*(GUARD_LOW|GUARD_HIGH)\s*=\s*8'd(\d+)", text)}
+    assert (found["GUARD_LOW"], found["GUARD_HIGH"]) == fll_model.GUARDS
