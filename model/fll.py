@@ -51,12 +51,19 @@ def dac_levels(env, header=None, name="vdac_dc"):
     body = ["vdd vdd 0 {vdd}", "vpin pin_drive 0 {vdd/2}", f"rpin pin_drive pin {PIN_RESISTANCE}"]
     body += [f"vbit{bit} bit{bit} 0 0" for bit in range(8)]
     body.append("xdac pin out vdd " + " ".join(f"bit{bit}" for bit in range(8)) + " vdd 0 qlc_vdac")
+    # The levels go to a file of their own, because gmin stepping's notes on stderr can split a
+    # line echoed to the log.
+    values = pathlib.Path(env["dir"]) / f"{name}_levels.txt"
+    values.unlink(missing_ok=True)
     control = []
     for code in range(LEVELS):
         control += [f"alter vbit{bit} dc={env['vdd'] if (code >> bit) & 1 else 0:g}" for bit in range(8)]
-        control += ["op", f"let level{code} = v(out)", f"echo \"level{code} = $&level{code}\"", "destroy all"]
-    output = run(env, name, deck(env, "model DAC levels with fll high", body, control, header=header))
-    levels = read_levels(output, env["vdd"])
+        control += ["op", f"let level{code} = v(out)", f"echo \"level{code} = $&level{code}\" >> {values.name}",
+                    "destroy all"]
+    run(env, name, deck(env, "model DAC levels with fll high", body, control, header=header))
+    if not values.is_file():
+        raise ModelError(f"{values}: missing")
+    levels = read_levels(values.read_text(), env["vdd"])
     return levels, "qlc_vdac"
 
 
