@@ -282,6 +282,13 @@ def hold_margin(lock_table, hold_table, plan, guards=GUARDS):
     return worst
 
 
+def steepest_lock(table, slope_at, frequency, guards=GUARDS):
+    """(code, DAC code) of the steepest tuning slope among the locks that a target can end on."""
+    locks = [(code, int(round(dac_position(table[code], frequency))))
+             for code in lock_codes(table, target_for(frequency), guards)]
+    return max(locks, key=lambda point: abs(slope_at(*point)))
+
+
 def guard_codes(cold, hot, codes):
     """Lowest and highest DAC codes at which a lock at one table's temperature holds at the other's."""
     cold, hot = check_table(cold), check_table(hot)
@@ -385,10 +392,7 @@ def main(argv=None):
                   + ", ".join(f"{code} ({band_gap(table[code]):.2f} counts)" for code in failing[:20]))
 
         # DAC NOISE AT THE 1.90 GHZ LOCK
-        # The steepest slope over the codes that a lock at 1.90 GHz can end on
-        locks = [(code, int(round(dac_position(table[code], CARRIER))))
-                 for code in lock_codes(table, target_for(CARRIER), guards)]
-        code, dac = max(locks, key=lambda point: abs(fine.slope_at(*point)))
+        code, dac = steepest_lock(table, fine.slope_at, CARRIER, guards)
         kv = fine.slope_at(code, dac)
         pn = None
         if fll.VDAC_NETLIST.is_file():

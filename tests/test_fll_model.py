@@ -359,3 +359,14 @@ def test_guards_match_the_logic():
     text = (ROOT / "rtl" / "band_search.sv").read_text()
     found = {name: int(value) for name, value in re.findall(r"parameter\s+logic\s*\[7:0\]\s*(GUARD_LOW|GUARD_HIGH)\s*=\s*8'd(\d+)", text)}
     assert (found["GUARD_LOW"], found["GUARD_HIGH"]) == fll_model.GUARDS
+
+
+def test_steepest_lock_takes_the_largest_slope_of_either_sign():
+    table = fine_table(span=0.02)
+    codes = fll_model.lock_codes(table, fll_model.target_for(1.9e9))
+    for sign in (1, -1):
+        def slope(code, dac, sign=sign):
+            return sign * (5e6 if code == codes[1] else -1e6) * (1 + dac / 1e4)
+        code, dac = fll_model.steepest_lock(table, slope, 1.9e9)
+        assert code == codes[1]
+        assert dac == round(fll_model.dac_position(table[code], fll_model.target_frequency(fll_model.target_for(1.9e9))))
