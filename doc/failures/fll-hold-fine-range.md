@@ -13,6 +13,6 @@ The fine range was short of 1 + 2 delta bank steps at codes 0 and 127. The varac
 | 1.3 times wider | 127 | 3.81 | 2.85 | -0.71 | 2.42 |
 | 1.3 times wider | 255 | 3.11 | 3.16 | -0.50 | 2.00 |
 
-The row still failed with the wider varactor, at -49.4 LSB (a cold lock at code 44 and DAC 68.5, target 2207). The guards were the cause. The varactor's C-V curve is flat near DAC 0, so the drift costs far more LSB at the low end than in the middle, and a lock near GUARD_LOW = 64 has no room left. Over the codes that meet the band, a lock holds at the other temperature only between DAC 113 and 159 with the first varactor, and between 113 and 169 with the wider one. Between 113 and 169 the wider varactor covers 1.16 to 1.62 bank steps at every band code at both temperatures, so every acquisition can end inside.
+The row still failed with the wider varactor, at -49.4 LSB (a cold lock at code 44 and DAC 68.5, target 2207). The guards were the cause. The varactor's C-V curve is flat near DAC 0, so the drift costs far more LSB at the low end than in the middle, and a lock near GUARD_LOW = 64 has no room left. Over the codes that meet the band, a lock holds at the other temperature only between DAC 121 and 159 with the first varactor, and between 113 and 169 with the wider one. Between 113 and 169 the wider varactor covers 1.16 to 1.62 bank steps at every band code at both temperatures, so every acquisition can end inside.
 
 With GUARD_LOW = 113 and GUARD_HIGH = 169 in a copy of the logic, the Icarus locks on both ss tables of that run ended inside the guards for every in-band target, within 69.7 ppm and 74,149 cycles, and held at the other temperature with at least 50.3 LSB to spare. The bench's own figure with `--guards 113 169` is 30.4 LSB, because it holds every code that the guards allow. The fix is to set the logic's guards to 113 and 169, and the bench's default with them.
