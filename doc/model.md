@@ -58,7 +58,7 @@ It also writes tuning.csv, amplitude.csv and phase_noise.csv into the run's fold
 
 ## Frequency-locked loop
 
-`model.FineTuning` gives the frequency at every bank code and DAC code at the corner. The DAC's 256 levels come from DC runs of qlc_vdac with fll high, the vtune pin held at vdd/2 through 10 kohm, one DAC stepped through the codes with `alter`. The oscillator is solved at every bank code on a vtune grid of 0.05 V and interpolated to the DAC levels by a monotone cubic. A direct solve at five grid midpoints at codes 0, 127 and 255 checks the interpolation, and the bench prints the worst distance: 0.07 ppm at tt (fll_model run on 2bd6c55), 2.80 ppm at ss_hot and 3.73 ppm in its -40 C table (run on 77e8de2). A trial run at ss_hot with a 0.1 V grid gave 5.09 ppm, a tenth of a count at the top codes, so the finer grid is kept.
+`model.FineTuning` gives the frequency at every bank code and DAC code at the corner. The DAC's 256 levels come from DC runs of qlc_vdac with fll high, the vtune pin held at vdd/2 through 10 kohm, one DAC stepped through the codes with `alter`. The oscillator is solved at every bank code on a vtune grid of 0.05 V and interpolated to the DAC levels by a monotone cubic. A direct solve at five grid midpoints at codes 0, 127 and 255 checks the interpolation, and the bench prints the worst distance: 0.10 ppm at tt, 3.59 ppm at ss_hot and 4.76 ppm in its -40 C table (fll_model runs on ab9a6c8). With the first varactor, a trial run at ss_hot with a 0.1 V grid gave 5.09 ppm against 2.80 ppm at 0.05 V, a tenth of a count at the top codes, so the finer grid is kept.
 
 The fll_model bench (benches/fll_model.py) writes the table in the logic testbench's two-dimensional form and runs the band search with track high on it in Icarus, the targets split over two runs side by side. It prints:
 
