@@ -78,8 +78,10 @@ The dac_step bench (benches/macro.py) checks the DAC slope on transistors at tt.
 
 | Run | Corner | Step 128 to 64 | Step 128 to 192 | dac_step_error_pct |
 |---|---|---|---|---|
-| dac_step on 2bd6c55, transistors | tt | +4.852 MHz | -3.868 MHz | 4.59 |
+| dac_step on 2bd6c55 (first varactor), transistors | tt | +4.852 MHz | -3.868 MHz | 4.59 |
 | model, same run | tt | +4.639 MHz | -3.858 MHz | |
+| dac_step on ab9a6c8 (varactor 1.3 times wider), transistors | tt | +6.306 MHz | -4.938 MHz | 4.92 |
+| model, same run | tt | +6.010 MHz | -4.958 MHz | |
 
 ## Bank MSB fault
 
