@@ -13,7 +13,7 @@ from .spice import ModelError, deck, read_values, run
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VDAC_NETLIST = ROOT / "netlist" / "qlc_vdac.spice"
 LEVELS = 256
-GRID_STEP = 0.05  # V; 0.1 V already interpolates within 2 ppm of a direct solve at tt
+GRID_STEP = 0.05  # V; 0.1 V was 5 ppm off a direct solve at ss_hot, a tenth of a count
 CHECK_SHARES = (0.25, 0.4, 0.5, 0.6, 0.75)  # grid midpoints checked by a direct solve
 CHECK_CODES = (0, 127, 255)
 WORKERS = 2
@@ -47,21 +47,33 @@ def dac_levels(env, header=None, name="vdac_dc"):
         return ideal_levels(env["vdd"]), "ideal"
     if not vdac_in_netlist(env):
         raise ModelError("netlist/qlc_vdac.spice exists but the bench's cells lack qlc_vdac")
-    body = ["vdd vdd 0 {vdd}", "vpin pin_drive 0 {vdd/2}"]
+    # One DAC stepped through the codes by alter: 256 copies in one operating point took minutes.
+    body = ["vdd vdd 0 {vdd}", "vpin pin_drive 0 {vdd/2}", f"rpin pin_drive pin {PIN_RESISTANCE}"]
+    body += [f"vbit{bit} bit{bit} 0 0" for bit in range(8)]
+    body.append("xdac pin out vdd " + " ".join(f"bit{bit}" for bit in range(8)) + " vdd 0 qlc_vdac")
+    # The levels go to a file of their own, because gmin stepping's notes on stderr can split a
+    # line echoed to the log.
+    values = pathlib.Path(env["dir"]) / f"{name}_levels.txt"
+    values.unlink(missing_ok=True)
+    control = []
     for code in range(LEVELS):
-        body += [
-            f"rpin{code} pin_drive pin{code} {PIN_RESISTANCE}",
-            f"xdac{code} pin{code} out{code} vdd {dac_pins(code)} vdd 0 qlc_vdac",
-        ]
-    control = ["op"]
-    for code in range(LEVELS):
-        control += [f"let level{code} = v(out{code})", f"echo \"level{code} = $&level{code}\""]
-    output = run(env, name, deck(env, "model DAC levels with fll high", body, control, header=header))
+        control += [f"alter vbit{bit} dc={env['vdd'] if (code >> bit) & 1 else 0:g}" for bit in range(8)]
+        control += ["op", f"let level{code} = v(out)", f"echo \"level{code} = $&level{code}\" >> {values.name}",
+                    "destroy all"]
+    run(env, name, deck(env, "model DAC levels with fll high", body, control, header=header))
+    if not values.is_file():
+        raise ModelError(f"{values}: missing")
+    levels = read_levels(values.read_text(), env["vdd"])
+    return levels, "qlc_vdac"
+
+
+def read_levels(output, vdd):
+    """The 256 levels echoed as 'levelN = volts', each inside the supply."""
     found = read_values(output, [f"level{code}" for code in range(LEVELS)])
     levels = np.array([found[f"level{code}"] for code in range(LEVELS)])
-    if np.any(levels < -0.05) or np.any(levels > env["vdd"] + 0.05):
+    if np.any(levels < -0.05) or np.any(levels > vdd + 0.05):
         raise ModelError("a DAC level lies outside the supply")
-    return levels, "qlc_vdac"
+    return levels
 
 
 def dac_noise(env, code, frequency=1e6, header=None, name="vdac_noise"):
@@ -73,7 +85,7 @@ def dac_noise(env, code, frequency=1e6, header=None, name="vdac_noise"):
     if not VDAC_NETLIST.is_file() or not vdac_in_netlist(env):
         raise ModelError("no qlc_vdac in the bench's cells, so the DAC's noise can't be run")
     body = ["vdd vdd 0 {vdd}"] + blocks.bias_lines() + [
-        "vpin pin_drive 0 {vdd/2}",
+        "vpin pin_drive 0 dc {vdd/2} ac 1",
         f"rpin pin_drive pin {PIN_RESISTANCE}",
         f"xcpin pin 0 {PIN_CAPACITOR}",
         f"xdac pin vint vdd {dac_pins(code)} vdd 0 qlc_vdac",

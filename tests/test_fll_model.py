@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -53,7 +54,7 @@ def test_locks_read_in_order():
     assert results[0]["cycles"] == 75310
 
 
-@pytest.mark.parametrize("edit", ["garble", "order", "target", "count", "missing", "range"])
+@pytest.mark.parametrize("edit", ["garble", "order", "target", "count", "missing", "range", "unknown", "no_unknown"])
 def test_bad_lock_output_fails(edit):
     text = LOCKS.read_text()
     if edit == "garble":
@@ -66,10 +67,29 @@ def test_bad_lock_output_fails(edit):
         text = text.replace("locks = 3", "locks = 4")
     elif edit == "missing":
         text = text.replace("locks = 3\n", "")
+    elif edit == "unknown":
+        text = text.replace("unknown_outputs = 0", "unknown_outputs = 2")
+    elif edit == "no_unknown":
+        text = text.replace("unknown_outputs = 0", "")
     else:
         text = text.replace("dac 140", "dac 256")
     with pytest.raises(fll_model.FllError):
         fll_model.parse_locks(text, PLAN)
+
+
+def test_locks_split_over_runs_keep_their_order(tmp_path, monkeypatch):
+    plan = [(1800 + 10 * index, 0.5) for index in range(5)]
+
+    def fake_run(image, table_path, targets_path):
+        lines = pathlib.Path(targets_path).read_text().splitlines()
+        text = "".join(f"lock {index} target {line.split()[0]} code {index} dac 128 cycles 41221 locked 1 limit 0\n"
+                       for index, line in enumerate(lines))
+        return text + f"locks = {len(lines)}\nunknown_outputs = 0\n"
+
+    monkeypatch.setattr(fll_model, "run_locks", fake_run)
+    results = fll_model.lock_all("image", "table", tmp_path, plan)
+    assert [result["target"] for result in results] == [target for target, _ in plan]
+    assert [result["code"] for result in results] == [0, 1, 2, 0, 1]
 
 
 def test_missing_plan_entry_fails():
@@ -167,15 +187,32 @@ def test_hold_margin_follows_the_drift_in_both_directions():
     hot = cold * (1 - 0.004)
     shift = 0.004 / 0.02 * 255
     target = fll_model.target_for(1.65e9)
+    code = fll_model.acquire(cold, target)[0]
+    step = (cold[code, 128] - cold[code + 1, 128]) / (cold[code, 0] - cold[code, 255]) * 255
     plan = [(target, 0.0)]
-    _, cold_dac = fll_model.acquire(cold, target)
-    _, hot_dac = fll_model.acquire(hot, target)
+
+    # the lock nearest GUARD_LOW moves furthest toward DAC 0 when hot
     margin, where = fll_model.hold_margin(cold, hot, plan)
-    assert where[3] == pytest.approx(cold_dac - shift, abs=2)
-    assert margin == pytest.approx(min(cold_dac - shift, 255 - cold_dac + shift), abs=2)
+    assert 64 <= where[2] <= 64 + step
+    assert where[3] == pytest.approx(where[2] - shift, abs=1)
+    assert margin == pytest.approx(where[3], abs=1e-9)
+
+    # and the lock nearest GUARD_HIGH toward DAC 255 when cold
     margin, where = fll_model.hold_margin(hot, cold, plan)
-    assert where[3] == pytest.approx(hot_dac + shift, abs=2)
-    assert margin == pytest.approx(min(hot_dac + shift, 255 - hot_dac - shift), abs=2)
+    assert 191 - step <= where[2] <= 191
+    assert where[3] == pytest.approx(where[2] + shift, abs=1)
+    assert margin == pytest.approx(255 - where[3], abs=1e-9)
+
+
+def test_lock_codes_lie_between_the_guards():
+    table = fine_table(span=0.02)
+    target = fll_model.target_for(1.65e9)
+    codes = fll_model.lock_codes(table, target)
+    assert fll_model.acquire(table, target)[0] in codes
+    assert len(codes) >= 4
+    for code in codes:
+        assert 63 <= fll_model.dac_position(table[code], fll_model.target_frequency(target)) <= 192
+    assert fll_model.lock_codes(table, target, guards=(100, 110)) != codes
 
 
 def test_hold_margin_takes_the_least_and_goes_negative():
@@ -294,3 +331,42 @@ def test_a_step_of_the_wrong_sign_or_none_fails():
         fll.worst_step_error_pct({64: 2.0e6}, modelled)
     with pytest.raises(spice.ModelError):
         fll.worst_step_error_pct({64: 1.0, 192: 1.0}, {64: 0.0, 192: 1.0})
+
+
+def test_band_gap_in_counts():
+    per_hz = fll_model.counts(1.0, 4096)
+    # DAC steps of 2.5 counts leave a whole count 1.25 from its nearest DAC code at worst
+    row = (20000.0 - 2.5 * np.arange(256) + 0.25) / per_hz
+    assert fll_model.band_gap(row) == pytest.approx(1.25, abs=1e-6)
+    assert fll_model.band_gap(row[::-1]) == pytest.approx(1.25, abs=1e-6)
+    assert fll_model.band_gap(np.full(256, 20000.4 / per_hz)) == math.inf
+
+
+def test_dac_levels_read_from_the_log():
+    output = "\n".join(f"level{code} = {1.8 * code / 256:.6g}" for code in range(256))
+    levels = fll.read_levels("Note: start\n" + output + "\n", 1.8)
+    assert levels[128] == pytest.approx(0.9, rel=1e-5)
+    assert levels[255] == pytest.approx(1.793, abs=1e-3)
+    with pytest.raises(spice.ModelError):
+        fll.read_levels(output.replace("level77 = ", "level77 = x"), 1.8)
+    with pytest.raises(spice.ModelError):
+        fll.read_levels(output.replace("level200 =", "levl200 ="), 1.8)
+    with pytest.raises(spice.ModelError):
+        fll.read_levels(output.replace("level255 = 1.79297", "level255 = 3.6"), 1.8)
+
+
+def test_guards_match_the_logic():
+    text = (ROOT / "rtl" / "band_search.sv").read_text()
+    found = {name: int(value) for name, value in re.findall(r"parameter\s+logic\s*\[7:0\]\s*(GUARD_LOW|GUARD_HIGH)\s*=\s*8'd(\d+)", text)}
+    assert (found["GUARD_LOW"], found["GUARD_HIGH"]) == fll_model.GUARDS
+
+
+def test_steepest_lock_takes_the_largest_slope_of_either_sign():
+    table = fine_table(span=0.02)
+    codes = fll_model.lock_codes(table, fll_model.target_for(1.9e9))
+    for sign in (1, -1):
+        def slope(code, dac, sign=sign):
+            return sign * (5e6 if code == codes[1] else -1e6) * (1 + dac / 1e4)
+        code, dac = fll_model.steepest_lock(table, slope, 1.9e9)
+        assert code == codes[1]
+        assert dac == round(fll_model.dac_position(table[code], fll_model.target_frequency(fll_model.target_for(1.9e9))))
