@@ -106,8 +106,10 @@ def check_table(table):
 
 # TESTBENCH
 
-def run_locks(image, table_path, targets_path, timeout=3600):
+def run_locks(image, table_path, targets_path, timeout=3600, trace=None):
     command = [require("vvp"), "-n", str(image), f"+table2d={table_path}", f"+fll_targets={targets_path}"]
+    if trace is not None:
+        command.append(f"+fll_trace={trace}")
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
@@ -133,6 +135,48 @@ def lock_all(image, table_path, folder, plan, runs=RUNS):
     for part, output in zip(parts, outputs):
         results += parse_locks(output, part)
     return results
+
+
+def read_trace(path, target):
+    """Rows (cycle, frequency_hz, code, dac) of the testbench's trace of one lock."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FllError(f"{path}: no trace was written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        try:
+            cycle, code, dac, frequency = text.split()
+            rows.append((int(cycle), float(frequency), int(code), int(dac)))
+        except ValueError as error:
+            raise FllError(f"{path}:{number}: unreadable trace line {line!r}") from error
+    if len(rows) < 2:
+        raise FllError(f"{path}: {len(rows)} trace lines")
+    if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise FllError(f"{path}: trace cycles go backwards")
+    return rows
+
+
+def trace_slowest(image, table_path, folder, plan, results):
+    """Trace of the target whose lock took longest, run again alone, written as fll_trace.csv.
+
+    Run alone it starts from reset rather than after the locks before it, so its time can differ.
+    """
+    index = max(range(len(results)), key=lambda number: results[number]["cycles"])
+    target, first_edge = plan[index]
+    targets_path = pathlib.Path(folder) / "fll_targets_traced.txt"
+    write_targets(targets_path, [(target, first_edge)])
+    raw = pathlib.Path(folder) / "fll_trace.txt"
+    again = parse_locks(run_locks(image, table_path, targets_path, trace=raw), [(target, first_edge)])[0]
+    if not again["locked"]:
+        raise FllError(f"the traced lock of target {target} did not lock")
+    rows = read_trace(raw, target)
+    lines = ["cycle,frequency_hz,code,dac,target_hz"]
+    lines += [f"{cycle},{frequency:.9e},{code},{dac},{target_frequency(target):.9e}" for cycle, frequency, code, dac in rows]
+    (pathlib.Path(folder) / "fll_trace.csv").write_text("\n".join(lines) + "\n")
+    return target, results[index]["cycles"], again["cycles"]
 
 
 def parse_locks(text, plan):
@@ -385,6 +429,9 @@ def main(argv=None):
                       f"cycles {result['cycles']} locked {int(result['locked'])} limit {int(result['limit'])} "
                       f"error {error:.0f} ppm")
 
+        target, slowest, traced = trace_slowest(image, table_path, folder, plan, results)
+        print(f"# slowest lock, target {target} in {slowest} cycles, run again alone in fll_trace.csv: {traced} cycles")
+
         # HOLD BAND
         failing = band_failures(table)
         if failing:
@@ -394,15 +441,10 @@ def main(argv=None):
         # DAC NOISE AT THE 1.90 GHZ LOCK
         code, dac = steepest_lock(table, fine.slope_at, CARRIER, guards)
         kv = fine.slope_at(code, dac)
-        pn = None
-        if fll.VDAC_NETLIST.is_file():
-            density = fll.dac_noise(env, dac)
-            pn = fll.dac_phase_noise_dbc(kv, density, OFFSET)
-            print(f"# DAC noise estimate at 1.90 GHz: code {code}, DAC {dac}, Kv {kv / 1e6:.2f} MHz/V, "
-                  f"{1e9 * math.sqrt(density):.2f} nV/rtHz at 1 MHz on vtune_int")
-        else:
-            print(f"# no netlist/qlc_vdac.spice: the DAC's noise estimate is not run (Kv {kv / 1e6:.2f} MHz/V "
-                  f"at code {code}, DAC {dac}); the DAC levels are the ideal vdd * code / 256")
+        density = fll.dac_noise(env, dac)
+        pn = fll.dac_phase_noise_dbc(kv, density, OFFSET)
+        print(f"# DAC noise estimate at 1.90 GHz: code {code}, DAC {dac}, Kv {kv / 1e6:.2f} MHz/V, "
+              f"{1e9 * math.sqrt(density):.2f} nV/rtHz at 1 MHz on vtune_int")
 
         # HOLD OVER TEMPERATURE
         hold = None
@@ -433,8 +475,6 @@ def main(argv=None):
         report("fll_band", len(failing))
         if hold is not None:
             report("fll_hold_lsb", hold)
-        if pn is None:
-            raise FllError("no qlc_vdac, so fll_pn_dbc can't be estimated")
         report("fll_pn_dbc", pn)
     except (FllError, LogicError, spice.ModelError, OSError, ValueError) as error:
         print(f"fll_model: {error}", file=sys.stderr)

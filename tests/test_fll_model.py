@@ -370,3 +370,26 @@ def test_steepest_lock_takes_the_largest_slope_of_either_sign():
         code, dac = fll_model.steepest_lock(table, slope, 1.9e9)
         assert code == codes[1]
         assert dac == round(fll_model.dac_position(table[code], fll_model.target_frequency(fll_model.target_for(1.9e9))))
+
+
+# TRACE
+
+def test_trace_read_in_order(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("# cycle code dac frequency_hz\n0 128 128 1.5e9\n4300 37 128 1.9e9\n8433 37 192 1.899e9\n")
+    rows = fll_model.read_trace(path, 2432)
+    assert rows == [(0, 1.5e9, 128, 128), (4300, 1.9e9, 37, 128), (8433, 1.899e9, 37, 192)]
+
+
+@pytest.mark.parametrize("text", ["0 128 128 1.5e9\n4300 37 128\n", "0 128 128 1.5e9\n", "0 1 1 1e9\nx 1 1 1e9\n",
+                                  "10 1 1 1e9\n5 1 1 1e9\n"])
+def test_bad_trace_fails(tmp_path, text):
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    with pytest.raises(fll_model.FllError):
+        fll_model.read_trace(path, 2432)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(fll_model.FllError):
+        fll_model.read_trace(tmp_path / "none.txt", 2432)

@@ -11,7 +11,9 @@ Two identical tanks, I and Q, each have a 4.5 nH coil with a Q of 12, an 8-bit b
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 100 uA, sunk by the macro |
 | en | input | high to run; low turns every branch off |
-| vtune | input | 0.1 V to vdd - 0.1 V, higher is lower frequency |
+| vtune | input | 0.1 V to vdd - 0.1 V, higher is lower frequency; reaches the varactors while fll is low |
+| fll | input | high selects the on-chip tuning DAC in place of vtune; low turns the DAC's ladder off |
+| dac0 .. dac7 | input | tuning DAC code while fll is high, 255 is the lowest frequency |
 | code0 .. code7 | input | bank code, 255 is the lowest frequency; code6 and code7 also switch two tail legs |
 | trim0 .. trim3 | input | tail current trim in 2% steps, one code per process |
 | out_ip, out_in | output | buffered I, CML |
@@ -27,7 +29,11 @@ Two identical tanks, I and Q, each have a 4.5 nH coil with a Q of 12, an 8-bit b
 | window_log2[3:0] | input | counting window of 2^window_log2 reference cycles (9 for 512) |
 | target[12:0] | input | expected count of both edges of div16 over the window |
 | code[7:0] | output | bank code, to code0 .. code7 |
-| busy, done, error | output | search running, search ended, window-done toggle late by 8 cycles |
+| busy, done, error | output | search running, search ended, window-done toggle late by 8 cycles, or the reference lost while track is high |
+| track | input | high runs the DAC search and tracking after the band search |
+| dac[7:0] | output | DAC code, to dac0 .. dac7; 128 while track is low |
+| locked | output | tracking, with the count within one of its target |
+| limit | output | tracking has reached a DAC end while still off target |
 
 ## Operating conditions
 
