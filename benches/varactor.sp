@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vtsrc vtsrc 0 {vt}
 rtune vtsrc vtune 10k
 xbyp vtune 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-vvsrc vvsrc 0 0.3
+vvsrc vvsrc 0 {vdd/3}
 rvar vvsrc vvar 10k
 
 * TANK DRIVE, SWING IMPOSED AT THE PINS

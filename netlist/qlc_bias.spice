@@ -14,13 +14,12 @@ xmepi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 p
 xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * PMOS SOURCES
-* a 50 uA sink mirrored up to 100 uA for vbn and 50 uA for vbc and vvar
+* a 50 uA sink mirrored up to 100 uA for vbn and 50 uA for vbc
 xmsp pg nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
 * 100 uA for vbn, which charges the four coupled NMOS gates of the core after enable
 xmp1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xmp2 vbc pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
-xmp3 vvar pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.2 ps=9.2
 
 * NMOS PAIR REPLICA
 * one pair device scaled to 100 uA at its share near code 127, on 3 kohm, puts the tail
@@ -34,9 +33,24 @@ xmrc vbc vbc rc vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 
 xrrc rc vss vss sky130_fd_pr__res_high_po w=0.35 l=5.6
 
 * VARACTOR CHANNEL BIAS
-* 50 uA into 6 kohm
-xrvv vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=5.3
-xcvv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* vdd/3 from matched 400 kohm segments, so the upper section's step follows the DAC's levels,
+* which are vdd-referred too. Noise on vvar reaches f through the tuning slope like vtune noise,
+* so the 533 kohm source works into 14 pF, a pole near 20 kHz. Because vvar does not hang on en,
+* it is settled before enable.
+xrvt1 vdd vvt1 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrvt2 vvt1 vvt2 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrvt3 vvt2 vvt3 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrvt4 vvt3 vvar vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrvb1 vvar vvb1 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrvb2 vvb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=400
+xcvv1 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvv2 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvv3 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvv4 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvv5 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvv6 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvv7 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvv8 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * BANK OFF-STATE RAIL
 * 50 uA into 9 kohm sets vsw near 0.45 V above vss, so the bank's nfet pass devices keep

@@ -1,21 +1,34 @@
 .subckt qlc_varactor p n vtune vvar vss
 
-* COUPLING
-xcp p vp sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 ; 0.60 pF, scaled with the device so that the varactor's share of the swing stays the same
-xcn n vn sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
-cbp vp vss 5.2f ; met3 bottom plate 17.4 um square, area and fringe estimate
-cbn vn vss 5.2f
+* Each side is split into two sections whose channels sit at vss and at vvar (0.6 V), so their
+* C-V steps fall about 0.7 V apart in vtune and no DAC step carries the whole step of one device.
+* Each section pairs a standard and a low-threshold device, which widens its own step by about
+* 0.15 V. Against one 20.8 um device at 0.3 V the steepest slope falls to 0.45 at ff_cold and
+* 0.53 at ss_hot, with 1.08 and 1.02 of its range. Every device is 1.1 times a quarter of the old
+* one to return the range that the upper section loses at ss near vdd.
 
-* VARACTOR PAIR
-* Sized for a fine range of at least 1 + 2 delta bank steps at ss, delta being the drift from -40 to
-* 105 C at the same code and vtune, so that a lock made at either end holds at the other. The
-* model at ss gives 3.12, 2.86 and 3.12 steps at codes 0, 127 and 255 against 2.74, 2.42 and 1.99
-* needed, where 16 um gave 2.40, 2.21 and 2.40.
-xmp vp vtune vp vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.5 nf=4 ad=6.03 as=6.03 pd=44.6 ps=44.6
-xmn vn vtune vn vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.5 nf=4 ad=6.03 as=6.03 pd=44.6 ps=44.6
+* LOWER SECTION, CHANNEL AT VSS
+xcpa p vpa sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 ; 0.33 pF, area in proportion to the section's width
+xcna n vna sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+cbpa vpa vss 3.0f ; met3 bottom plate 13 um square, area and fringe estimate
+cbna vna vss 3.0f
+xmpa vpa vtune vpa vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
+xmpla vpa vtune vpa vss sky130_fd_pr__nfet_01v8_lvt w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
+xmna vna vtune vna vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
+xmnla vna vtune vna vss sky130_fd_pr__nfet_01v8_lvt w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
+xrpa vpa vss vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kohm, loss below 1% of the tank
+xrna vna vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* SOURCE AND DRAIN BIAS
-xrp vp vvar vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kohm, loss below 1% of the tank
-xrn vn vvar vss sky130_fd_pr__res_high_po w=0.35 l=100
+* UPPER SECTION, CHANNEL AT VVAR
+xcpb p vpb sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xcnb n vnb sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+cbpb vpb vss 3.0f
+cbnb vnb vss 3.0f
+xmpb vpb vtune vpb vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
+xmplb vpb vtune vpb vss sky130_fd_pr__nfet_01v8_lvt w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
+xmnb vnb vtune vnb vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
+xmnlb vnb vtune vnb vss sky130_fd_pr__nfet_01v8_lvt w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
+xrpb vpb vvar vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrnb vnb vvar vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 .ends qlc_varactor
