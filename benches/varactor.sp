@@ -89,8 +89,8 @@ tran 1p 3.63636n 0 1p
 let icos = -i(vp)*cos(2*pi*1.65e9*time)
 meas tran qhigh integ icos from=1.21212n to=3.63636n
 let clarge_high = qhigh/2.42424e-9*2/(2*pi*1.65e9*0.8)
-meas tran vpmax max v(xvar.vp) from=1.21212n to=3.63636n
-meas tran vpmin min v(xvar.vp) from=1.21212n to=3.63636n
+meas tran vpmax max v(xvar.vpa) from=1.21212n to=3.63636n
+meas tran vpmin min v(xvar.vpa) from=1.21212n to=3.63636n
 let swing_ratio = (vpmax - vpmin)/0.8
 echo "swing_ratio = $&swing_ratio"
 let clarge_low = $clarge_low
