@@ -37,3 +37,16 @@ The fll_model runs on 8673d13:
 The band row now holds at every corner. At ff_cold the steepest step at code 0 is still 2.04 counts, and the two bells meet at 89 ppm, so the margin there is small.
 
 The fine range at ss is 3.14, 3.84 and 3.13 bank steps at codes 0, 127 and 255 (105 C) and 3.31, 3.07 and 3.30 at -40 C. The drift is -0.91, -0.75 and -0.54 steps, which leaves +0.32, +0.57 and +1.05 steps over 1 + 2 delta, against +0.37, +0.44 and +1.13 before.
+
+The other rows that the varactor touches still hold on the same commit (one signoff sim per bench and corner):
+
+| Bench | Corner | Figures |
+|---|---|---|
+| freq | ss_hot | code 0 at 2.0023 GHz (2.005 before) |
+| freq | ff_cold | code 255 at 1.3295 GHz |
+| span | ss_cold | 2.89, 2.11 and 3.50 bank steps at codes 0, 127 and 255 |
+| amplitude | ss_hot | 0.630 to 0.698 V peak, recovery 0.68% |
+| vdac | tt | DNL -0.048 LSB, sigma 0.039 LSB, INL 0.14 LSB, 60.9 uA, 0.004 uA with fll low |
+| varactor | tt, ss_hot, ss_cold, ff_cold | half-capacitance margins at least 0.66 V, large-signal span at least 3.39 steps |
+
+The channel of the lower section sits at vss, so the tank swing that reaches it (0.33 V peak at ss_hot) forward-biases its junctions slightly at the negative peak. The large-signal varactor tables of the model include the loss, and the amplitude row holds.
