@@ -38,7 +38,7 @@ The band row now holds at every corner. At ff_cold the steepest step at code 0 i
 
 The fine range at ss is 3.14, 3.84 and 3.13 bank steps at codes 0, 127 and 255 (105 C) and 3.31, 3.07 and 3.30 at -40 C. The drift is -0.91, -0.75 and -0.54 steps, which leaves +0.32, +0.57 and +1.05 steps over 1 + 2 delta, against +0.37, +0.44 and +1.13 before.
 
-The other rows that the varactor touches still hold on the same commit (one signoff sim per bench and corner):
+The other rows that the varactor touches still hold with the same netlists (one signoff sim per bench and corner, the varactor bench on 022fa97 after its swing read moved to the lower section):
 
 | Bench | Corner | Figures |
 |---|---|---|
