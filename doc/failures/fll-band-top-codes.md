@@ -50,3 +50,5 @@ The other rows that the varactor touches still hold with the same netlists (one 
 | varactor | tt, ss_hot, ss_cold, ff_cold | half-capacitance margins at least 0.66 V, large-signal span at least 3.39 steps |
 
 The channel of the lower section sits at vss, so the tank swing that reaches it (0.33 V peak at ss_hot) forward-biases its junctions slightly at the negative peak. The large-signal varactor tables of the model include the loss, and the amplitude row holds.
+
+The DAC-step row on transistors (dac_step at tt on ceabf28) holds at 9.58% against 10%, where the one-section varactor gave 4.92%. The step from DAC 128 to 64 is +4.726 MHz on transistors against +4.313 MHz in the model, while the step to 192 agrees within 1.2%. DAC 64 lies on the lower section's step, whose channel rests at vss and is driven 0.33 V below it at each negative peak. We suspect that the junction's forward current pumps that channel's bias in the oscillator, which the model's few-period varactor run does not see. Lifting the lower section's channel a little above vss would need a second bias level in the varactor.
