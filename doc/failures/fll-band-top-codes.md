@@ -46,6 +46,7 @@ The other rows that the varactor touches still hold with the same netlists (one 
 | freq | ff_cold | code 255 at 1.3295 GHz |
 | span | ss_cold | 2.89, 2.11 and 3.50 bank steps at codes 0, 127 and 255 |
 | amplitude | ss_hot | 0.630 to 0.698 V peak, recovery 0.68% |
+| startup | ss_hot | 90% at 143.8 to 170.9 ns, I leads by 90.3 deg |
 | vdac | tt | DNL -0.048 LSB, sigma 0.039 LSB, INL 0.14 LSB, 60.9 uA, 0.004 uA with fll low |
 | varactor | tt, ss_hot, ss_cold, ff_cold | half-capacitance margins at least 0.66 V, large-signal span at least 3.39 steps |
 
