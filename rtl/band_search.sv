@@ -2,8 +2,8 @@
 `timescale 1ps/1ps
 
 module band_search #(
-    parameter logic [7:0] GUARD_LOW  = 8'd64,   // re-step the bank below this DAC code
-    parameter logic [7:0] GUARD_HIGH = 8'd191   // and above this one
+    parameter logic [7:0] GUARD_LOW  = 8'd87,   // re-step the bank below this DAC code
+    parameter logic [7:0] GUARD_HIGH = 8'd169   // and above this one
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,

@@ -14,6 +14,7 @@ from model import fll, spice  # noqa: E402
 
 LOCKS = ROOT / "tests" / "cases" / "fll_locks.txt"
 PLAN = [(2432, 0.25), (1920, 1.0), (2000, 2.0)]
+WIDE = (64, 191)  # guards of these synthetic tables, wider than the logic's
 
 
 def fine_table(span=0.01, top=2.1e9, bottom=1.23e9):
@@ -148,7 +149,7 @@ def test_acquisition_lands_within_a_count_of_the_target():
     table = fine_table()
     for frequency in (1.45e9, 1.65e9, 1.88e9):
         target = fll_model.target_for(frequency)
-        code, dac = fll_model.acquire(table, target)
+        code, dac = fll_model.acquire(table, target, WIDE)
         assert 64 <= dac <= 191
         reached = fll_model.counts(table[code, dac], 4096)
         assert 8 * target <= reached < 8 * target + fll_model.counts(table[code, dac] - table[code, dac + 1], 4096) + 1e-9
@@ -161,7 +162,7 @@ def test_acquisition_steps_the_bank_off_a_guard():
     for target in range(1850, 2350):
         plain = fll_model.binary_search(table[:, 128], target, 512)
         first = fll_model.binary_search(table[plain], 8 * target, 4096)
-        code, dac = fll_model.acquire(table, target)
+        code, dac = fll_model.acquire(table, target, WIDE)
         if first > 191:
             stepped += 1
             assert code == plain + 1
@@ -187,18 +188,18 @@ def test_hold_margin_follows_the_drift_in_both_directions():
     hot = cold * (1 - 0.004)
     shift = 0.004 / 0.02 * 255
     target = fll_model.target_for(1.65e9)
-    code = fll_model.acquire(cold, target)[0]
+    code = fll_model.acquire(cold, target, WIDE)[0]
     step = (cold[code, 128] - cold[code + 1, 128]) / (cold[code, 0] - cold[code, 255]) * 255
     plan = [(target, 0.0)]
 
     # the lock nearest GUARD_LOW moves furthest toward DAC 0 when hot
-    margin, where = fll_model.hold_margin(cold, hot, plan)
+    margin, where = fll_model.hold_margin(cold, hot, plan, WIDE)
     assert 64 <= where[2] <= 64 + step
     assert where[3] == pytest.approx(where[2] - shift, abs=1)
     assert margin == pytest.approx(where[3], abs=1e-9)
 
     # and the lock nearest GUARD_HIGH toward DAC 255 when cold
-    margin, where = fll_model.hold_margin(hot, cold, plan)
+    margin, where = fll_model.hold_margin(hot, cold, plan, WIDE)
     assert 191 - step <= where[2] <= 191
     assert where[3] == pytest.approx(where[2] + shift, abs=1)
     assert margin == pytest.approx(255 - where[3], abs=1e-9)
@@ -207,8 +208,8 @@ def test_hold_margin_follows_the_drift_in_both_directions():
 def test_lock_codes_lie_between_the_guards():
     table = fine_table(span=0.02)
     target = fll_model.target_for(1.65e9)
-    codes = fll_model.lock_codes(table, target)
-    assert fll_model.acquire(table, target)[0] in codes
+    codes = fll_model.lock_codes(table, target, WIDE)
+    assert fll_model.acquire(table, target, WIDE)[0] in codes
     assert len(codes) >= 4
     for code in codes:
         assert 63 <= fll_model.dac_position(table[code], fll_model.target_frequency(target)) <= 192
