@@ -237,3 +237,73 @@ Own findings
      - medium
      - None yet. The row is judged at codes 0, 127 and 255, as the specification states. A further leg on code5 would make the steps smaller.
      - The amplitude bench with code 195 (ff_cold, tt: 1.062 and 0.931 V) or code 63 (ss_hot, ss_cold: 0.572 and 0.602 V) in place of its fourth state, run by signoff sim on a copy of 9d923aa on 2026-12-23. It is not part of CI.
+
+Review of the third landing
+---------------------------
+
+The plan for the frequency-locked loop was reviewed before design work (findings 37 to 42), and the work itself added findings 43 to 47. Figures name their runs; those marked signoff sim were single benches at one corner on the commit named, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 37
+     - A transmission gate of nfet_01v8 and pfet_01v8 has a dead band near 0.7 to 1.05 V at ss, -40 C and 1.62 V (9.2 kohm at 0.8 V, 164 kohm at 0.9 V, 47 kohm at 1.0 V), so a tap-selecting DAC or a standard mode switch would stall the tuning there.
+     - high
+     - The DAC's switches connect only to vdd and vss (15 unit legs for bits 7 to 4 and an R-2R ladder for bits 3 to 0, all res_high_po). The mode switch between the vtune pin and the varactors is nfet_01v8_lvt and pfet_01v8_lvt. With fll low the ladder, its termination included, floats.
+     - ``vdac`` bench at every corner, rows ``vdac_switch`` (under 5 kohm from 0.1 V to vdd - 0.1 V) and ``vdac_off_current`` (under 1 uA), with figures in the clean-clone run named in the README. Every whole-macro bench runs with fll low through the switch (``span`` at ss_cold: 2.89, 2.11 and 3.50 steps at codes 0, 127 and 255, signoff sim on 8673d13).
+   * - 38
+     - The fine range (2.3 to 2.4 bank steps at the ends of the band) could not hold a lock over temperature, which needs 1 + 2 delta steps, delta being the drift from -40 to 105 C. The model's hold check with the first varactor gave -65.2 LSB at ss_hot.
+     - high
+     - The varactor is two sections a side, with channels at vss and at vdd/3, each an nfet_01v8 beside an nfet_01v8_lvt. The fine range at ss is 3.31, 3.07 and 3.30 steps at -40 C and 3.14, 3.84 and 3.13 at 105 C against 2.82, 2.50 and 2.08 needed. The DAC search's guards moved to 87 and 169, the codes between which a lock made at one temperature holds at the other (doc/failures/fll-hold-fine-range.md).
+     - ``fll_model`` at ss_hot, row ``fll_hold_lsb`` (lock on the -40 C tables, hold on the 105 C tables, and the reverse). Figures in the clean-clone run named in the README.
+   * - 39
+     - After a bank re-step the target can be one bank step away, and tracking at one DAC code a window would take about 457,000 cycles to reach it.
+     - medium
+     - The bank search keeps 512-cycle windows. The DAC search and tracking use 2^12-cycle windows on eight times the target. A re-step sets the DAC back to mid-scale and searches again, once per acquisition.
+     - ``fll_model`` at every corner, row ``fll_cycles``: 41,221 cycles (tt, ff_cold) to 74,149 (ss_hot) against 100,000 (signoff sim on 8673d13). The logic bench's longest lock is 74,149 cycles.
+   * - 40
+     - One count of a 16-cycle window is about 1.5% of f, more than the whole fine range at mid-band, so DAC decisions cannot be judged on transistors with the search's short window.
+     - medium
+     - The code and DAC pins are driven from the bench with fll high, and the frequency steps from DAC 128 to 64 and to 192 are compared with the model's. Each step is read against a third run that stays at DAC 128, so the common mode's slow creep cancels (finding 45).
+     - ``dac_step`` at tt, row ``dac_step_error_pct``: 9.58% against 10 (+4.726 MHz against +4.313 MHz from DAC 128 to 64, -4.149 against -4.101 MHz to 192, signoff sim on 195ea01). The margin is thin. The lower section's channel sits at vss and swings below it, which the model's short varactor run may not capture.
+   * - 41
+     - Tracking that steps on any unequal count hunts between two DAC codes where one code moves f by more than one count.
+     - high
+     - Tracking steps only while the count is more than one away and asserts locked inside that band. The model checks that every count inside each bank code's fine range has a DAC code within one count of it.
+     - Logic bench, cases ``tracking_*`` (no DAC move while inside the band). ``fll_model`` at every corner, row ``fll_band``: 0 codes at every corner, widest gap 0.97 counts at ff_cold (signoff sim on 8673d13).
+   * - 42
+     - Start-up was judged at one code and one trim.
+     - low
+     - None needed. The slowest case found is the bench's own, because the tank's common mode, not the loop gain, sets t90.
+     - The review's startup runs at code 255 with each process's trim, outside CI. ``startup`` at ss_hot after the varactor change: 170.9 ns, I leading by 90.3 deg (signoff sim on 8673d13).
+   * - 43
+     - The varactor's C-V is a bell in dF/dV, and the 8-bit DAC's steepest step at bank code 0 was 131 ppm at tt with the 1.3 times wider single-bias varactor, about three counts of the 2^12-cycle window. 38 bank codes at tt and 64 at ff_cold had counts that no DAC code reached within one.
+     - high
+     - Two sections a side, biased about 0.6 V apart, with a low-threshold device in each to widen its own step. The steepest step at code 0 fell to 73 ppm at tt and 91 ppm at ff_cold with the same range (doc/failures/fll-band-top-codes.md).
+     - ``fll_model`` at every corner, row ``fll_band``.
+   * - 44
+     - The varactor channel rail vvar was 50 uA from a mirror into 6 kohm. Its noise, about 104 nV/rtHz at 1 MHz and mostly the mirror's, reaches f through the same slope as vtune, about -111 dBc/Hz at 1 MHz from 1.90 GHz. No bench counted it, and the model's Leeson estimate covers the core only.
+     - medium
+     - vvar is now vdd/3 from a 400 kohm divider into 14 pF, about 2.1 nV/rtHz and -150 dBc/Hz. The 100 kohm channel resistors give about -128 dBc/Hz and are still not in the model's estimate, which is open (doc/failures/varactor-bias-rail-noise.md).
+     - Hand estimates by Kv^2 Sv / (2 fm^2) from the tuning slope, not a bench. The DAC's own contribution is the row ``fll_pn_dbc`` at every corner.
+   * - 45
+     - The DAC step was read against the frequency before the change while the tanks' common mode was still creeping, and the step from 128 to 64 read 28% large.
+     - medium
+     - The bench runs a third transient that stays at DAC 128 and takes each step as the difference over the same window (doc/failures/dac-step-common-mode-creep.md).
+     - ``dac_step`` at tt, row ``dac_step_error_pct``.
+   * - 46
+     - The vdd/3 divider for vvar does not hang on en, so the macro draws about 0.75 uA with en low.
+     - low
+     - None. The rail is settled before enable, which the start-up time needs. The datasheet states the current.
+     - Computed from the divider (2.4 Mohm across vdd). No bench measures the disabled current.
+   * - 47
+     - A band_search image in build/rtl built before the new ports was newer than its source, so make did not rebuild it, and ngspice's d_cosim only warned about the port count and ran on with busy held high.
+     - medium
+     - The search bench reads the image's port list against its cosim lines and fails on the warning (doc/failures/search-cosim-stale-image.md).
+     - ``tests/test_logic.py`` (port reader, cosim decks). ``search_tran`` at tt: 2 correct decisions (signoff sim on 499c7ee).

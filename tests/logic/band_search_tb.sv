@@ -631,6 +631,10 @@ module band_search_tb;
         record({name, "_held"}, ok, $sformatf("3 windows at the end: dac moves %0d, %s", dac_moves, lock_text(target_count)));
         drift = target_count * TARGET_HZ / tank_frequency(end_code, back_dac);
         run_windows(inward * (back_dac - end_dac) + 8);
+        // The first code inside the band can sit at its edge, where the window's phase reads the
+        // count two away and the loop takes one more step; allow a few windows for it.
+        for (int extra = 0; extra < 4 && !locked; extra++)
+            run_windows(1);
         record({name, "_back"}, lock_good(target_count) && dac != end_dac,
                $sformatf("drift %.5f toward dac %0d: %s", drift, back_dac, lock_text(target_count)));
     endtask

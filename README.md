@@ -7,7 +7,11 @@ The core (both sections with their coupling stages and tail mirrors) is drawn as
 ## Block diagram
 
 ```
-   vtune  code[7:0]                     trim[3:0]   en   iref
+   vtune  fll dac[7:0]
+     |     |    |
+   vdac: mode switch (fll low) or R-2R DAC (fll high) --> varactors I and Q
+     |
+     |    code[7:0]                     trim[3:0]   en   iref
      |       |                              |        |     |
    coil_i -- tank I (bank, varactor) == core section I <- bias
      |         ^ high-pass coupling both ways          v
@@ -18,20 +22,22 @@ The core (both sections with their coupling stages and tail mirrors) is drawn as
    c2c_i -> div2 (dummy)              c2c_q -> div2 x4 -> div2, div4, div8, div16
                                                       |
                                   band_search (RTL) <-+- ref 50 MHz
+                                   code[7:0], dac[7:0], locked, limit
 ```
 
 | Block | Netlist | Contents |
 |---|---|---|
 | qlc_core | `netlist/qlc_core.spice`, drawn by `layout/core.py` | both sections: PMOS pair, AC-coupled NMOS pair, trimmed tail with legs on code6 and code7, coupling pair with C_h and R_b |
 | qlc_bank | `netlist/qlc_bank.spice`, written by `scripts/bank_netlist.py` | 8 bits of 26.6 fF unit MIMs with nfet switches, off-state bias through nfet pass devices from vsw |
-| qlc_varactor | `netlist/qlc_varactor.spice` | nfet_01v8 inversion-mode pair behind coupling MIMs |
+| qlc_varactor | `netlist/qlc_varactor.spice` | two inversion-mode sections a side (nfet_01v8 beside nfet_01v8_lvt), channels at vss and vdd/3, behind coupling MIMs |
+| qlc_vdac | `netlist/qlc_vdac.spice` | 8-bit DAC of res_high_po unit legs and an R-2R ladder with rail switches, RC filter, low-threshold mode switch from the vtune pin |
 | qlc_coil | `netlist/qlc_coil.spice` | 4.5 nH, Q of 12, lumped |
-| qlc_bias | `netlist/qlc_bias.spice` | reference mirror, enable, replica biases, vsw follower rail and vvar rail |
+| qlc_bias | `netlist/qlc_bias.spice` | reference mirror, enable, replica biases, vsw follower rail and the vdd/3 vvar divider |
 | qlc_cmlbuf | `netlist/qlc_cmlbuf.spice` | AC-coupled NMOS pair with poly loads |
 | qlc_c2c | `netlist/qlc_c2c.spice` | NMOS pair, PMOS mirror load, inverters |
 | qlc_div2 | `netlist/qlc_div2.spice` | TSPC divide-by-2 |
 | pufquadlc | `netlist/pufquadlc.spice` | top level with estimated wire loads |
-| band_search | `rtl/band_search.sv` | counts both div16 edges, binary search on the code |
+| band_search | `rtl/band_search.sv` | counts both div16 edges, binary search on the code, then with track high a DAC search and tracking |
 
 ## Ports
 
@@ -48,7 +54,7 @@ The core (both sections with their coupling stages and tail mirrors) is drawn as
 | out_ip, out_in, out_qp, out_qn | output | buffered I and Q, CML |
 | div2, div4, div8, div16 | output | CMOS divided clocks of Q |
 
-The band search takes clk_ref, rst_n, start, clk_div, window_log2[3:0] and target[12:0] (the expected count of both edges of div16 over 2^window_log2 reference cycles) and gives code[7:0], busy, done and error. start must not be raised before en, and the first window waits 20 reference cycles for the oscillator to start. Every flop has an asynchronous reset. In an RTL or d_cosim simulation, rst_n must fall after time 0, because a level held low from time 0 gives the simulator no reset edge, and the falling-edge counter then stays unknown until div16 falls during reset.
+The band search takes clk_ref, rst_n, start, track, clk_div, window_log2[3:0] and target[12:0] (the expected count of both edges of div16 over 2^window_log2 reference cycles) and gives code[7:0], dac[7:0], busy, done, error, locked and limit. With track low it searches the bank code only and holds dac at 128. start must not be raised before en, and the first window waits 20 reference cycles for the oscillator to start. Every flop has an asynchronous reset. In an RTL or d_cosim simulation, rst_n must fall after time 0, because a level held low from time 0 gives the simulator no reset edge, and the falling-edge counter then stays unknown until div16 falls during reset.
 
 ## Results
 

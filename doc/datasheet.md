@@ -10,7 +10,7 @@ Two identical tanks, I and Q, each have a 4.5 nH coil with a Q of 12, an 8-bit b
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 100 uA, sunk by the macro |
-| en | input | high to run; low turns every branch off |
+| en | input | high to run; low turns every branch off except the vvar divider (about 0.75 uA) |
 | vtune | input | 0.1 V to vdd - 0.1 V, higher is lower frequency; reaches the varactors while fll is low |
 | fll | input | high selects the on-chip tuning DAC in place of vtune; low turns the DAC's ladder off |
 | dac0 .. dac7 | input | tuning DAC code while fll is high, 255 is the lowest frequency |
@@ -138,6 +138,31 @@ The plot is the model's amplitude at vtune vdd/2 and at the trim that the proced
 ## Band search
 
 The search is run once after enable, with vtune at mid-supply. The user sets window_log2 and the target (twice the expected div16 frequency times the window), raises start at least one reference cycle after en, and reads code when done rises. A search with 512-cycle windows ends within one code of the code nearest its target and takes at most 4,200 reference cycles (84 us). If the count does not return within 8 cycles, error rises and done stays low.
+
+## Frequency-locked loop
+
+With fll high the varactors of both tanks are driven by the on-chip 8-bit DAC in place of the vtune pin, and the band-search logic closes a frequency-locked loop on the 50 MHz reference. The user holds fll and track high, sets window_log2 to 9 and the target as for the band search, and raises start. The logic searches the bank code on 512-cycle windows with the DAC at mid-scale, then searches the DAC code on 4,096-cycle windows against eight times the target. If that search ends outside DAC codes 87 to 169, the bank steps one code toward the target and the DAC is searched again, once. Tracking then takes one DAC step a window while the count is more than one away from its target and asserts locked inside that band. If the DAC reaches an end while still off target, limit rises and the code holds there. Between DAC codes 87 and 169 a lock made at -40 C still holds at 105 C, and the reverse, without a new bank code.
+
+The DAC's legs switch between vdd and vss only, and the vtune pin reaches the varactors through a mode switch of low-threshold devices, which is on while fll is low. With fll low the ladder floats and draws no current, and the macro behaves as a plain VCO on vtune. Each tank's varactor is split into two sections biased about 0.6 V apart, so that no DAC step moves the frequency by more than two counts of the tracking window.
+
+| Figure | Limit | Value | From |
+|---|---|---|---|
+| Locked frequency from target | at most 200 ppm | FLL_ERROR | model and RTL in Icarus, every corner |
+| Reference cycles from start to locked | at most 100,000 | FLL_CYCLES | model and RTL in Icarus, every corner |
+| Bank codes with a count that no DAC code holds within one | 0 | FLL_BAND | model, every corner |
+| Margin to a DAC end when a lock is held at the other temperature end | at least 0 LSB | FLL_HOLD | model, ss at -40 C and 105 C |
+| DAC noise at 1 MHz from 1.90 GHz (estimate) | at most -126 dBc/Hz | FLL_PN | model from .noise of the DAC |
+| DAC steps 128 to 64 and to 192 against the model | at most 10% | DAC_STEP | whole macro with the core extracted, tt |
+| DAC DNL, sigma over 30 mismatch samples | at least -0.5 LSB, at most 0.15 LSB | VDAC_DNL | DAC schematic |
+| DAC settling into both tanks' varactors, 320 ns | at most 0.5 LSB | VDAC_SETTLE | DAC schematic |
+| DAC current with fll high, fll low | at most 100 uA, under 1 uA | VDAC_CURRENT | DAC schematic |
+| Mode switch, 0.1 V to vdd - 0.1 V | under 5 kohm | VDAC_SWITCH | DAC schematic |
+
+FLL_SOURCE
+
+![One lock of the frequency-locked loop on the model](fll_lock.png)
+
+The plot is the target whose lock took longest at the corner with the slowest lock, run again alone from reset. The first 4,200 cycles are the bank search, the two DAC searches follow, and tracking walks the last few codes.
 
 ## Phase noise and quadrature
 

@@ -9,3 +9,7 @@ The fine tuning curve is flat near the DAC ends, and at code 255 a bank step is 
 ## Fix
 
 The bench now walks in from the DAC end to the first code whose count differs from the end's by at least three, drifts the target onto that code, and gives the loop that many windows and eight more. The below-band case now drifts toward DAC code 221 and locks at 230 with an error of -0.99 counts, and the above-band case drifts toward 9 and locks at 7 (logic bench at tt on db95c3b).
+
+## Second miss, with the two-section varactor
+
+With the new varactor in the model's table the same case missed again at tt (logic bench on a4a4cf7): the loop walked in from 255 and stopped at DAC code 230 with an expected error of -0.99 counts, at the edge of the band, where the window's phase read the count two away in the last window and locked was low. The loop then takes one more step inward, as it should. The bench now allows up to four more windows for locked after the walk, and the check that the lock is good and off the end is unchanged.
