@@ -131,6 +131,8 @@ python3 scripts/trim.py PART.csv   # trim code from amplitudes measured on a par
 .ci/run          # builds from source, runs the tests (make test) and signoff run, prints signoff/pending
 ```
 
+To run the frequency-locked loop, hold fll and track high and start the band search as usual. The logic searches the bank code with the DAC at mid-scale, searches the DAC code on 4,096-cycle windows, steps the bank once if the DAC ends outside codes 87 to 169, and then tracks the reference, with locked high while the count is within one of eight times the target. With fll low the DAC's ladder is off and vtune tunes the varactors through the mode switch, as before. The datasheet's section on the loop gives its rows and a plot of one lock.
+
 The test command is `make test`. The sign-off tool `signoff` is required; it is installed on the design machines and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints. `signoff/pufquadlc.toml` holds the whole macro, with the core simulated from its extraction, and `signoff/qlc_core.toml` the drawn core alone (DRC, LVS, extraction and its own row). The flow bench also needs the OpenROAD flow scripts at `$FLOW_HOME` with openroad and yosys on the path, which, like signoff, are installed on the design machines and not by `.ci/run`.
 
 The Python scripts need numpy, scipy, pytest, matplotlib and gdstk (`requirements.txt`). The gm/ID tables are made by `make gmid` into `build/gmid/`.

@@ -10,7 +10,7 @@ Two identical tanks, I and Q, each have a 4.5 nH coil with a Q of 12, an 8-bit b
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 100 uA, sunk by the macro |
-| en | input | high to run; low turns every branch off except the vvar divider (about 0.75 uA) |
+| en | input | high to run; low turns every branch off |
 | vtune | input | 0.1 V to vdd - 0.1 V, higher is lower frequency; reaches the varactors while fll is low |
 | fll | input | high selects the on-chip tuning DAC in place of vtune; low turns the DAC's ladder off |
 | dac0 .. dac7 | input | tuning DAC code while fll is high, 255 is the lowest frequency |
@@ -147,22 +147,22 @@ The DAC's legs switch between vdd and vss only, and the vtune pin reaches the va
 
 | Figure | Limit | Value | From |
 |---|---|---|---|
-| Locked frequency from target | at most 200 ppm | FLL_ERROR | model and RTL in Icarus, every corner |
-| Reference cycles from start to locked | at most 100,000 | FLL_CYCLES | model and RTL in Icarus, every corner |
-| Bank codes with a count that no DAC code holds within one | 0 | FLL_BAND | model, every corner |
-| Margin to a DAC end when a lock is held at the other temperature end | at least 0 LSB | FLL_HOLD | model, ss at -40 C and 105 C |
-| DAC noise at 1 MHz from 1.90 GHz (estimate) | at most -126 dBc/Hz | FLL_PN | model from .noise of the DAC |
-| DAC steps 128 to 64 and to 192 against the model | at most 10% | DAC_STEP | whole macro with the core extracted, tt |
-| DAC DNL, sigma over 30 mismatch samples | at least -0.5 LSB, at most 0.15 LSB | VDAC_DNL | DAC schematic |
-| DAC settling into both tanks' varactors, 320 ns | at most 0.5 LSB | VDAC_SETTLE | DAC schematic |
-| DAC current with fll high, fll low | at most 100 uA, under 1 uA | VDAC_CURRENT | DAC schematic |
-| Mode switch, 0.1 V to vdd - 0.1 V | under 5 kohm | VDAC_SWITCH | DAC schematic |
+| Locked frequency from target | at most 200 ppm | 46.6 to 59.0 ppm (ss_hot) | model and RTL in Icarus, every corner |
+| Reference cycles from start to locked | at most 100,000 | 74,149 to 74,157 (ss_cold) | model and RTL in Icarus, every corner |
+| Bank codes with a count that no DAC code holds within one | 0 | 0 at every corner | model, every corner |
+| Margin to a DAC end when a lock is held at the other temperature end | at least 0 LSB | 4.1 LSB | model, ss at -40 C and 105 C |
+| DAC noise at 1 MHz from 1.90 GHz (estimate) | at most -126 dBc/Hz | -135.5 dBc/Hz (ss_hot) | model from .noise of the DAC |
+| DAC steps 128 to 64 and to 192 against the model | at most 10% | 9.58% | whole macro with the core extracted, tt |
+| DAC DNL, sigma over 30 mismatch samples | at least -0.5 LSB, at most 0.15 LSB | -0.056 LSB (ss_cold), sigma 0.039 LSB | DAC schematic |
+| DAC settling into both tanks' varactors, 320 ns | at most 0.5 LSB | 0.0035 LSB (ss_hot) | DAC schematic |
+| DAC current with fll high, fll low | at most 100 uA, under 1 uA | 79.6 uA (ff_cold), 0.044 uA (ss_hot) | DAC schematic |
+| Mode switch, 0.1 V to vdd - 0.1 V | under 5 kohm | 1.26 kohm (ss_cold) | DAC schematic |
 
-FLL_SOURCE
+The figures come from the clean-clone run of .ci/run on commit 1bfaed2 on 2026-12-24. That run failed its sign-off on the varactor span bench, whose settling check stopped at tt and ff_cold (see Open items); no row in this table rests on that bench.
 
 ![One lock of the frequency-locked loop on the model](fll_lock.png)
 
-The plot is the target whose lock took longest at the corner with the slowest lock, run again alone from reset. The first 4,200 cycles are the bank search, the two DAC searches follow, and tracking walks the last few codes.
+The plot is the target whose lock took longest at the corner with the slowest lock (target 1461, 1.1414 GHz at ss_cold, below the band), run again alone from reset, from the same run. The first 4,200 cycles are the bank search, the DAC search on 4,096-cycle windows follows, and tracking then holds the count. Run alone it locked in 41,226 cycles, against 74,157 in the run of the whole target list, where it started after other locks.
 
 ## Phase noise and quadrature
 
@@ -183,6 +183,9 @@ The core is drawn as one common-centroid array of both sections and measures 26,
 ![The drawn core](layout.png)
 
 ## Open items
+
+The clean-clone run of 1bfaed2 failed its sign-off on the span bench, whose settling check stopped at tt and ff_cold while the frequency still crept after a code change (ss_cold and ss_hot met the row, 2.11 and 2.67 steps at worst), and it took 68 minutes against 60. The varactor's bias rail behind the creep now has a low-impedance divider (doc/failures/vvar-divider-slow-settling.md); that change has not yet been through a full run.
+
 
 The rows below miss in the clean-clone run of 9d923aa and are listed in signoff/pending with their figures. The loop-gain rows are AC benches of the extracted core, and the bank Q is the bank's own schematic bench:
 
