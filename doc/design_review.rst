@@ -298,17 +298,17 @@ The plan for the frequency-locked loop was reviewed before design work (findings
      - The bench runs a third transient that stays at DAC 128 and takes each step as the difference over the same window (doc/failures/dac-step-common-mode-creep.md).
      - ``dac_step`` at tt, row ``dac_step_error_pct``.
    * - 46
-     - The first vdd/3 divider for vvar did not hang on en, so the macro drew about 0.75 uA with en low.
+     - The vdd/3 divider for vvar does not hang on en, so the macro draws about 0.75 uA with en low.
      - low
-     - The divider of finding 48 is switched off with en.
-     - Computed from the divider. No bench measures the disabled current.
+     - None. The rail is settled before enable, which the start-up time needs. The datasheet states the current.
+     - Computed from the divider (2.4 Mohm across vdd). No bench measures the disabled current.
    * - 47
      - A band_search image in build/rtl built before the new ports was newer than its source, so make did not rebuild it, and ngspice's d_cosim only warned about the port count and ran on with busy held high.
      - medium
      - The search bench reads the image's port list against its cosim lines and fails on the warning (doc/failures/search-cosim-stale-image.md).
      - ``tests/test_logic.py`` (port reader, cosim decks). ``search_tran`` at tt: 2 correct decisions (signoff sim on 499c7ee).
    * - 48
-     - The first vdd/3 divider for vvar was a 533 kohm source into 14 pF (7.5 us). The varactor channels' rectified current moves it after every code change, and f crept by 0.4 MHz at the span bench's measurement, which stopped the bench at tt and ff_cold in the clean-clone run of 1bfaed2.
+     - After the varactor split the span bench's settling check stopped at tt and ff_cold in the clean-clone run of 1bfaed2: f crept by 0.4 MHz at 850 ns after the change to code 127.
      - high
-     - A 6 kohm divider into 3.6 pF (22 ns), switched off with en (doc/failures/vvar-divider-slow-settling.md).
-     - ``span`` bench at every corner, row ``varactor_span``. Not yet through a full run of .ci/run on the change.
+     - Open. A low-impedance vvar divider did not change the creep (doc/failures/vvar-divider-slow-settling.md).
+     - ``span`` bench at every corner, row ``varactor_span``.

@@ -10,7 +10,7 @@ Two identical tanks, I and Q, each have a 4.5 nH coil with a Q of 12, an 8-bit b
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 100 uA, sunk by the macro |
-| en | input | high to run; low turns every branch off |
+| en | input | high to run; low turns every branch off except the vvar divider (about 0.75 uA) |
 | vtune | input | 0.1 V to vdd - 0.1 V, higher is lower frequency; reaches the varactors while fll is low |
 | fll | input | high selects the on-chip tuning DAC in place of vtune; low turns the DAC's ladder off |
 | dac0 .. dac7 | input | tuning DAC code while fll is high, 255 is the lowest frequency |
@@ -184,7 +184,7 @@ The core is drawn as one common-centroid array of both sections and measures 26,
 
 ## Open items
 
-The clean-clone run of 1bfaed2 failed its sign-off on the span bench, whose settling check stopped at tt and ff_cold while the frequency still crept after a code change (ss_cold and ss_hot met the row, 2.11 and 2.67 steps at worst), and it took 68 minutes against 60. The varactor's bias rail behind the creep now has a low-impedance divider (doc/failures/vvar-divider-slow-settling.md); that change has not yet been through a full run.
+The clean-clone run of 1bfaed2 failed its sign-off on the span bench, whose settling check stopped at tt and ff_cold while the frequency still crept after a code change (ss_cold and ss_hot met the row, 2.11 and 2.67 steps at worst), and it took 68 minutes against 60. Its cause is still open (doc/failures/vvar-divider-slow-settling.md).
 
 
 The rows below miss in the clean-clone run of 9d923aa and are listed in signoff/pending with their figures. The loop-gain rows are AC benches of the extracted core, and the bank Q is the bank's own schematic bench:
