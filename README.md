@@ -2,7 +2,7 @@
 
 pufquadlc is a quadrature LC oscillator hard macro on SKY130 for the half-rate clocks of an optical-link CDR lane. Two identical LC tanks, I and Q, are locked in quadrature by high-pass V/I coupling: in each tank a common-source pair, driven from the other tank through a series cap_mim_m3_1 and a poly resistor, injects a current that leads by about 60 to 80 degrees, so it adds nearly in phase with the cross-coupled pair's current. Each tank is a 4.5 nH coil tuned by an 8-bit binary MIM bank and an inversion-mode varactor, and its amplitude is set by a 4-bit tail trim. CML buffers drive both phases out, and a CML-to-CMOS converter and a divide-by-16 chain serve the lane's frequency counter. Band-search logic in SystemVerilog finds the bank code against the 50 MHz reference.
 
-The core (both sections with their coupling stages and tail mirrors) is drawn as one common-centroid array by a gdstk script, and every whole-macro bench simulates its extraction. The bank, varactor, coils, bias, buffers, converters and dividers are schematics with estimated wire loads. In the clean-clone run of 9d923aa (the results table below), with the core extracted, the macro covers 2.01 to 1.33 GHz at its worst corners, keeps its amplitude in the window at every corner with one trim per process, and starts in quadrature within 172 ns. A Python model, whose parameters come from block benches at the same corner, agrees with the transistors on frequency and estimates the phase noise. The band search makes its first two decisions correctly on transistors at tt, and on the model's tuning tables it ends within one code of its target in under 4,200 reference cycles; the logic passes its own testbench and the stock OpenROAD flow. The loop gain at ss_hot (1.83 and 1.73 against 2, same run) and at the hot, low-supply crossing (make crossings, doc/crossings.md), and the bank Q at code 255 (77.5 against 150, same run), are still open, as the pending list says. The datasheet is `doc/datasheet.md`.
+The core (both sections with their coupling stages and tail mirrors) is drawn as one common-centroid array by a gdstk script, and every whole-macro bench simulates its extraction. The bank, varactor, coils, bias, buffers, converters and dividers are schematics with estimated wire loads. In the clean-clone run of 9d923aa (the results table below), with the core extracted, the macro covers 2.01 to 1.33 GHz at its worst corners, keeps its amplitude in the window at every corner with one trim per process, and starts in quadrature within 172 ns. A Python model, whose parameters come from block benches at the same corner, agrees with the transistors on frequency and estimates the phase noise. The band search makes its first two decisions correctly on transistors at tt, and on the model's tuning tables it ends within one code of its target in under 4,200 reference cycles; the logic passes its own testbench and the stock OpenROAD flow. The loop gain at ss_hot (1.83 and 1.73 against 2, same run) and at the hot, low-supply crossing (make crossings, doc/crossings.md), and the bank Q at code 255 (77.5 against 150, same run), are still open, as the pending list says. The macro also has a frequency-locked loop mode, in which an on-chip 8-bit DAC tunes the varactors and the logic locks the divided clock to its target. In the clean-clone run of 1bfaed2 every row of that mode was met on the model and at tt on transistors, but the run failed its sign-off on the span bench (a creeping frequency after the varactor was split in two sections, at tt and ff_cold) and took 68 minutes against 60, so the results table below is still that of 9d923aa. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
