@@ -137,7 +137,7 @@ def lock_all(image, table_path, folder, plan, runs=RUNS):
     return results
 
 
-def read_trace(path, target):
+def read_trace(path):
     """Rows (cycle, frequency_hz, code, dac) of the testbench's trace of one lock."""
     path = pathlib.Path(path)
     if not path.is_file():
@@ -172,7 +172,7 @@ def trace_slowest(image, table_path, folder, plan, results):
     again = parse_locks(run_locks(image, table_path, targets_path, trace=raw), [(target, first_edge)])[0]
     if not again["locked"]:
         raise FllError(f"the traced lock of target {target} did not lock")
-    rows = read_trace(raw, target)
+    rows = read_trace(raw)
     lines = ["cycle,frequency_hz,code,dac,target_hz"]
     lines += [f"{cycle},{frequency:.9e},{code},{dac},{target_frequency(target):.9e}" for cycle, frequency, code, dac in rows]
     (pathlib.Path(folder) / "fll_trace.csv").write_text("\n".join(lines) + "\n")

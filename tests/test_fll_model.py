@@ -378,7 +378,7 @@ def test_steepest_lock_takes_the_largest_slope_of_either_sign():
 def test_trace_read_in_order(tmp_path):
     path = tmp_path / "trace.txt"
     path.write_text("# cycle code dac frequency_hz\n0 128 128 1.5e9\n4300 37 128 1.9e9\n8433 37 192 1.899e9\n")
-    rows = fll_model.read_trace(path, 2432)
+    rows = fll_model.read_trace(path)
     assert rows == [(0, 1.5e9, 128, 128), (4300, 1.9e9, 37, 128), (8433, 1.899e9, 37, 192)]
 
 
@@ -388,9 +388,9 @@ def test_bad_trace_fails(tmp_path, text):
     path = tmp_path / "trace.txt"
     path.write_text(text)
     with pytest.raises(fll_model.FllError):
-        fll_model.read_trace(path, 2432)
+        fll_model.read_trace(path)
 
 
 def test_missing_trace_fails(tmp_path):
     with pytest.raises(fll_model.FllError):
-        fll_model.read_trace(tmp_path / "none.txt", 2432)
+        fll_model.read_trace(tmp_path / "none.txt")
