@@ -63,10 +63,14 @@ def bit_levels(states, bit, vdd, key):
 
 
 def sources(states, vdd, en_time=EN_TIME):
-    """Bench sources for a list of (time, {'code', 'trim', 'vtune', 'fll', 'dac'}) states."""
+    """Bench sources for a list of (time, {'code', 'trim', 'vtune', 'fll', 'dac'}) states.
+
+    en rises at en_time; with en_time None it is high from the operating point on.
+    """
+    enable = f"{vdd}" if en_time is None else pwl([(0.0, 0.0), (en_time, vdd)])
     lines = [
         f"vsup vdd 0 {vdd}",
-        f"ven en_drive 0 {pwl([(0.0, 0.0), (en_time, vdd)])}",
+        f"ven en_drive 0 {enable}",
         f"vvt vtune_drive 0 {pwl([(time, state['vtune']) for time, state in states], edge=1e-9)}",
         f"vfll fll_drive 0 {pwl(bit_levels(states, 0, vdd, 'fll'))}",
     ]
@@ -110,11 +114,12 @@ def preamble(env, title, header=None):
     ]
 
 
-def i_kick(starts=(40e-9, 80e-9, 120e-9)):
+def i_kick(starts=(1e-9, 6e-9)):
     """Differential current pulses into tank I alone, so that the coupling, not the kick, picks the rotation.
 
-    The bias takes up to about 100 ns after enable to bring the tank to its common mode, and
-    a kick before that dies, so the kick is repeated; one on a running tank moves it by a few mV.
+    A bench that judges the steady state starts with en high from the operating point, where the
+    bias, the tank's common mode and the rails are already settled; the tank sits at its unstable
+    balance and the first kick starts it. The second does no harm on a running tank, a few mV.
     """
     lines = []
     for index, start in enumerate(starts):
@@ -125,12 +130,15 @@ def i_kick(starts=(40e-9, 80e-9, 120e-9)):
     return lines
 
 
-def deck(env, states, stop, vectors, extra=None, header=None, name="run"):
-    """A transient deck of the whole macro; vectors are written to NAME.dat."""
+def deck(env, states, stop, vectors, extra=None, header=None, name="run", en_time=None):
+    """A transient deck of the whole macro; vectors are written to NAME.dat.
+
+    en is high from the operating point unless en_time is given (the start-up bench's enable).
+    """
     if extra is None:
         extra = i_kick()
     lines = preamble(env, f"pufquadlc {name}", header)
-    lines += sources(states, env["vdd"] if header is None else 1.8)
+    lines += sources(states, env["vdd"] if header is None else 1.8, en_time=en_time)
     lines.append(f"xuser vdd 0 {DRIVES} {PINS} qlc_user")
     lines.append(f"xdut vdd 0 {PINS} pufquadlc")
     lines += list(extra)
@@ -184,13 +192,18 @@ def emit(name, value):
 
 # BENCHES
 
-def chain(env, plan, args, vectors, name, header=None, extra=None):
+def chain(env, plan, args, vectors, name, header=None, extra=None, holds=None):
     """One transient through a list of states, each held args.hold after args.settle for the first.
 
+    holds, when given, is the hold of each state after the first, in place of args.hold.
     Returns the time, the vectors, the times of the code changes and the end of each state.
     """
-    changes = [args.settle + index * args.hold for index in range(len(plan) - 1)]
-    ends = changes + [changes[-1] + args.hold if changes else args.settle]
+    if holds is None:
+        holds = [args.hold] * (len(plan) - 1)
+    if len(holds) != len(plan) - 1:
+        raise BenchError(f"{len(holds)} holds for {len(plan) - 1} state changes")
+    changes = list(args.settle + np.cumsum([0.0] + list(holds[:-1]))) if holds else []
+    ends = changes + [changes[-1] + holds[-1] if changes else args.settle]
     states = list(zip([0.0] + changes, plan))
     text = deck(env, states, ends[-1], vectors, extra=extra, header=header, name=name)
     time, data = measure.read_wrdata(str(run(env, text, name)), vectors)
@@ -218,15 +231,22 @@ def bench_freq(env, args):
 
 
 def bench_span(env, args):
-    """Varactor span in bank steps at codes 0, 127 and 255, all states chained in one run."""
+    """Varactor span in bank steps at codes 0, 127 and 255, all states chained in one run.
+
+    vtune steps once, from 0.1 V to vdd - 0.1 V at code 255: the user's source (10 kohm into the
+    pin's 2 pF) and the macro's own 1.5 pF on vtune settle with about 36 ns, so that state is
+    held args.vtune_hold. The code changes keep args.hold.
+    """
     vdd = env["vdd"]
     low, high = 0.1, vdd - 0.1
     plan = [
-        state(0, low), state(0, high), state(1, high),
-        state(128, high), state(127, high), state(127, low),
-        state(255, low), state(255, high), state(254, high),
+        state(0, low), state(127, low), state(255, low),
+        state(255, high), state(254, high), state(127, high),
+        state(128, high), state(0, high), state(1, high),
     ]
-    time, data, _, ends = chain(env, plan, args, TANK[:2], "span")
+    holds = [args.vtune_hold if entry["vtune"] != before["vtune"] else args.hold
+             for before, entry in zip(plan, plan[1:])]
+    time, data, _, ends = chain(env, plan, args, TANK[:2], "span", holds=holds)
     wave = data[TANK[0]] - data[TANK[1]]
     ending = {}
     for entry, end in zip(plan, ends):
@@ -249,12 +269,16 @@ def bench_span(env, args):
 def noise_sources(env, args):
     """Noise currents on the four tank nodes, sized from a .noise run of the idle tank.
 
-    trrandom draws from the run's seed, so a run repeats exactly.
+    trrandom draws from the run's seed, so a run repeats exactly. Each draw is held for 50 ps:
+    held draws of sigma over T give 2 sigma^2 T sinc^2(f T) one-sided, 2% low at 1.65 GHz, which
+    sigma makes up. Every draw is a breakpoint that cuts the time step, so 10 ps draws took four
+    times the time points of a run without noise for no change in the band that starts the tank.
     """
     density = tank_noise_density(env)
-    step = 10e-12
-    sigma = density * math.sqrt(1.0 / (2.0 * step))
-    print(f"# tank noise current {density:.3e} A/rtHz, {sigma:.3e} A rms at 10 ps steps")
+    step = 50e-12
+    sinc = math.sin(math.pi * 1.65e9 * step) / (math.pi * 1.65e9 * step)
+    sigma = density / (math.sqrt(2.0 * step) * sinc)
+    print(f"# tank noise current {density:.3e} A/rtHz, {sigma:.3e} A rms in draws held {step * 1e12:.0f} ps")
     return [f"inoise_{node} 0 xdut.{node} dc 0 trrandom(2 {step:g} 0 {sigma:.4e} 0)" for node in ("ip", "in", "qp", "qn")]
 
 
@@ -291,7 +315,7 @@ def bench_startup(env, args):
     vdd = env["vdd"]
     plan = [(0.0, state(CODE_1P65, vdd / 2))]
     # from noise: enable with seeded noise on the tanks
-    text = deck(env, plan, args.settle, TANK, extra=noise_sources(env, args), name="noise")
+    text = deck(env, plan, args.settle, TANK, extra=noise_sources(env, args), name="noise", en_time=EN_TIME)
     report_startup(env, run(env, text, "noise"), args)
     # from a reversed kick: Q is pushed a quarter period before I, the rotation that must die;
     # it comes once the bias has brought the tanks to their common mode, or it would die unseen
@@ -304,7 +328,7 @@ def bench_startup(env, args):
         f"ikip 0 xdut.ip pulse(0 200u {kick_i:.4g} 20p 20p 60p 1)",
         f"ikin xdut.in 0 pulse(0 200u {kick_i:.4g} 20p 20p 60p 1)",
     ]
-    text = deck(env, plan, args.settle, TANK, extra=extra, name="kick")
+    text = deck(env, plan, args.settle, TANK, extra=extra, name="kick", en_time=EN_TIME)
     report_startup(env, run(env, text, "kick"), args)
 
 
@@ -468,8 +492,10 @@ def bench_search(env, args):
     """
     vdd = env["vdd"]
     period = 20e-9
-    start = 155e-9
-    first_edge = 165e-9
+    # en is high from the operating point, so the tank runs within 10 ns and start follows the
+    # reset's release at 40 ns; the first window still opens 22 cycles after the code goes to 128
+    start = 55e-9
+    first_edge = 65e-9
 
     # SEARCH DECK
     # decision times of the RTL in reference cycles after the edge that samples start
@@ -562,9 +588,9 @@ def bench_dac_step(env, args):
           + ", ".join(f"DAC {dac} {frequency / 1e9:.5f} GHz" for dac, frequency in sorted(predicted.items())))
 
     # TRANSISTORS
-    # The tank's common mode still creeps at 250 ns and moves f through the varactor by about
-    # 0.3 MHz in 20 ns at DAC 128, so a step taken against the frequency before the change read
-    # 28% large; the run that stays at DAC 128 carries the same creep.
+    # 250 ns after an enable step the tank's common mode still crept and moved f through the
+    # varactor by about 0.3 MHz in 20 ns at DAC 128, so a step taken against the frequency before
+    # the change read 28% large; a run that stays at DAC 128 carries any such creep.
     timing = argparse.Namespace(**vars(args))
     timing.hold = delay + args.window
     plans = {dac: [state(code, vdd / 2, trim, fll=1, dac=level) for level in (reference, dac)]
@@ -607,8 +633,9 @@ BENCHES = {
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--settle", type=float, default=250e-9, help="time from t=0 to the first measurement's end")
+    parser.add_argument("--settle", type=float, default=150e-9, help="time from t=0 to the first measurement's end")
     parser.add_argument("--hold", type=float, default=80e-9, help="time in each later state")
+    parser.add_argument("--vtune-hold", type=float, default=200e-9, help="span: time in the state that follows the vtune step")
     parser.add_argument("--window", type=float, default=25e-9, help="measurement window at the end of a state")
     parser.add_argument("--recover", type=float, default=60e-9, help="time after a code change at which the amplitude is judged")
     # 10 ps reads frequency 0.12% low at 2.18 GHz and moves the I/Q lead by under 0.001 deg

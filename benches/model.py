@@ -49,7 +49,7 @@ def write_csv(path, header, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--settle", type=float, default=250e-9, help="transistor run: time to the end of the first state")
+    parser.add_argument("--settle", type=float, default=150e-9, help="transistor run: time to the end of the first state")
     parser.add_argument("--hold", type=float, default=120e-9, help="transistor run: time in each later state")
     parser.add_argument("--window", type=float, default=20e-9, help="transistor run: measurement window")
     parser.add_argument("--tmax", default="10p", help="transistor run: largest time step")
