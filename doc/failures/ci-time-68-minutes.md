@@ -1,0 +1,18 @@
+# CI over its 60 minutes
+
+The clean-clone run of .ci/run on 1bfaed2 took 68 minutes against the 60 that it may never pass. The sign-off's spec group took 3,209 s of it, the planted faults 546 s and the tests 284 s. The folders of that run held 22,500 s of simulation over 8 cores, and the whole-macro transients were three quarters of it, each pinned at the 10 ps largest step (doc/time-step.md).
+
+## Causes
+
+- The start-up bench's seeded noise drew a new value every 10 ps. Each draw is a breakpoint, so the noise run took 177,000 time points for 400 ns where the kicked run took 40,000, 830 s a corner.
+- Every whole-macro bench raised en at 5 ns and waited for the bias and the tanks' common mode, about 100 ns, before the oscillator could start. Settling times of 200 to 300 ns before the first measurement followed from that.
+- The planted bank fault reran the whole bank bench, large-signal and settling transients included, at four corners on one core (544 s), although its row is a small-signal one.
+- The band-search testbench ran its 400 cases on one core, 255 s in the tests and again in the logic bench and its two planted faults.
+- The transistor band search (1,120 s on one core) starts late, because benches start in the order of the rows that use them.
+
+## Fixes
+
+- The noise draws are held 50 ps, with sigma raised by the sinc of the hold at 1.65 GHz so that the density at the tank is unchanged. The noise run fell to 64,000 points and 331 s at tt, and its start-up time read 115.5 ns against 118.4 ns with the 10 ps draws.
+- Benches that judge a steady state start with en high from the operating point and kick tank I at 1 and 6 ns. At tt the tank reached 0.68 V in 10 ns, and its amplitude and frequency settled within 0.01% and 0.05 MHz by 150 ns, so their first states end at 150 ns (top at 200 ns, power at 180 ns). Only the start-up bench still raises en.
+- The bank's large-signal steps and settling moved to a bench of their own, bank_large, so the fault's row runs in 5 s a corner.
+- The testbench's case list runs in four shards in parallel, with counts merged, in the logic bench and in the tests.
