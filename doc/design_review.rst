@@ -184,7 +184,7 @@ Own findings
    * - 26
      - The benches kicked tank I 1 ns after enable, while the tanks sit at vdd for about 35 ns, so the kick died and oscillation grew from numerical noise; the chained freq bench then failed its settling check at tt.
      - medium
-     - Kicks repeated at 40, 80 and 120 ns; the reversed kick of the start-up bench at 70 ns (doc/failures/bench-kick-before-bias.md).
+     - Kicks repeated at 40, 80 and 120 ns; the reversed kick of the start-up bench at 70 ns (doc/failures/bench-kick-before-bias.md). Later, steady-state benches started from the operating point with en high and kicks at 1 and 6 ns (finding 50).
      - Every whole-macro bench checks that its envelope has settled before it measures.
    * - 27
      - The bank bench read the capacitance from the p-side current alone, and at ss_hot the off switches load their two nodes unequally, so it printed a false 0.79 LSB step.

@@ -51,7 +51,7 @@ The `model` bench (benches/model.py) prints:
 
 | Figure | Meaning |
 |---|---|
-| freq_error_pct | worst of codes 0 (vtune 0.1 V), 127 (vdd/2) and 255 (vdd - 0.1 V) of the model against the whole macro on transistors at the same corner and trim, from one chained transient (250 ns, then 120 ns a state, 20 ns windows) |
+| freq_error_pct | worst of codes 0 (vtune 0.1 V), 127 (vdd/2) and 255 (vdd - 0.1 V) of the model against the whole macro on transistors at the same corner and trim, from one chained transient started from the operating point with en high (150 ns, then 120 ns a state, 20 ns windows) |
 | pn_1m_dbc | phase noise estimate at 1 MHz from 1.90 GHz, at the code nearest 1.90 GHz with vtune at vdd/2 |
 
 It also writes tuning.csv, amplitude.csv and phase_noise.csv into the run's folder for the datasheet, and tuning_table.txt (256 lines of code and frequency at vdd/2).
