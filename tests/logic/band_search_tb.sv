@@ -73,10 +73,13 @@ module band_search_tb;
     int         vtune_code = 128;
     real        drift = 1.0;                // temperature or supply, as a factor on f
     logic [7:0] dac_settled = 8'd128;
+    real        dac_moved = 0.0;            // ns, last change of the DAC code
 
     always @(dac)
-        if ((^dac) !== 1'bx)
+        if ((^dac) !== 1'bx) begin
+            dac_moved = $realtime;
             dac_settled <= #(DAC_SETTLE) dac;
+        end
 
     function automatic real tank_frequency(input int c, input int d);
         real step;
@@ -267,9 +270,10 @@ module band_search_tb;
 
     int unknown_outputs = 0;
     bit reset_applied = 1'b0;
+    bit recording = 1'b1;               // low while a shard other than 0 runs the start-up checks
 
     always @(code or dac or busy or done or error or locked or limit or posedge clk_ref)
-        if (reset_applied && outputs_unknown()) begin
+        if (reset_applied && recording && outputs_unknown()) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
                 $display("UNKNOWN at %.3f ns: code %b dac %b busy %b done %b error %b locked %b limit %b",
@@ -285,7 +289,7 @@ module band_search_tb;
     int track_low_moves = 0;
 
     always @(dac or locked or limit)
-        if (track_low_only && reset_applied && (dac !== 8'd128 || locked !== 1'b0 || limit !== 1'b0)) begin
+        if (track_low_only && reset_applied && recording && (dac !== 8'd128 || locked !== 1'b0 || limit !== 1'b0)) begin
             track_low_moves++;
             if (track_low_moves <= 10)
                 $display("TRACK LOW at %.3f ns: dac %b locked %b limit %b", $realtime, dac, locked, limit);
@@ -298,6 +302,8 @@ module band_search_tb;
     int max_lock_cycles = 0;
 
     task automatic record(input string name, input bit ok, input string detail);
+        if (!recording)
+            return;
         if (ok) begin
             passed++;
             $display("PASS %s: %s", name, detail);
@@ -305,6 +311,33 @@ module band_search_tb;
             failed++;
             $display("MISS %s: %s", name, detail);
         end
+    endtask
+
+    // SHARDS
+    // With +shard=K +shards=N a run takes the cases of the list whose running index is K modulo N.
+    int shard = 0;
+    int shards = 1;
+    int case_limit = -1;                // with +cases=M the list stops after M cases
+    int case_index = 0;
+    bit settle_dac = 1'b0;
+
+    function automatic bit listed(input int index);
+        return case_limit < 0 || index < case_limit;
+    endfunction
+
+    function automatic bit take_case();
+        bit owned;
+        owned = listed(case_index) && case_index % shards == shard;
+        case_index++;
+        return owned;
+    endfunction
+
+    // In the case list, reset is held until the DAC's output is back at mid-scale, so that no case
+    // starts on the DAC code that the case before it left. The target lists keep the short reset
+    // that their figures were taken with.
+    task automatic hold_for_dac();
+        while (settle_dac && $realtime <= dac_moved + DAC_SETTLE)
+            @(negedge clk_ref);
     endtask
 
     // ONE SEARCH
@@ -326,6 +359,7 @@ module band_search_tb;
         @(negedge clk_ref);
         rst_n = 1'b0;
         repeat (2) @(negedge clk_ref);
+        hold_for_dac();
         target = target_count[12:0];
         window_log2 = log2_window[3:0];
         track = 1'b0;
@@ -469,6 +503,7 @@ module band_search_tb;
         @(negedge clk_ref);
         rst_n = 1'b0;
         repeat (2) @(negedge clk_ref);
+        hold_for_dac();
         target = target_count[12:0];
         window_log2 = 4'd9;
         track = track_level;
@@ -778,6 +813,19 @@ module band_search_tb;
         guard_low = dut.GUARD_LOW;
         guard_high = dut.GUARD_HIGH;
 
+        void'($value$plusargs("shard=%d", shard));
+        void'($value$plusargs("shards=%d", shards));
+        if ($value$plusargs("cases=%d", case_limit) && case_limit < 1)
+            $fatal(1, "+cases=%0d: at least one case must run", case_limit);
+        if (shards < 1 || shard < 0 || shard >= shards)
+            $fatal(1, "+shard=%0d +shards=%0d: the shard must lie in 0 to shards - 1", shard, shards);
+        if ((shards > 1 || case_limit > 0) && ($test$plusargs("targets=") || $test$plusargs("fll_targets=")))
+            $fatal(1, "+shard, +shards and +cases apply to the case list, not to a target list");
+
+        // Every shard runs the start-up checks, because the first case of each rests on them, but
+        // only shard 0 records them.
+        recording = shard == 0;
+
         // RESET
         #2;
         rst_n = 1'b0;
@@ -825,29 +873,41 @@ module band_search_tb;
         #100;
         rst_n = 1'b1;
 
+        // CASE LIST
+        // A skipped case costs no time, so everything between the cases (the frequency tables and
+        // the modes) is set up in every shard.
+        recording = 1'b1;
+        settle_dac = 1'b1;
+
         // MODEL TABLE
         // Targets spread over the band, each with its own window phase.
         for (int i = 0; i < 64; i++) begin
             target_hz = 1.40e9 + 0.50e9 * (i + 0.5) / 64.0;
             period = div_period(nearest_code(count_for(target_hz, 9), 9));
-            expect_near($sformatf("model_%0dMHz", $rtoi(target_hz / 1.0e6)), count_for(target_hz, 9), 9,
-                        OSC_RUNNING, 0.25 + (i * 0.618 - $floor(i * 0.618)) * period);
+            if (take_case())
+                expect_near($sformatf("model_%0dMHz", $rtoi(target_hz / 1.0e6)), count_for(target_hz, 9), 9,
+                            OSC_RUNNING, 0.25 + (i * 0.618 - $floor(i * 0.618)) * period);
         end
-        expect_near("model_code0_edge", $rtoi(exact_count(0, 9)), 9, OSC_RUNNING, 3.0);
-        expect_near("model_above_band", $rtoi(exact_count(0, 9)) + 40, 9, OSC_RUNNING, 3.0);
-        expect_near("model_below_band", $rtoi(exact_count(255, 9)) - 40, 9, OSC_RUNNING, 3.0);
+        if (take_case())
+            expect_near("model_code0_edge", $rtoi(exact_count(0, 9)), 9, OSC_RUNNING, 3.0);
+        if (take_case())
+            expect_near("model_above_band", $rtoi(exact_count(0, 9)) + 40, 9, OSC_RUNNING, 3.0);
+        if (take_case())
+            expect_near("model_below_band", $rtoi(exact_count(255, 9)) - 40, 9, OSC_RUNNING, 3.0);
 
         // LONGEST PATH
         // Every bit kept, so every window runs at the lowest frequencies; the phase sweep finds the
         // slowest return of the window-done toggles.
         period = div_period(255);
         for (int phase = 0; phase < 64; phase++)
-            expect_longest($sformatf("longest_model_phase%0d", phase), 0.1 + phase * period / 64.0);
+            if (take_case())
+                expect_longest($sformatf("longest_model_phase%0d", phase), 0.1 + phase * period / 64.0);
 
         table_by_ends(F_WIDEST_TOP, F_WIDEST_BOTTOM);
         period = div_period(255);
         for (int phase = 0; phase < 32; phase++)
-            expect_longest($sformatf("longest_widest_phase%0d", phase), 0.1 + phase * period / 32.0);
+            if (take_case())
+                expect_longest($sformatf("longest_widest_phase%0d", phase), 0.1 + phase * period / 32.0);
 
         // STEP OF 1.1 COUNTS
         // Target just above code k + 1 and just below code k, at a major carry and elsewhere.
@@ -862,9 +922,10 @@ module band_search_tb;
                 table_by_step(k, (target_count + above) / count_scale, 1.1 / count_scale);
                 period = div_period(k);
                 for (int phase = 0; phase < 16; phase++)
-                    expect_near($sformatf("step_1p1_code%0d_%s_phase%0d", k,
-                                          order == 0 ? "near_upper" : "near_lower", phase),
-                                target_count, 9, OSC_RUNNING, 0.5 + phase * period / 16.0);
+                    if (take_case())
+                        expect_near($sformatf("step_1p1_code%0d_%s_phase%0d", k,
+                                              order == 0 ? "near_upper" : "near_lower", phase),
+                                    target_count, 9, OSC_RUNNING, 0.5 + phase * period / 16.0);
             end
         end
 
@@ -873,38 +934,50 @@ module band_search_tb;
         target_count = count_for(1400.43e6, 9);
         period = div_period(250);
         for (int phase = 0; phase < 32; phase++)
-            expect_near($sformatf("odd_%0d_phase%0d", target_count, phase),
-                        target_count, 9, OSC_RUNNING, 0.25 + phase * period / 32.0);
+            if (take_case())
+                expect_near($sformatf("odd_%0d_phase%0d", target_count, phase),
+                            target_count, 9, OSC_RUNNING, 0.25 + phase * period / 32.0);
 
         table_by_step(250, (1793 + 0.9) / count_scale, 1.1 / count_scale);
         period = div_period(250);
         for (int phase = 0; phase < 16; phase++)
-            expect_near($sformatf("step_1p1_odd_1793_phase%0d", phase),
-                        1793, 9, OSC_RUNNING, 0.25 + phase * period / 16.0);
+            if (take_case())
+                expect_near($sformatf("step_1p1_odd_1793_phase%0d", phase),
+                            1793, 9, OSC_RUNNING, 0.25 + phase * period / 16.0);
 
         // START WITH EN
         use_model_table();
         period = div_period(128);
         for (int phase = 0; phase < 4; phase++)
-            expect_near($sformatf("start_with_en_phase%0d", phase),
-                        count_for(1.65e9, 9), 9, OSC_WITH_EN, phase * period / 4.0);
+            if (take_case())
+                expect_near($sformatf("start_with_en_phase%0d", phase),
+                            count_for(1.65e9, 9), 9, OSC_WITH_EN, phase * period / 4.0);
 
         // SHORT WINDOW
         // With 16-cycle windows only the first two decisions are resolved.
-        run_search(count_for(1.65e9, 4), 4, OSC_RUNNING, 3.0, -1,
-                   result, cycles, ended_done, ended_error, ended_busy);
-        nearest = nearest_code(count_for(1.65e9, 4), 4);
-        record("window16_first_two", ended_done && !ended_error && result[7:6] == nearest[7:6],
-               $sformatf("nearest %0d result %0d cycles %0d", nearest, result, cycles));
+        if (take_case()) begin
+            run_search(count_for(1.65e9, 4), 4, OSC_RUNNING, 3.0, -1,
+                       result, cycles, ended_done, ended_error, ended_busy);
+            nearest = nearest_code(count_for(1.65e9, 4), 4);
+            record("window16_first_two", ended_done && !ended_error && result[7:6] == nearest[7:6],
+                   $sformatf("nearest %0d result %0d cycles %0d", nearest, result, cycles));
+        end
 
         // STOPPED DIVIDED CLOCK
-        expect_error("clk_div_held_low", count_for(1.65e9, 9), OSC_NEVER, -1);
-        expect_error("clk_div_stops_in_window3", count_for(1.65e9, 9), OSC_RUNNING, 1300);
-        expect_error("clk_div_stops_in_wait", count_for(1.65e9, 9), OSC_RUNNING, 538);
-        expect_error("clk_div_stops_in_last_window", count_for(1.65e9, 9), OSC_RUNNING, 3900);
+        if (take_case())
+            expect_error("clk_div_held_low", count_for(1.65e9, 9), OSC_NEVER, -1);
+        if (take_case())
+            expect_error("clk_div_stops_in_window3", count_for(1.65e9, 9), OSC_RUNNING, 1300);
+        if (take_case())
+            expect_error("clk_div_stops_in_wait", count_for(1.65e9, 9), OSC_RUNNING, 538);
+        if (take_case())
+            expect_error("clk_div_stops_in_last_window", count_for(1.65e9, 9), OSC_RUNNING, 3900);
 
-        record("track_low_dac_at_mid_scale", track_low_moves == 0,
-               $sformatf("%0d changes of dac, locked or limit with track low", track_low_moves));
+        // The owner of this check cannot see the other shards' cases, so a shard that does not own
+        // it still records a miss when its own cases moved the DAC.
+        if (take_case() || (listed(case_index - 1) && track_low_moves > 0))
+            record("track_low_dac_at_mid_scale", track_low_moves == 0,
+                   $sformatf("%0d changes of dac, locked or limit with track low", track_low_moves));
         track_low_only = 1'b0;
 
         // FLL ON THE MODEL TABLE
@@ -914,8 +987,9 @@ module band_search_tb;
             target_hz = 1.40e9 + 0.50e9 * (i + 0.5) / 24.0;
             target_count = count_for(target_hz, 9);
             period = div_period(nearest_code(target_count, 9));
-            expect_lock($sformatf("fll_%0dMHz", $rtoi(target_hz / 1.0e6)), target_count,
-                        0.25 + (i * 0.618 - $floor(i * 0.618)) * period, 3);
+            if (take_case())
+                expect_lock($sformatf("fll_%0dMHz", $rtoi(target_hz / 1.0e6)), target_count,
+                            0.25 + (i * 0.618 - $floor(i * 0.618)) * period, 3);
         end
 
         // Beside the major carry and next to each end of the band.
@@ -923,7 +997,8 @@ module band_search_tb;
             int c;
             c = i < 2 ? 126 + i : (i < 4 ? i - 2 : 250 + i);
             period = div_period(c);
-            expect_lock($sformatf("fll_mid_code%0d", c), mid_target(c), 0.4 + i * period / 6.0, 0);
+            if (take_case())
+                expect_lock($sformatf("fll_mid_code%0d", c), mid_target(c), 0.4 + i * period / 6.0, 0);
         end
 
         // RE-STEP
@@ -933,133 +1008,172 @@ module band_search_tb;
             c = i == 0 ? 20 : (i == 1 ? 127 : 220);
             period = div_period(c);
             for (int phase = 0; phase < 2; phase++) begin
-                expect_restep($sformatf("restep_high_code%0d_phase%0d", c, phase), c, 1,
-                              (guard_low + guard_high) / 2, 0.3 + phase * period / 2.0);
-                expect_restep($sformatf("restep_low_code%0d_phase%0d", c, phase), c, -1,
-                              (guard_low + guard_high) / 2, 0.3 + (phase + 0.5) * period / 2.0);
+                if (take_case())
+                    expect_restep($sformatf("restep_high_code%0d_phase%0d", c, phase), c, 1,
+                                  (guard_low + guard_high) / 2, 0.3 + phase * period / 2.0);
+                if (take_case())
+                    expect_restep($sformatf("restep_low_code%0d_phase%0d", c, phase), c, -1,
+                                  (guard_low + guard_high) / 2, 0.3 + (phase + 0.5) * period / 2.0);
             end
         end
         // The second search ends outside the guard too, and the bank must not step again.
-        expect_restep("restep_once_high", 127, 1, guard_high + 30, 1.1);
-        expect_restep("restep_once_low", 127, -1, guard_low - 30, 1.7);
+        if (take_case())
+            expect_restep("restep_once_high", 127, 1, guard_high + 30, 1.1);
+        if (take_case())
+            expect_restep("restep_once_low", 127, -1, guard_low - 30, 1.7);
 
         // RESET IN EVERY STATE
-        fll_start(count_for(1.65e9, 9), 2.0, 1'b1);
-        run_to(2000);
-        reset_check("reset_fll_bank_search");
-        fll_start(count_for(1.65e9, 9), 2.0, 1'b1);
-        run_to(10000);
-        reset_check("reset_dac_window");
-        fll_start(count_for(1.65e9, 9), 2.0, 1'b1);
-        run_to(BANK_END);
-        mark();
-        while (dac_moves == 0 && run_cycle < BANK_END + 2 * FLL_WINDOW)
-            tick();
-        repeat (6) tick();
-        reset_check("reset_dac_wait");
-        expect_restep("restep_before_reset", 127, 1, (guard_low + guard_high) / 2, 2.2);
-        reset_check("reset_tracking_locked");
-        fll_start(mid_target(127), 2.0, 1'b1);
-        run_to(BANK_END);
-        drift = mid_target(127) * TARGET_HZ / tank_frequency(128, (guard_low + guard_high) / 2);
-        mark();
-        while (code_moves == 0 && run_cycle < BANK_END + 10 * FLL_WINDOW)
-            tick();
-        run_to(run_cycle + 3 * FLL_WINDOW);
-        reset_check("reset_second_dac_search");
+        if (take_case()) begin
+            fll_start(count_for(1.65e9, 9), 2.0, 1'b1);
+            run_to(2000);
+            reset_check("reset_fll_bank_search");
+        end
+        if (take_case()) begin
+            fll_start(count_for(1.65e9, 9), 2.0, 1'b1);
+            run_to(10000);
+            reset_check("reset_dac_window");
+        end
+        if (take_case()) begin
+            fll_start(count_for(1.65e9, 9), 2.0, 1'b1);
+            run_to(BANK_END);
+            mark();
+            while (dac_moves == 0 && run_cycle < BANK_END + 2 * FLL_WINDOW)
+                tick();
+            repeat (6) tick();
+            reset_check("reset_dac_wait");
+        end
+        if (take_case()) begin
+            expect_restep("restep_before_reset", 127, 1, (guard_low + guard_high) / 2, 2.2);
+            reset_check("reset_tracking_locked");
+        end
+        if (take_case()) begin
+            fll_start(mid_target(127), 2.0, 1'b1);
+            run_to(BANK_END);
+            drift = mid_target(127) * TARGET_HZ / tank_frequency(128, (guard_low + guard_high) / 2);
+            mark();
+            while (code_moves == 0 && run_cycle < BANK_END + 10 * FLL_WINDOW)
+                tick();
+            run_to(run_cycle + 3 * FLL_WINDOW);
+            reset_check("reset_second_dac_search");
+        end
 
         // TRACKING
-        expect_tracking("tracking_1500MHz", count_for(1.50e9, 9), 1.3);
-        expect_tracking("tracking_1800MHz", count_for(1.80e9, 9), 3.1);
+        if (take_case())
+            expect_tracking("tracking_1500MHz", count_for(1.50e9, 9), 1.3);
+        if (take_case())
+            expect_tracking("tracking_1800MHz", count_for(1.80e9, 9), 3.1);
 
         // DAC ENDS
-        expect_end("end_above_band", 1'b1, 0.7);
-        reset_check("reset_at_limit_low_end");
-        expect_end("end_below_band", 1'b0, 2.9);
-        reset_check("reset_at_limit_high_end");
+        if (take_case()) begin
+            expect_end("end_above_band", 1'b1, 0.7);
+            reset_check("reset_at_limit_low_end");
+        end
+        if (take_case()) begin
+            expect_end("end_below_band", 1'b0, 2.9);
+            reset_check("reset_at_limit_high_end");
+        end
 
         // TRACK CHANGES
-        fll_start(count_for(1.65e9, 9), 2.0, 1'b1);
-        run_to(12000);
-        track = 1'b0;
-        repeat (3) tick();
-        ok = !busy && done && !locked && !error;
-        mark();
-        run_windows(3);
-        record("track_falls_in_dac_search", ok && dac_moves == 0 && code_moves == 0 && !busy,
-               $sformatf("dac moves %0d code moves %0d: %s", dac_moves, code_moves, lock_text(count_for(1.65e9, 9))));
-        reset_check("reset_stopped_by_track");
+        if (take_case()) begin
+            fll_start(count_for(1.65e9, 9), 2.0, 1'b1);
+            run_to(12000);
+            track = 1'b0;
+            repeat (3) tick();
+            ok = !busy && done && !locked && !error;
+            mark();
+            run_windows(3);
+            record("track_falls_in_dac_search", ok && dac_moves == 0 && code_moves == 0 && !busy,
+                   $sformatf("dac moves %0d code moves %0d: %s", dac_moves, code_moves, lock_text(count_for(1.65e9, 9))));
+            reset_check("reset_stopped_by_track");
+        end
 
-        fll_start(count_for(1.55e9, 9), 2.6, 1'b1);
-        run_until_locked(LOCK_RUN_LIMIT);
-        ok = locked;
-        track = 1'b0;
-        repeat (2) tick();
-        ok = ok && !locked && !busy && done && !error;
-        mark();
-        drift = 1.001;
-        run_windows(2);
-        record("track_falls_when_locked", ok && dac_moves == 0 && code_moves == 0,
-               $sformatf("dac moves %0d with f moved by 0.1%%: %s", dac_moves, lock_text(count_for(1.55e9, 9))));
+        if (take_case()) begin
+            fll_start(count_for(1.55e9, 9), 2.6, 1'b1);
+            run_until_locked(LOCK_RUN_LIMIT);
+            ok = locked;
+            track = 1'b0;
+            repeat (2) tick();
+            ok = ok && !locked && !busy && done && !error;
+            mark();
+            drift = 1.001;
+            run_windows(2);
+            record("track_falls_when_locked", ok && dac_moves == 0 && code_moves == 0,
+                   $sformatf("dac moves %0d with f moved by 0.1%%: %s", dac_moves, lock_text(count_for(1.55e9, 9))));
+        end
 
-        fll_start(count_for(1.75e9, 9), 0.9, 1'b0);
-        run_to(1500);
-        track = 1'b1;
-        run_until_locked(LOCK_RUN_LIMIT);
-        record("track_rises_in_bank_search", lock_good(count_for(1.75e9, 9)) && lock_cycle <= LOCK_BUDGET,
-               lock_text(count_for(1.75e9, 9)));
+        if (take_case()) begin
+            fll_start(count_for(1.75e9, 9), 0.9, 1'b0);
+            run_to(1500);
+            track = 1'b1;
+            run_until_locked(LOCK_RUN_LIMIT);
+            record("track_rises_in_bank_search", lock_good(count_for(1.75e9, 9)) && lock_cycle <= LOCK_BUDGET,
+                   lock_text(count_for(1.75e9, 9)));
+        end
 
-        fll_start(count_for(1.75e9, 9), 0.9, 1'b1);
-        run_to(1500);
-        track = 1'b0;
-        run_to(4300);
-        ok = done && !busy && dac == 8'd128 && !locked;
-        mark();
-        run_windows(2);
-        nearest = nearest_code(count_for(1.75e9, 9), 9);
-        record("track_falls_in_bank_search", ok && dac_moves == 0 && (code > nearest ? code - nearest : nearest - code) <= 1,
-               $sformatf("nearest %0d: %s", nearest, lock_text(count_for(1.75e9, 9))));
+        if (take_case()) begin
+            fll_start(count_for(1.75e9, 9), 0.9, 1'b1);
+            run_to(1500);
+            track = 1'b0;
+            run_to(4300);
+            ok = done && !busy && dac == 8'd128 && !locked;
+            mark();
+            run_windows(2);
+            nearest = nearest_code(count_for(1.75e9, 9), 9);
+            record("track_falls_in_bank_search", ok && dac_moves == 0 && (code > nearest ? code - nearest : nearest - code) <= 1,
+                   $sformatf("nearest %0d: %s", nearest, lock_text(count_for(1.75e9, 9))));
 
-        track = 1'b1;
-        mark();
-        run_windows(2);
-        record("track_rises_when_idle", dac_moves == 0 && !busy && dac == 8'd128 && !locked,
-               $sformatf("dac moves %0d: %s", dac_moves, lock_text(count_for(1.75e9, 9))));
+            track = 1'b1;
+            mark();
+            run_windows(2);
+            record("track_rises_when_idle", dac_moves == 0 && !busy && dac == 8'd128 && !locked,
+                   $sformatf("dac moves %0d: %s", dac_moves, lock_text(count_for(1.75e9, 9))));
+        end
 
         // FLL PIN
         // With fll low the oscillator follows vtune, so tracking walks to an end; it must come back.
-        fll_start(count_for(1.70e9, 9), 1.9, 1'b1);
-        run_until_locked(LOCK_RUN_LIMIT);
-        lock_dac = dac;
-        vtune_code = lock_dac + 40 > 255 ? 255 : lock_dac + 40;
-        fll = 1'b0;
-        run_windows(lock_dac + 6);
-        record("fll_low_walks_to_end", limit && !locked && dac == 8'd0 && busy && !error,
-               $sformatf("locked at dac %0d, vtune as dac %0d: %s", lock_dac, vtune_code, lock_text(count_for(1.70e9, 9))));
-        fll = 1'b1;
-        run_windows(lock_dac + 10);
-        record("fll_high_recovers", lock_good(count_for(1.70e9, 9)),
-               $sformatf("locked first at dac %0d: %s", lock_dac, lock_text(count_for(1.70e9, 9))));
+        if (take_case()) begin
+            fll_start(count_for(1.70e9, 9), 1.9, 1'b1);
+            run_until_locked(LOCK_RUN_LIMIT);
+            lock_dac = dac;
+            vtune_code = lock_dac + 40 > 255 ? 255 : lock_dac + 40;
+            fll = 1'b0;
+            run_windows(lock_dac + 6);
+            record("fll_low_walks_to_end", limit && !locked && dac == 8'd0 && busy && !error,
+                   $sformatf("locked at dac %0d, vtune as dac %0d: %s", lock_dac, vtune_code, lock_text(count_for(1.70e9, 9))));
+            fll = 1'b1;
+            run_windows(lock_dac + 10);
+            record("fll_high_recovers", lock_good(count_for(1.70e9, 9)),
+                   $sformatf("locked first at dac %0d: %s", lock_dac, lock_text(count_for(1.70e9, 9))));
+        end
 
         // STOPPED CLOCKS
         for (int phase = 0; phase < 4; phase++) begin
             period = div_period(nearest_code(count_for(1.65e9, 9), 9));
-            expect_div_stop($sformatf("fll_div_stops_in_dac_window_phase%0d", phase), count_for(1.65e9, 9),
-                            0.3 + phase * period / 4.0, 10000 + 37 * phase, 1'b0, 1'b0);
-            expect_div_stop($sformatf("fll_div_stops_in_dac_wait_phase%0d", phase), count_for(1.65e9, 9),
-                            0.3 + phase * period / 4.0, BANK_END, 1'b0, 1'b1);
-            expect_div_stop($sformatf("fll_div_stops_when_locked_phase%0d", phase), count_for(1.65e9, 9),
-                            0.3 + phase * period / 4.0, 0, 1'b1, 1'b0);
+            if (take_case())
+                expect_div_stop($sformatf("fll_div_stops_in_dac_window_phase%0d", phase), count_for(1.65e9, 9),
+                                0.3 + phase * period / 4.0, 10000 + 37 * phase, 1'b0, 1'b0);
+            if (take_case())
+                expect_div_stop($sformatf("fll_div_stops_in_dac_wait_phase%0d", phase), count_for(1.65e9, 9),
+                                0.3 + phase * period / 4.0, BANK_END, 1'b0, 1'b1);
+            if (take_case()) begin
+                expect_div_stop($sformatf("fll_div_stops_when_locked_phase%0d", phase), count_for(1.65e9, 9),
+                                0.3 + phase * period / 4.0, 0, 1'b1, 1'b0);
+                // The last of these runs leaves error high for the reset check.
+                if (phase == 3)
+                    reset_check("reset_after_error");
+            end
         end
-        reset_check("reset_after_error");
         for (int phase = 0; phase < 2; phase++) begin
             period = div_period(nearest_code(count_for(1.60e9, 9), 9));
-            expect_ref_stop($sformatf("fll_ref_stops_in_dac_search_%s", phase ? "high" : "low"), count_for(1.60e9, 9),
-                            0.5 + phase * period / 2.0, 15000, 1'b0, phase, 1'b1, 1'b1);
-            expect_ref_stop($sformatf("fll_ref_stops_when_locked_%s", phase ? "high" : "low"), count_for(1.60e9, 9),
-                            0.5 + phase * period / 2.0, 0, 1'b1, phase, 1'b1, 1'b1);
+            if (take_case())
+                expect_ref_stop($sformatf("fll_ref_stops_in_dac_search_%s", phase ? "high" : "low"), count_for(1.60e9, 9),
+                                0.5 + phase * period / 2.0, 15000, 1'b0, phase, 1'b1, 1'b1);
+            if (take_case())
+                expect_ref_stop($sformatf("fll_ref_stops_when_locked_%s", phase ? "high" : "low"), count_for(1.60e9, 9),
+                                0.5 + phase * period / 2.0, 0, 1'b1, phase, 1'b1, 1'b1);
         end
-        expect_ref_stop("ref_stops_after_plain_search", count_for(1.60e9, 9), 0.5, 4300, 1'b0, 1'b1, 1'b0, 1'b0);
+        if (take_case())
+            expect_ref_stop("ref_stops_after_plain_search", count_for(1.60e9, 9), 0.5, 4300, 1'b0, 1'b1, 1'b0, 1'b0);
 
         // SUMMARY
         $display("lock_cycles = %0d", max_lock_cycles);
