@@ -2,6 +2,7 @@
 """Band-search testbench in Icarus around the model's tuning table, at the typical corner."""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -15,7 +16,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "band_search.sv"
 BENCH = ROOT / "tests" / "logic" / "band_search_tb.sv"
 CODES = 256
+SHARDS = 4
 SUMMARY = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+TALLY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+RESULT = ("PASS ", "MISS ", "UNKNOWN ")
 
 
 class LogicError(RuntimeError):
@@ -115,6 +119,58 @@ def run_bench(image, table_path, targets_path=None, timeout=1800):
     return run.stdout
 
 
+def run_cases(image, table_path, shard=0, shards=1, cases=None, timeout=1800):
+    """One shard of the case list, with its own log beside the image."""
+    image = pathlib.Path(image)
+    command = [require("vvp"), "-n", str(image), f"+table={table_path}", f"+shard={shard}", f"+shards={shards}"]
+    if cases is not None:
+        command.append(f"+cases={cases}")
+    log = image.with_name(f"{image.stem}_shard{shard}of{shards}.log")
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise LogicError(f"shard {shard} of {shards}: vvp did not finish in {timeout} s") from error
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise LogicError(f"shard {shard} of {shards}: vvp exit {run.returncode}, see {log}: "
+                         f"{(run.stdout + run.stderr).strip()[-500:]}")
+    if not TALLY.search(run.stdout):
+        raise LogicError(f"shard {shard} of {shards}: no summary, see {log}")
+    return run.stdout
+
+
+def merge(texts):
+    """Shard outputs as one run's: results in shard order, counts summed, the longest runs kept."""
+    lines = []
+    figures = {"failures": 0, "unknown_outputs": 0, "ref_cycles": 0, "lock_cycles": 0}
+    passed = failed = 0
+    for shard, text in enumerate(texts):
+        tally = TALLY.findall(text)
+        if len(tally) != 1:
+            raise LogicError(f"shard {shard}: {len(tally)} summary lines, one expected")
+        passed += int(tally[0][0])
+        failed += int(tally[0][1])
+        found = summary(text, list(figures))
+        for name in ("failures", "unknown_outputs"):
+            figures[name] += found[name]
+        for name in ("ref_cycles", "lock_cycles"):
+            figures[name] = max(figures[name], found[name])
+        lines += [line for line in text.splitlines() if line.startswith(RESULT)]
+    lines += [f"{name} = {value}" for name, value in figures.items()]
+    lines.append(f"{passed} passed, {failed} failed")
+    return "\n".join(lines) + "\n"
+
+
+def run_shards(image, table_path, shards=SHARDS, cases=None, timeout=1800):
+    """The case list split over parallel runs of the testbench, merged."""
+    with concurrent.futures.ThreadPoolExecutor(shards) as pool:
+        texts = list(pool.map(lambda shard: run_cases(image, table_path, shard, shards, cases, timeout),
+                              range(shards)))
+    text = merge(texts)
+    pathlib.Path(image).with_suffix(".log").write_text(text)
+    return text
+
+
 def summary(text, names):
     """Integer figures printed once each as 'name = value' at the end of a testbench run."""
     found = {}
@@ -150,7 +206,7 @@ def main(argv=None):
         else:
             table_path, _ = model_table(workdir)
         image = compile_bench(workdir)
-        text = run_bench(image, table_path)
+        text = run_shards(image, table_path)
         figures = summary(text, ["failures", "unknown_outputs", "ref_cycles"])
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
