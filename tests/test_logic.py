@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
 import macro  # noqa: E402
 
 RTL = ROOT / "rtl" / "band_search.sv"
@@ -16,6 +17,8 @@ TANK_TABLE = ROOT / "tests" / "cases" / "tank_table.txt"
 COSIM_DECK = ROOT / "tests" / "cases" / "cosim_band_search.sp"
 HELD_DIV_DECK = ROOT / "tests" / "cases" / "cosim_reset_held_div.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+TALLY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+VERDICT = re.compile(r"^(PASS|MISS) ([^:]+):", re.MULTILINE)
 
 
 def figures(text):
@@ -29,23 +32,61 @@ def require(tool):
 
 
 def test_band_search_bench(tmp_path):
-    image = tmp_path / "band_search_tb.vvp"
-    subprocess.run([require("iverilog"), "-g2012", "-s", "band_search_tb", "-o", str(image),
-                    str(RTL), str(BENCH)], check=True, cwd=ROOT)
-    run = subprocess.run([require("vvp"), "-n", str(image), f"+table={TANK_TABLE}"],
-                         capture_output=True, text=True, cwd=ROOT, timeout=600)
-    print(run.stdout)
+    require("iverilog")
+    require("vvp")
+    image = logic.compile_bench(tmp_path)
+    text = logic.run_shards(image, TANK_TABLE, timeout=600)
+    print(text)
 
-    summary = re.search(r"^(\d+) passed, (\d+) failed$", run.stdout, re.MULTILINE)
+    summary = TALLY.search(text)
     assert summary, "the bench did not reach its summary"
-    values = figures(run.stdout)
-    assert run.returncode == 0
+    values = figures(text)
     assert int(summary.group(1)) > 100
     assert int(summary.group(2)) == 0
-    assert "MISS " not in run.stdout
+    assert "MISS " not in text
     assert values["failures"] == 0
     assert values["unknown_outputs"] == 0
     assert 4000 < values["ref_cycles"] <= 4200
+
+
+# The first 40 cases are plain searches, a few seconds of simulation.
+def test_band_search_shards_agree(tmp_path):
+    require("iverilog")
+    require("vvp")
+    image = logic.compile_bench(tmp_path)
+    whole = logic.run_shards(image, TANK_TABLE, shards=1, cases=40, timeout=120)
+    split = logic.run_shards(image, TANK_TABLE, shards=4, cases=40, timeout=120)
+
+    names = [name for _, name in VERDICT.findall(split)]
+    assert len(names) == len(set(names)), "a case was recorded by more than one shard"
+    assert set(VERDICT.findall(split)) == set(VERDICT.findall(whole))
+    assert TALLY.search(split).groups() == TALLY.search(whole).groups()
+    # three start-up checks and the 40 cases, one record each
+    assert sum(map(int, TALLY.search(whole).groups())) == 43
+    for name in ("failures", "unknown_outputs", "ref_cycles"):
+        assert figures(split)[name] == figures(whole)[name], name
+
+
+def test_shard_merge_refuses_a_shard_without_summary():
+    finished = "PASS a: x\nlock_cycles = 5\nref_cycles = 4100\nunknown_outputs = 0\nfailures = 1\n1 passed, 1 failed\n"
+    merged = logic.merge([finished, finished.replace("4100", "4150")])
+    assert TALLY.search(merged).groups() == ("2", "2")
+    assert figures(merged)["ref_cycles"] == 4150 and figures(merged)["failures"] == 2
+    with pytest.raises(logic.LogicError):
+        logic.merge([finished, "PASS a: x\n"])
+    with pytest.raises(logic.LogicError):
+        logic.merge([finished, finished.replace("failures = 1\n", "")])
+
+
+@pytest.mark.parametrize("arguments", [["+shard=4", "+shards=4"], ["+shards=0"], ["+shard=-1"], ["+cases=0"],
+                                       ["+shards=2", "+targets=targets.txt"]])
+def test_band_search_bench_refuses_bad_shards(tmp_path, arguments):
+    image = logic.compile_bench(tmp_path)
+    (tmp_path / "targets.txt").write_text("2112 0.7\n")
+    run = subprocess.run([require("vvp"), "-n", str(image), f"+table={TANK_TABLE}"] + arguments,
+                         capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert run.returncode != 0, arguments
+    assert "PASS " not in run.stdout
 
 
 def run_cosim(deck):
