@@ -19,6 +19,7 @@ HELD_DIV_DECK = ROOT / "tests" / "cases" / "cosim_reset_held_div.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 TALLY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 VERDICT = re.compile(r"^(PASS|MISS) ([^:]+):", re.MULTILINE)
+VERDICT_LINE = re.compile(r"^(?:PASS|MISS) .*$", re.MULTILINE)
 
 
 def figures(text):
@@ -60,6 +61,8 @@ def test_band_search_shards_agree(tmp_path):
     names = [name for _, name in VERDICT.findall(split)]
     assert len(names) == len(set(names)), "a case was recorded by more than one shard"
     assert set(VERDICT.findall(split)) == set(VERDICT.findall(whole))
+    # every case starts from the same state in either run, so even the details agree
+    assert sorted(VERDICT_LINE.findall(split)) == sorted(VERDICT_LINE.findall(whole))
     assert TALLY.search(split).groups() == TALLY.search(whole).groups()
     # three start-up checks and the 40 cases, one record each
     assert sum(map(int, TALLY.search(whole).groups())) == 43
