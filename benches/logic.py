@@ -112,7 +112,7 @@ def run_bench(image, table_path, targets_path=None, timeout=1800):
         run = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise LogicError(f"vvp did not finish in {timeout} s") from error
-    log = pathlib.Path(image).with_suffix(".log")
+    log = pathlib.Path(targets_path).with_suffix(".log") if targets_path else pathlib.Path(image).with_suffix(".log")
     log.write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
         raise LogicError(f"vvp exit {run.returncode}, see {log}: {(run.stdout + run.stderr).strip()[-500:]}")

@@ -2,6 +2,7 @@
 """Band search in Icarus on the model's tuning table at one corner: code error and search length."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -23,6 +24,9 @@ TOP_CODES = tuple(range(250, 256))
 FINE_PHASES = 8
 LONGEST_PHASES = 16
 GOLDEN = (math.sqrt(5) - 1) / 2
+
+# The plan is split in order over parallel runs of the testbench.
+RUNS = 4
 
 # A search that ends without done gives no code, so it counts one code beyond the widest distance.
 NO_CODE = 256
@@ -89,6 +93,21 @@ def write_targets(path, plan):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
+def search_all(image, table_path, folder, plan, runs=RUNS):
+    """Every planned search, the plan split in order over parallel runs, results in plan order."""
+    size = math.ceil(len(plan) / runs)
+    parts = [plan[index:index + size] for index in range(0, len(plan), size)]
+    paths = [pathlib.Path(folder) / f"targets_{index}.txt" for index in range(len(parts))]
+    for path, part in zip(paths, parts):
+        write_targets(path, part)
+    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
+        texts = list(pool.map(lambda path: run_bench(image, table_path, path), paths))
+    results = []
+    for text, part in zip(texts, parts):
+        results += parse_searches(text, part)
+    return results
+
+
 # RESULTS
 
 def parse_searches(text, plan):
@@ -144,11 +163,8 @@ def main(argv=None):
         else:
             table_path, table = model_table(workdir)
         plan = targets(table)
-        targets_path = workdir / "targets.txt"
-        write_targets(targets_path, plan)
         image = compile_bench(workdir)
-        text = run_bench(image, table_path, targets_path)
-        results = parse_searches(text, plan)
+        results = search_all(image, table_path, workdir, plan)
         code_error, ref_cycles = judge(table, results)
     except LogicError as error:
         print(f"search_model: {error}", file=sys.stderr)

@@ -158,3 +158,15 @@ def test_search_model_on_tank_table(capsys, monkeypatch, tmp_path):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert int(figures["code_error"]) <= 1
     assert 4000 < int(figures["ref_cycles"]) <= 4200
+
+
+def test_split_plan_gives_the_same_searches(tmp_path):
+    table = tank_table()
+    plan = search_model.targets(table)[:40]
+    image = logic.compile_bench(tmp_path)
+    alone = tmp_path / "alone"
+    split = tmp_path / "split"
+    alone.mkdir()
+    split.mkdir()
+    assert search_model.search_all(image, TANK_TABLE, alone, plan, runs=1) == \
+        search_model.search_all(image, TANK_TABLE, split, plan, runs=4)
