@@ -269,17 +269,24 @@ def bench_span(env, args):
 def noise_sources(env, args):
     """Noise currents on the four tank nodes, sized from a .noise run of the idle tank.
 
-    trrandom draws from the run's seed, so a run repeats exactly. Each draw is held for 50 ps:
-    held draws of sigma over T give 2 sigma^2 T sinc^2(f T) one-sided, 2% low at 1.65 GHz, which
-    sigma makes up. Every draw is a breakpoint that cuts the time step, so 10 ps draws took four
-    times the time points of a run without noise for no change in the band that starts the tank.
+    Each is a PWL through seeded Gaussian samples 50 ps apart, so a run repeats exactly and the
+    waveform is the same at any time step. Samples of sigma joined by straight lines give
+    2 sigma^2 T sinc^4(f T) one-sided, 4% low at 1.65 GHz, which sigma makes up. Held draws
+    (trrandom) gave a start-up time that moved by 27% between 10 and 20 ps steps.
     """
     density = tank_noise_density(env)
     step = 50e-12
     sinc = math.sin(math.pi * 1.65e9 * step) / (math.pi * 1.65e9 * step)
-    sigma = density / (math.sqrt(2.0 * step) * sinc)
-    print(f"# tank noise current {density:.3e} A/rtHz, {sigma:.3e} A rms in draws held {step * 1e12:.0f} ps")
-    return [f"inoise_{node} 0 xdut.{node} dc 0 trrandom(2 {step:g} 0 {sigma:.4e} 0)" for node in ("ip", "in", "qp", "qn")]
+    sigma = density / (math.sqrt(2.0 * step) * sinc**2)
+    print(f"# tank noise current {density:.3e} A/rtHz, {sigma:.3e} A rms in samples {step * 1e12:.0f} ps apart")
+    generator = np.random.default_rng(args.seed)
+    count = int(math.ceil(args.settle / step)) + 1
+    lines = []
+    for node in ("ip", "in", "qp", "qn"):
+        samples = generator.normal(0.0, sigma, count)
+        points = " ".join(f"{index * step:.4g} {value:.4e}" for index, value in enumerate(samples))
+        lines.append(f"inoise_{node} 0 xdut.{node} pwl({points})")
+    return lines
 
 
 def tank_noise_density(env):

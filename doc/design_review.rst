@@ -315,10 +315,15 @@ The plan for the frequency-locked loop was reviewed before design work (findings
    * - 49
      - The clean-clone run of .ci/run on 1bfaed2 took 68 minutes against 60.
      - high
-     - Seeded start-up noise held 50 ps instead of 10 ps, steady-state benches started from the operating point, the bank's large-signal transients in a bench of their own so that the planted bank fault runs the small-signal one, and the band-search testbench in four parallel shards (doc/failures/ci-time-68-minutes.md).
+     - Start-up noise as a PWL of samples 50 ps apart instead of 10 ps draws, steady-state benches started from the operating point, a 20 ps largest step for the benches that judge no absolute frequency, the bank's large-signal transients in a bench of their own so that the planted bank fault runs the small-signal one, and the band-search testbench and the model's search list in four parallel runs (doc/failures/ci-time-68-minutes.md, doc/time-step.md).
      - The clean-clone run named in the README, with its time.
    * - 50
      - Steady-state benches raised en at 5 ns and measured while the bias, the tanks' common mode and the varactor channels were still settling, so the DAC step from 128 to 64 read 9.6% away from the model at tt even against a reference run.
      - medium
      - Every bench that judges a steady state starts with en high from the operating point and kicks tank I at 1 and 6 ns. Only the start-up bench raises en. The DAC step error at tt fell to 1.45% (doc/failures/dac-step-common-mode-creep.md).
      - ``dac_step`` at tt (signoff sim on e49527f), and every whole-macro row in the clean-clone run.
+   * - 51
+     - With start-up noise held 50 ps a draw, the start-up time from noise at tt read 115.5 ns at a 10 ps step and 146.4 ns at 20 ps, because each step size followed another waveform.
+     - medium
+     - The noise is a PWL through seeded samples 50 ps apart, which reads 111.87 and 111.95 ns at the two steps (doc/failures/startup-noise-held-draws.md).
+     - ``startup`` bench at every corner, rows ``startup_time`` and ``startup_mode``.

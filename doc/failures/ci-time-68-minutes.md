@@ -12,7 +12,10 @@ The clean-clone run of .ci/run on 1bfaed2 took 68 minutes against the 60 that it
 
 ## Fixes
 
-- The noise draws are held 50 ps, with sigma raised by the sinc of the hold at 1.65 GHz so that the density at the tank is unchanged. The noise run fell to 64,000 points and 331 s at tt, and its start-up time read 115.5 ns against 118.4 ns with the 10 ps draws.
-- Benches that judge a steady state start with en high from the operating point and kick tank I at 1 and 6 ns. At tt the tank reached 0.68 V in 10 ns, and its amplitude and frequency settled within 0.01% and 0.05 MHz by 150 ns, so their first states end at 150 ns (top at 200 ns, power at 180 ns). Only the start-up bench still raises en.
+- The start-up noise is a PWL through samples 50 ps apart (doc/failures/startup-noise-held-draws.md). The noise run fell from 177,000 to 46,000 time points at 10 ps and 20,000 at 20 ps.
+- Benches that judge a steady state start with en high from the operating point and kick tank I at 1 and 6 ns. At tt the tank reached 0.68 V in 10 ns, and its amplitude and frequency settled within 0.01% and 0.05 MHz by 150 ns, so their first states end at 150 ns (mismatch at 110 ns, power at 180 ns, top at 200 ns). Only the start-up bench still raises en.
+- Benches whose rows judge no absolute frequency run at a 20 ps largest step (doc/time-step.md), which halves their time points. freq and the model bench keep 10 ps.
 - The bank's large-signal steps and settling moved to a bench of their own, bank_large, so the fault's row runs in 5 s a corner.
-- The testbench's case list runs in four shards in parallel, with counts merged, in the logic bench and in the tests.
+- The testbench's case list runs in four shards in parallel, with counts merged, in the logic bench and in the tests, and the search bench on the model splits its target list over four runs.
+
+A first clean-clone run with the start from the operating point alone, on 7bccac9, was stopped after 50 minutes in the spec group, where it had reached the model bench; other simulations shared the machine for its last 20 minutes. Started from the operating point, every state oscillates, at about 3.9 Newton iterations a step at ss_cold against about 2 for a quiet tank, so the shorter runs saved less than their length. With eight runs at once, each ran about 1.4 times slower than alone.
