@@ -15,7 +15,7 @@ The frequency error is the trapezoidal rule's warping, about (w h)^2/12, so it g
 
 ## 20 ps where no absolute frequency is judged
 
-The benches whose rows are ratios, amplitudes, leads, times or decisions now run at 20 ps: span, startup, amplitude, mismatch, top, power, search_tran and dac_step. freq and the model bench's transistor run keep 10 ps, because their rows judge absolute frequency. We compared the two steps at tt on the extracted core, each bench started from the operating point (signoff sim at 10 ps on 7bccac9, and at 20 ps with the commands of the commit that set it; the start-up rows at both steps with that commit's PWL noise):
+The benches whose rows are ratios, amplitudes, leads, times or decisions now run at 20 ps: span, startup, amplitude, mismatch, top, power, search_tran and dac_step. freq and the model bench's transistor run keep 10 ps, because their rows judge absolute frequency. We compared the two steps at tt on the extracted core, each bench started from the operating point (signoff sim at 10 ps on 7bccac9, and at 20 ps on fd9568a; the start-up rows at both steps with the PWL noise of fd9568a):
 
 | Bench | Figure | 10 ps | 20 ps |
 |---|---|---|---|
