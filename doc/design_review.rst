@@ -311,17 +311,17 @@ The plan for the frequency-locked loop was reviewed before design work (findings
      - After the varactor split the span bench's settling check stopped at tt and ff_cold in the clean-clone run of 1bfaed2: f crept by 0.4 MHz at 850 ns, after vtune stepped from vdd - 0.1 V to 0.1 V at code 127.
      - high
      - vtune_int settles with 36 ns through the user's 10 kohm source, the pin's 2 pF and 1.5 pF inside the macro, and the lower section's slope at 0.1 V showed what was left after 120 ns. The bench steps vtune once, at code 255 where both sections are flat, and holds that state 200 ns. A low-impedance vvar divider had been tried first and changed nothing (doc/failures/vvar-divider-slow-settling.md).
-     - ``span`` bench at every corner, row ``varactor_span``; at tt 3.89, 6.28 and 3.71 steps at codes 0, 127 and 255 (signoff sim on e49527f).
+     - ``span`` bench at every corner, row ``varactor_span``; at tt 3.89, 6.28 and 3.71 steps at codes 0, 127 and 255 (signoff sim on e49527f), and 2.15 steps at worst (ss_cold, code 127) in the clean-clone run of 90e8d58.
    * - 49
      - The clean-clone run of .ci/run on 1bfaed2 took 68 minutes against 60.
      - high
      - Start-up noise as a PWL of samples 50 ps apart instead of 10 ps draws, steady-state benches started from the operating point, a 20 ps largest step for the benches that judge no absolute frequency, the bank's large-signal transients in a bench of their own so that the planted bank fault runs the small-signal one, and the band-search testbench and the model's search list in four parallel runs (doc/failures/ci-time-68-minutes.md, doc/time-step.md).
-     - The clean-clone run named in the README, with its time.
+     - The clean-clone run of 90e8d58: .ci/run in 47 minutes, the whole-macro sign-off in 2,651 s, of which 305 s are the planted faults.
    * - 50
      - Steady-state benches raised en at 5 ns and measured while the bias, the tanks' common mode and the varactor channels were still settling, so the DAC step from 128 to 64 read 9.6% away from the model at tt even against a reference run.
      - medium
      - Every bench that judges a steady state starts with en high from the operating point and kicks tank I at 1 and 6 ns. Only the start-up bench raises en. The DAC step error at tt fell to 1.45% (doc/failures/dac-step-common-mode-creep.md).
-     - ``dac_step`` at tt (signoff sim on e49527f), and every whole-macro row in the clean-clone run.
+     - ``dac_step`` at tt (signoff sim on e49527f), and every whole-macro row in the clean-clone run of 90e8d58, where the DAC step error read 1.82% at a 20 ps step.
    * - 51
      - With start-up noise held 50 ps a draw, the start-up time from noise at tt read 115.5 ns at a 10 ps step and 146.4 ns at 20 ps, because each step size followed another waveform.
      - medium

@@ -19,3 +19,5 @@ The clean-clone run of .ci/run on 1bfaed2 took 68 minutes against the 60 that it
 - The testbench's case list runs in four shards in parallel, with counts merged, in the logic bench and in the tests, and the search bench on the model splits its target list over four runs.
 
 A first clean-clone run with the start from the operating point alone, on 7bccac9, was stopped after 50 minutes in the spec group, where it had reached the model bench; other simulations shared the machine for its last 20 minutes. Started from the operating point, every state oscillates, at about 3.9 Newton iterations a step at ss_cold against about 2 for a quiet tank, so the shorter runs saved less than their length. With eight runs at once, each ran about 1.4 times slower than alone.
+
+The clean-clone run of .ci/run on 90e8d58, with all of these, took 47 minutes: 2 minutes of tests, 2,345 s for the spec group and 305 s for the planted faults. The transistor band search still starts late and ran from minute 18 to minute 38 of the sign-off, so it sets the spec group's length. The aim of 30 minutes is not met.
