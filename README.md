@@ -159,5 +159,5 @@ The Python scripts need numpy, scipy, pytest, matplotlib and gdstk (`requirement
 - `doc/operating-point.md`: pair and tail operating point from the gm/ID tables.
 - `doc/layout.md`: the drawn core, its floorplan, interleaving and wiring balance.
 - `doc/crossings.md`: the blocks' benches at the crossing corners.
-- `doc/time-step.md`: the transient step of the whole-macro benches against 5 ps.
+- `doc/time-step.md`: the transient step of the whole-macro benches, 10 ps against 5 ps and 20 ps.
 - `doc/failures/`: a short note for each design failure met, with cause and fix.
