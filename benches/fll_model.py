@@ -2,7 +2,6 @@
 """Frequency-locked loop in Icarus on the model's two-dimensional tuning table at one corner."""
 
 import argparse
-import concurrent.futures
 import math
 import os
 import pathlib
@@ -17,7 +16,7 @@ sys.path[0] = str(ROOT)
 sys.path.append(str(ROOT / "benches"))
 import model  # noqa: E402
 from model import fll, spice  # noqa: E402
-from logic import LogicError, compile_bench, require, summary  # noqa: E402
+from logic import LogicError, compile_bench, require, run_in_parts, summary  # noqa: E402
 
 REF_PERIOD = 20e-9
 SEARCH_WINDOW = 512
@@ -123,18 +122,8 @@ def run_locks(image, table_path, targets_path, timeout=3600, trace=None):
 
 def lock_all(image, table_path, folder, plan, runs=RUNS):
     """Every planned lock, the plan split in order over parallel runs of the testbench."""
-    size = math.ceil(len(plan) / runs)
-    parts = [plan[index:index + size] for index in range(0, len(plan), size)]
-    paths = []
-    for index, part in enumerate(parts):
-        paths.append(pathlib.Path(folder) / f"fll_targets_{index}.txt")
-        write_targets(paths[-1], part)
-    with concurrent.futures.ThreadPoolExecutor(runs) as pool:
-        outputs = list(pool.map(lambda path: run_locks(image, table_path, path), paths))
-    results = []
-    for part, output in zip(parts, outputs):
-        results += parse_locks(output, part)
-    return results
+    return run_in_parts(plan, runs, folder, "fll_targets", write_targets,
+                        lambda path: run_locks(image, table_path, path), parse_locks)
 
 
 def read_trace(path):

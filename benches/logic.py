@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -117,6 +118,21 @@ def run_bench(image, table_path, targets_path=None, timeout=1800):
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
         raise LogicError(f"vvp exit {run.returncode}, see {log}: {(run.stdout + run.stderr).strip()[-500:]}")
     return run.stdout
+
+
+def run_in_parts(plan, runs, folder, stem, write, run, parse):
+    """The plan split in order over parallel runs of the testbench, each part parsed, results in plan order."""
+    size = math.ceil(len(plan) / runs)
+    parts = [plan[index:index + size] for index in range(0, len(plan), size)]
+    paths = [pathlib.Path(folder) / f"{stem}_{index}.txt" for index in range(len(parts))]
+    for path, part in zip(paths, parts):
+        write(path, part)
+    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
+        outputs = list(pool.map(run, paths))
+    results = []
+    for part, output in zip(parts, outputs):
+        results += parse(output, part)
+    return results
 
 
 def run_cases(image, table_path, shard=0, shards=1, cases=None, timeout=1800):

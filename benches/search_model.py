@@ -2,7 +2,6 @@
 """Band search in Icarus on the model's tuning table at one corner: code error and search length."""
 
 import argparse
-import concurrent.futures
 import math
 import os
 import pathlib
@@ -13,7 +12,7 @@ import tempfile
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from logic import LogicError, compile_bench, model_table, read_table, run_bench, summary  # noqa: E402
+from logic import LogicError, compile_bench, model_table, read_table, run_bench, run_in_parts, summary  # noqa: E402
 
 WINDOW_CYCLES = 512
 REF_PERIOD = 20e-9
@@ -95,17 +94,8 @@ def write_targets(path, plan):
 
 def search_all(image, table_path, folder, plan, runs=RUNS):
     """Every planned search, the plan split in order over parallel runs, results in plan order."""
-    size = math.ceil(len(plan) / runs)
-    parts = [plan[index:index + size] for index in range(0, len(plan), size)]
-    paths = [pathlib.Path(folder) / f"targets_{index}.txt" for index in range(len(parts))]
-    for path, part in zip(paths, parts):
-        write_targets(path, part)
-    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
-        texts = list(pool.map(lambda path: run_bench(image, table_path, path), paths))
-    results = []
-    for text, part in zip(texts, parts):
-        results += parse_searches(text, part)
-    return results
+    return run_in_parts(plan, runs, folder, "targets", write_targets,
+                        lambda path: run_bench(image, table_path, path), parse_searches)
 
 
 # RESULTS

@@ -11,7 +11,7 @@ Two identical tanks, I and Q, each have a 4.5 nH coil with a Q of 12, an 8-bit b
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 100 uA, sunk by the macro |
 | en | input | high to run; low turns every branch off except the vvar divider (about 0.75 uA) |
-| vtune | input | 0.1 V to vdd - 0.1 V, higher is lower frequency; reaches the varactors while fll is low; about 1.5 pF at 0.1 V (36 ns through 10 kohm into the 2 pF bypass of the harness, tt) |
+| vtune | input | 0.1 V to vdd - 0.1 V, higher is lower frequency; reaches the varactors while fll is low; about 1.5 pF at 0.1 V (36 ns through 10 kohm into the 2 pF bypass of the harness, span deck of 0e22aec at tt with vtune_int saved) |
 | fll | input | high selects the on-chip tuning DAC in place of vtune; low turns the DAC's ladder off |
 | dac0 .. dac7 | input | tuning DAC code while fll is high, 255 is the lowest frequency |
 | code0 .. code7 | input | bank code, 255 is the lowest frequency; code6 and code7 also switch two tail legs |
