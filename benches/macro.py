@@ -347,7 +347,7 @@ def report_startup(env, path, args):
 
 
 def bench_amplitude(env, args):
-    """Trim chosen at 1.8 V and 27 C from trims 0 and 15, then codes 0, 127, 255 and 128 at the corner."""
+    """Trim chosen at 1.8 V and 27 C from trims 0 and 15, then codes 0, 127, 255, 128, 63 and 192 at the corner."""
     vtune = 0.9
     plan = [state(0, vtune, 0), state(255, vtune, 0), state(255, vtune, 15), state(0, vtune, 15)]
     time, data, _, ends = chain(env, plan, args, TANK[:2], "trim", header=nominal_header(env))
@@ -358,13 +358,17 @@ def bench_amplitude(env, args):
     print(f"# trim table at 1.8 V, 27 C: {table}; chosen trim {chosen}")
 
     # CORNER
+    # Codes 63 and 192 are judged too, because the tail legs on code6 and code7 put the lowest
+    # swing just below code 64 and the highest just above code 192.
     vtune = env["vdd"] / 2
-    codes = [0, 127, 255, 127, 128]
+    codes = [0, 127, 255, 127, 128, 63, 192]
+    judged = (0, 1, 2, 5, 6)
     plan = [state(code, vtune, chosen) for code in codes]
     time, data, changes, ends = chain(env, plan, args, TANK[:2], "corner")
     wave = data[TANK[0]] - data[TANK[1]]
     finals = [measure.settled(time, wave, end, args.window) for end in ends]
-    for code, value in zip(codes[:3], finals[:3]):
+    for index in judged:
+        code, value = codes[index], finals[index]
         print(f"# code {code}: {value:.4f} V, margin to 0.55 V {value - 0.55:+.4f}, to 1.1 V {1.1 - value:+.4f}")
         emit("amp_vpk", value)
 
