@@ -41,15 +41,16 @@ xrgp gp vbn vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 xrgn gn vbn vss sky130_fd_pr__res_high_po w=0.35 l=12.6
 
 * TAIL
-* Every leg is built of one 0.57 um finger at l=0.5, about 11.5 uA at tt. The fixed 50 units
-* and the trim's 1, 2, 4 and 8 give 2% steps. The legs on code6 and code7 (16 and 32 units)
-* raise the current toward code 255, because Rp falls with frequency and a flat tail left
+* Every leg is built of one 0.57 um finger at l=0.5, about 11.5 uA at tt. The trim's 3, 6, 12
+* and 24 units give 6% steps of the fixed 50, so trim 8 carries 74 units for the loop gain at
+* ss_hot and the fast process trims down to 50 or 53. The legs on code6 and code7 (16 and 32
+* units) raise the current toward code 255, because Rp falls with frequency and a flat tail left
 * code 255 short of loop gain while code 0 sat near the top of the window.
 xmt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.5 nf=50 ad=4.298 as=4.298 pd=44.72 ps=44.72
-xmt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.5 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
-xmt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.14 l=0.5 nf=2 ad=0.3306 as=0.3306 pd=3.44 ps=3.44
-xmt3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 nf=4 ad=0.4959 as=0.4959 pd=5.16 ps=5.16
-xmt4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.56 l=0.5 nf=8 ad=0.8265 as=0.8265 pd=8.6 ps=8.6
+xmt1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.71 l=0.5 nf=3 ad=0.3306 as=0.3306 pd=3.44 ps=3.44
+xmt2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.42 l=0.5 nf=6 ad=0.6612 as=0.6612 pd=6.88 ps=6.88
+xmt3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.84 l=0.5 nf=12 ad=1.157 as=1.157 pd=12.04 ps=12.04
+xmt4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=13.68 l=0.5 nf=24 ad=2.149 as=2.149 pd=22.36 ps=22.36
 xmt6 t6 nbias vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=0.5 nf=16 ad=1.488 as=1.488 pd=15.48 ps=15.48
 xmt7 t7 nbias vss vss sky130_fd_pr__nfet_01v8 w=18.24 l=0.5 nf=32 ad=2.81 as=2.81 pd=29.24 ps=29.24
 * leg switches, wide so that they drop under 20 mV

@@ -50,7 +50,7 @@ The core (both sections with their coupling stages and tail mirrors) is drawn as
 | fll | input | high selects the on-chip tuning DAC in place of vtune |
 | dac0 .. dac7 | input | tuning DAC code while fll is high, 255 is the lowest frequency |
 | code0 .. code7 | input | bank code, 255 is the lowest frequency; code6 and code7 also switch two tail legs |
-| trim0 .. trim3 | input | tail current trim in 2% steps, chosen per process at 1.8 V and 27 C |
+| trim0 .. trim3 | input | tail current trim in 6% steps, chosen per process at 1.8 V and 27 C |
 | out_ip, out_in, out_qp, out_qn | output | buffered I and Q, CML |
 | div2, div4, div8, div16 | output | CMOS divided clocks of Q |
 

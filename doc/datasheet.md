@@ -15,7 +15,7 @@ Two identical tanks, I and Q, each have a 4.5 nH coil with a Q of 12, an 8-bit b
 | fll | input | high selects the on-chip tuning DAC in place of vtune; low turns the DAC's ladder off |
 | dac0 .. dac7 | input | tuning DAC code while fll is high, 255 is the lowest frequency |
 | code0 .. code7 | input | bank code, 255 is the lowest frequency; code6 and code7 also switch two tail legs |
-| trim0 .. trim3 | input | tail current trim in 2% steps, one code per process |
+| trim0 .. trim3 | input | tail current trim in 6% steps, one code per process |
 | out_ip, out_in | output | buffered I, CML |
 | out_qp, out_qn | output | buffered Q, CML |
 | div2, div4, div8, div16 | output | CMOS clocks of Q divided by 2, 4, 8 and 16 |

@@ -13,7 +13,7 @@ The pairs use 8 um fingers at L = 0.15 um. Every tail leg is made of one 0.57 um
 | gate coupling (xcgp, xcgn) | cap_mim_m3_1, 16 x 16 um | about 12 times the NMOS gate capacitance |
 | gate bias (xrgp, xrgn) | res_high_po, 0.35 x 12.6 um | about 12 kohm to vbn |
 | tail, fixed (xmt0) | 50 units | |
-| tail, trim (xmt1 to xmt4) | 1, 2, 4 and 8 units | 2% steps of the fixed part |
+| tail, trim (xmt1 to xmt4) | 3, 6, 12 and 24 units | 6% steps of the fixed part |
 | tail, band legs (xmt6, xmt7) | 16 and 32 units | on code6 and code7 |
 | coupling pair (xmcp, xmcn) | 16 / 0.15 um, 2 fingers | |
 | C_h (xchp, xchn) | cap_mim_m3_1, chw x chw, chw = 5 um | about 50 fF |
@@ -28,6 +28,8 @@ The figures in this note come from a bank of 27 fF units with 12 um switches and
 
 Rp falls with frequency, from about 580 ohm at code 0 to 370 ohm at code 255 at tt, so a flat tail gave either too much swing at code 0 or too little loop gain at code 255 (see the note on the flat tail). The tail therefore steps up with the two top bits of the bank code.
 
+The section currents in this table were simulated with the 2% trim steps that came before the loop-gain fix, when trim 8 carried 58 units.
+
 | Codes | Tail units at trim 8 | Section current at tt (tail and coupling) |
 |---|---|---|
 | 0 to 63 | 58 | 0.90 mA |
@@ -35,15 +37,15 @@ Rp falls with frequency, from about 580 ohm at code 0 to 370 ohm at code 255 at 
 | 128 to 191 | 90 | 1.4 mA |
 | 192 to 255 | 106 | 1.6 mA |
 
-The coupling current is 0.40 of the tail at trim 0 and 0.31 at trim 15. The trim is chosen per process at 1.8 V and 27 C. It picks trim 8 at tt, 1 at ff and 15 at ss, so the ss process ends a little below the 0.78 V centre (a geometric mean of 0.75 V at trim 15).
+The trim legs are now 3, 6, 12 and 24 units, so trim 8 carries 74 units, which brings the small-signal loop gain at ss_hot, code 0, from 1.82 to 2.12 (see the note on the loop gain at hot). The coupling tail stays at 20 units, 0.40 of the tail at trim 0 and 0.21 at trim 15. The trim is chosen per process at 1.8 V and 27 C. It picks trim 3 at tt, 1 at ff and 7 at ss (signoff sim of the amplitude bench at each corner on 2026-12-24, with this core extracted and the rest of the macro as schematic).
 
-| Amplitude at the chosen trim | Trim | Code 0 | Code 127 | Code 255 |
-|---|---|---|---|---|
-| tt | 8 | 0.732 V | 0.725 V | 0.835 V |
-| ss_hot | 15 | 0.715 V | 0.629 V | 0.673 V |
-| ff_cold | 1 | 0.716 V | 0.787 V | 0.966 V |
+| Amplitude at the chosen trim | Trim | Code 0 | Code 63 | Code 127 | Code 192 | Code 255 |
+|---|---|---|---|---|---|---|
+| tt | 3 | 0.715 V | 0.624 V | 0.728 V | 0.933 V | 0.863 V |
+| ss_hot | 7 | 0.746 V | 0.616 V | 0.669 V | 0.801 V | 0.726 V |
+| ff_cold | 1 | 0.716 V | 0.656 V | 0.805 V | 1.069 V | 1.012 V |
 
-Code 127 is the lowest frequency that gets only the code6 leg, so it has the least margin at ss_hot.
+Code 63 is the lowest frequency that gets no code leg, so it has the least margin at ss_hot, and code 192 the highest frequency with both legs, so it has the least margin under the ceiling at ff_cold.
 
 ## Node voltages at trim 8
 
