@@ -104,5 +104,4 @@ xdnt legt fll vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 
 * FILTER
 xcf vtune_int vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, 4 ns with the ladder against bit skew, small beside the pin's 2 pF
-cbf vtune_int vss 5f ; met3 bottom plate
 .ends qlc_vdac
