@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import SLOT, TRACK, Drawing, Mim, Mos, Resistor, flatten, land, read_netlist, snap  # noqa: E402
+from core import LAYER, SLOT, TRACK, Drawing, Mim, Mos, Resistor, flatten, land, read_netlist, snap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "qlc_vdac"
