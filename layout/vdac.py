@@ -19,13 +19,13 @@ KIND_GAP = 1.4     # n to p, keeps the n-well 0.8 um from the next tap
 COLUMN_GAP = 0.4   # between resistor columns
 LONE_WIDTH = 2.8   # a transistor with a tap strip of its own needs four stub slots
 DUMMIES = 2        # dummy units at each end of the array
-TRUNK_GAP = 1.0    # from the widest row to the first trunk
+TRUNK_GAP = 1.0    # from the array to the first trunk
 
 # FLOORPLAN
 # Rows from the bottom up. The mode switch, the filter and the input inverters sit below the
-# array, next to the vtune pin and the code inputs; the leg drivers sit above the array, where
-# every leg's top end lands. Each row sends its stubs to the channel on the given side.
-ROWS = [("switch", "up"), ("array", "both"), ("drivers", "down")]
+# array, next to the vtune pin and the code inputs. The leg drivers sit above the array, where
+# every leg's top end lands, and send their stubs down.
+ROWS = ["switch", "array", "drivers"]
 SWITCH_ORDER = ["xcf", "xswn", "xswp", "xmodebp", "xmodeb"]
 
 
@@ -215,6 +215,7 @@ def build(netlist, out):
     scratch = Drawing(gdstk.Cell("scratch"))
 
     # HORIZONTAL PLACEMENT
+    # lone transistors widened
     for parts in rows.values():
         kinds = [None] + [kind_of(part) for _, part in parts] + [None]
         for index, (_, part) in enumerate(parts):
@@ -223,7 +224,7 @@ def build(netlist, out):
 
     # Every row is centred on x = 0. Pins are found by drawing each part once at y = 0.
     layout = {}
-    for row_name, _ in ROWS:
+    for row_name in ROWS:
         parts, x, previous = [], 0.0, "start"
         for name, part in rows[row_name]:
             if previous != "start":
@@ -249,7 +250,7 @@ def build(netlist, out):
         return [run for run in runs if run["kind"]]
 
     relative, extent = {}, {}
-    for row_name, _ in ROWS:
+    for row_name in ROWS:
         pins, bottom, top = [], 0.0, 0.0
         for name, part, x in layout[row_name]:
             for net, layer, x0, x1, y in part.draw(scratch, x, 0.0):
@@ -288,8 +289,8 @@ def build(netlist, out):
         stubs.append(assign_slots(entries, band))
 
     # TRUNKS
-    # A net in both channels gets a vertical met2 trunk left of the array, in x that no stub of the
-    # driver row takes, since those come down into channel 1 over the trunks' upper ends.
+    # A net in both channels gets a vertical met2 trunk left of the array, at least a slot from every
+    # stub of the switch and driver rows, since the drivers' stubs come down over the trunks' upper ends.
     nets_in = [{stub["net"] for stub in placed} for placed in stubs]
     shared = sorted(nets_in[0] & nets_in[1], key=lambda net: (net not in ports, net))
     blocked = [stub["x"] for placed in stubs for stub in placed if stub["row"] != "array"]
@@ -332,7 +333,7 @@ def build(netlist, out):
         row_top = base[following] + extent[following][1]
 
     # DRAWING
-    for row_name, _ in ROWS:
+    for row_name in ROWS:
         y = base[row_name]
         for name, part, x in layout[row_name]:
             part.draw(art, x, y)
@@ -374,7 +375,7 @@ def build(netlist, out):
 
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
-    return {row: [(name, x, base[row], part) for name, part, x in layout[row]] for row, _ in ROWS}
+    return {row: [(name, x, base[row], part) for name, part, x in layout[row]] for row in ROWS}
 
 
 def tap(art, x0, x1, y, kind):
