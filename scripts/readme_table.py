@@ -25,9 +25,10 @@ def schematic_ranges(path):
     return ranges
 
 
-# Benches that simulate the whole macro or the core with the core extracted; other
-# transistor benches run on their blocks' own schematics.
+# Benches that simulate the whole macro or the core with its tank, with every drawn block
+# extracted; benches of one drawn block alone; the rest run on their blocks' own schematics.
 EXTRACTED = {"freq", "span", "startup", "amplitude", "mismatch", "power", "top", "search_tran", "dac_step", "core"}
+DRAWN_BLOCK = {"bank", "bank_large", "varactor", "vdac"}
 OTHER_SOURCES = {"model": "model", "search_model": "model", "fll_model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
 
 
@@ -46,7 +47,22 @@ def source(spec):
     bench = spec["figure"].split(".", 1)[0]
     if bench in OTHER_SOURCES:
         return OTHER_SOURCES[bench]
-    return "extracted core" if bench in EXTRACTED else "schematic"
+    if bench in EXTRACTED:
+        return "extracted core and tank"
+    return "extracted block" if bench in DRAWN_BLOCK else "schematic"
+
+
+def worst_values(path):
+    """Worst value of each row, by its About text, from a results table written by this script."""
+    worst = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        cells = [cell.strip() for cell in line.split("|")[1:-1]]
+        if len(cells) < 5 or cells[0] in ("Row", "---"):
+            continue
+        worst[cells[0]] = f"{cells[2]} ({cells[4]})"
+    if not worst:
+        raise ValueError(f"{path}: no table rows")
+    return worst
 
 
 def main(argv=None):
@@ -56,7 +72,11 @@ def main(argv=None):
     parser.add_argument("--schematic", help="values.csv of a run on the schematic, for a column beside the table")
     parser.add_argument("--schematic-words", default="", help="words that name that run")
     parser.add_argument("--config", default="signoff/pufquadlc.toml", help="the run's configuration, for its row names")
-    parser.add_argument("--core", help="report.json of the drawn core's run, for its area and wiring")
+    parser.add_argument("--beside", help="results table of an earlier run, whose worst values go in a column beside")
+    parser.add_argument("--beside-title", default="Core extracted", help="heading of that column")
+    parser.add_argument("--beside-words", default="", help="words that name that run")
+    parser.add_argument("--block", action="append", default=[],
+                        help="report.json of a drawn block's own run, for its area and wiring (repeatable)")
     parser.add_argument("--readme", default="README.md", help="the file whose marked table is replaced")
     args = parser.parse_args(argv)
     run = pathlib.Path(args.run)
@@ -64,7 +84,7 @@ def main(argv=None):
         lines = (run / "spec" / "table.md").read_text().strip().splitlines()
         if not lines or not lines[0].startswith("| Row |"):
             raise ValueError(f"{run}: not a signoff results table")
-        text = [f"Every figure below comes from {args.words}. Each row gives its worst value and the corner where it fell (Where), and From says what was simulated: the whole macro or the core with the core extracted (the blocks around it on their schematics with estimated wire loads), a block's own schematic, the Python model, or the logic. signoff labels each transistor row 'on the schematic' because the blocks around the core stay schematics."]
+        text = [f"Every figure below comes from {args.words}. Each row gives its worst value and the corner where it fell (Where), and From says what was simulated: the whole macro or the core with its tank, with the core, bank, varactor and DAC extracted and the coils, bias, buffers, converters and dividers on their schematics with estimated wire loads; a drawn block's extraction alone; a block's own schematic; the Python model; or the logic. signoff labels each transistor row 'on the schematic' because some blocks stay schematics."]
         specs = row_specs(args.config)
         lines[0] += " From |"
         lines[1] += "---|"
@@ -83,11 +103,20 @@ def main(argv=None):
                 cell = "" if low is None else (f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}")
                 lines[index] += f" {cell} |"
             text.append(f"The Schematic column gives the least and greatest value of the same row on the schematic core, from {args.schematic_words}.")
-        if args.core:
-            figures = json.loads(pathlib.Path(args.core).read_text())["figures"]
-            area = figures["qlc_core.area_um2"]
-            wiring = figures["qlc_core.wiring_fF"]
-            text.append(f"The drawn core measures {area:,.0f} um2 and adds {wiring:,.0f} fF of wiring capacitance (qlc_core.wiring_fF, all nets).")
+        if args.beside:
+            worst = worst_values(args.beside)
+            lines[0] += f" {args.beside_title} |"
+            lines[1] += "---|"
+            for index in range(2, len(lines)):
+                about = lines[index].split("|")[1].strip()
+                lines[index] += f" {worst.get(about, '')} |"
+            text.append(f"The column {args.beside_title} gives the worst value and its corner from {args.beside_words}.")
+        for report in args.block:
+            figures = json.loads(pathlib.Path(report).read_text())["figures"]
+            for key in sorted(figures):
+                if key.endswith(".area_um2"):
+                    cell = key.removesuffix(".area_um2")
+                    text.append(f"The drawn {cell} measures {figures[key]:,.0f} um2 and adds {figures[cell + '.wiring_fF']:,.0f} fF of wiring capacitance ({cell}.wiring_fF, all nets).")
     except (OSError, ValueError, KeyError) as error:
         print(f"readme_table: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,70 @@
+# Results with the core extracted
+
+This table was written by scripts/readme_table.py from the clean-clone run of .ci/run on commit 90e8d58 on 2026-12-24, the last run in which only the core was drawn and the bank, varactor and DAC were schematics with estimated plate loads. The tail trim then had steps of 1, 2, 4 and 8 units, so trim 8 carried 58 units where it now carries 74. The README's results table reads its Worst column beside the figures of the drawn tank.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Frequency at code 0, varactor at its high-frequency end | at least 1.9 | 2.0029 | GHz | ss_hot | 2.0029 | 2.2104 | met on the schematic | extracted core |
+| Frequency at code 255, varactor at its low-frequency end | at most 1.4 | 1.3296 | GHz | ff_cold | 1.1348 | 1.3296 | met on the schematic | extracted core |
+| Stretch: coverage up to 2.00 GHz | at least 2 | 2.0029 | GHz | ss_hot | 2.0029 | 2.2104 | met on the schematic (stretch) | extracted core |
+| Stretch: coverage down to 1.30 GHz | at most 1.3 | 1.3296 | GHz | ff_cold | 1.1348 | 1.3296 | missed on the schematic (stretch) | extracted core |
+| Varactor span in bank steps at codes 0, 127 and 255 | at least 1.5 | 2.1526 | steps | ss_cold | 2.1526 | 6.9906 | met on the schematic | extracted core |
+| Enable to 90% of the final tank amplitude | at most 300 | 171.13 | ns | ss_hot | 85.599 | 171.13 | met on the schematic | extracted core |
+| Phase by which I leads Q after start-up, from noise and from a reversed kick | at least 60, at most 120 | 90.84 | deg | ff_cold | 89.996 | 90.84 | met on the schematic | extracted core |
+| Differential tank amplitude at codes 0, 127 and 255, trim chosen per process at 1.8 V and 27 C | at least 0.55, at most 1.1 | 0.62963 | V | ss_hot | 0.62963 | 1.0039 | met on the schematic | extracted core |
+| Sigma of the I/Q phase error at 1.65 GHz, untrimmed | at most 3 | 0.71667 | deg | tt, sigma of 30 samples | 0.71667 | 0.71667 | met on the schematic | extracted core |
+| Phase noise at 1 MHz from 1.90 GHz after trim, model estimate | at most -112 | -116.47 | dBc/Hz | ss_hot | -118.09 | -116.47 | met on the schematic | model |
+| Stretch: phase noise at 1 MHz from 1.90 GHz | at most -116 | -116.47 | dBc/Hz | ss_hot | -118.09 | -116.47 | met on the schematic (stretch) | model |
+| Model against transistors on frequency at codes 0, 127 and 255 | at most 2 | 0.39009 | % | ff_cold | 0.10807 | 0.39009 | met on the schematic | model |
+| Power at code 127 with the divider running | at most 42 | 13.167 | mW | tt | 13.167 | 13.167 | met on the schematic | extracted core |
+| Band search with 512-cycle windows, distance from the code nearest each of 64 targets, on the model | at most 1 | 1 | codes | tt | 1 | 1 | met on the schematic | model |
+| Band search with 512-cycle windows, reference cycles to the end, on the model | at most 4200 | 4180 | cycles | ss_cold | 4177 | 4180 | met on the schematic | model |
+| First two decisions with a 16-cycle window, on transistors | at least 2 | 2 | decisions | tt | 2 | 2 | met on the schematic | extracted core |
+| Whole macro: phase by which the buffered I leads Q | at least 80, at most 100 | 90.757 | deg | tt | 90.757 | 90.757 | met on the schematic | extracted core |
+| Whole macro: ratio of the Q frequency to div16 | at least 15.99, at most 16.01 | 16 |  | tt | 16 | 16 | met on the schematic | extracted core |
+| Whole macro at every corner: phase by which the buffered I leads Q | at least 80, at most 100 | 90.796 | deg | ff_cold | 89.971 | 90.796 | met on the schematic | extracted core |
+| Whole macro at every corner: ratio of the Q frequency to div16 | at least 15.99, at most 16.01 | 16 |  | tt | 16 | 16 | met on the schematic | extracted core |
+| Self-checking bench of the band search around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | RTL in Icarus |
+| Reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | RTL in Icarus |
+| Routing and DRC violations of the band search in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met | OpenROAD flow |
+| Setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1068 | ns | tt | 0.1068 | 0.1068 | met | OpenROAD flow |
+| Bank step from code 63 to 64, in average steps of (C255 - C0)/255 | at least 0.9, at most 1.1 | 1.02 | LSB | ff_cold | 0.98778 | 1.02 | met on the schematic | schematic |
+| Bank step from code 127 to 128, in average steps of (C255 - C0)/255 | at least 0.9, at most 1.1 | 1.0227 | LSB | ff_cold | 0.99017 | 1.0227 | met on the schematic | schematic |
+| Bank step from code 63 to 64 at a 1.1 V differential peak and 1.45 GHz, from the fundamental of the tank current, in large-signal average steps | at least 0.9, at most 1.1 | 1.0333 | LSB | ff_cold | 0.99292 | 1.0333 | met on the schematic | schematic |
+| Bank step from code 127 to 128 in the same conditions | at least 0.9, at most 1.1 | 1.0371 | LSB | ff_cold | 0.99467 | 1.0371 | met on the schematic | schematic |
+| Largest distance of the bank capacitance from its held value 60 ns after the code pins change from 127 to 128 or back, at a 1.1 V differential peak, with vsw from the bias block | at most 0.5 | 0.29961 | LSB | ss_hot | 0.015179 | 0.29961 | met on the schematic | schematic |
+| Bank Q at code 255 from its differential admittance at 1.4 GHz | at least 150 | 77.463 |  | ss_hot | 77.463 | 241.35 | missed on the schematic | schematic |
+| Highest bank node voltage against vss at code 0 with a 1.1 V differential peak tank swing at 1.9 GHz | at most 1.95 | 1.75 | V | tt | 1.75 | 1.75 | met on the schematic | schematic |
+| Largest drain-gate voltage of an off switch in the same run | at most 1.95 | 0.86465 | V | ss_hot | 0.78513 | 0.86465 | met on the schematic | schematic |
+| Largest drain-body voltage of an off switch in the same run | at most 1.95 | 0.86468 | V | ss_hot | 0.78514 | 0.86468 | met on the schematic | schematic |
+| Half-capacitance vtune above 0.1 V, at least 0.1 V plus the 0.46 V peak that a 1.1 V differential tank swing puts on each device | at least 0.56 | 0.6621 | V | ss_hot | 0.6621 | 0.80782 | met on the schematic | schematic |
+| Half-capacitance vtune below vdd - 0.1 V, with the same allowance | at least 0.56 | 0.68874 | V | ss_cold | 0.68874 | 0.97218 | met on the schematic | schematic |
+| Large-signal capacitance change from vtune 0.1 V to vdd - 0.1 V at a 0.8 V differential peak, in bank steps of 9.6 fF, the nominal step at tt | at least 1.5 | 3.3857 | steps | ss_hot | 3.3857 | 3.6711 | met on the schematic | schematic |
+| Lead of the coupling current on the other tank's voltage at 2.05 GHz, C_h of 50 fF | at least 60 | 61.307 | deg | ss_hot | 61.307 | 73.617 | met on the schematic | schematic |
+| Small-signal loop gain at code 0, vtune 0.1 V, trim 8: the core's negative conductance over the loaded tank's conductance at resonance | at least 2 | 1.8192 |  | ss_hot | 1.8192 | 2.5952 | missed on the schematic | extracted core |
+| Small-signal loop gain at code 255, vtune vdd - 0.1 V, trim 8: the core's negative conductance over the loaded tank's conductance at resonance | at least 2 | 1.7283 |  | ss_hot | 1.7283 | 3.0471 | missed on the schematic | extracted core |
+| Buffer differential output peak at 2.0 GHz from the smallest tank swing, lane load and converter attached | at least 0.3 | 0.49303 | V | ff_cold | 0.49303 | 0.59176 | met on the schematic | schematic |
+| Buffer load on each tank node at 2.0 GHz | at most 30 | 23.058 | fF | ss_cold | 20.854 | 23.058 | met on the schematic | schematic |
+| Buffer supply current, gate divider included | at most 1.8 | 1.5499 | mA | ff_cold | 1.3646 | 1.5499 | met on the schematic | schematic |
+| Converter output swing at 2.2 GHz as a fraction of the supply, one divider stage as load | at least 0.9 | 1.0566 | x vdd | ff_cold | 1.0566 | 1.1347 | met on the schematic | schematic |
+| Converter output swing at 1.3 GHz as a fraction of the supply | at least 0.9 | 1.0512 | x vdd | ff_cold | 1.0512 | 1.1331 | met on the schematic | schematic |
+| Converter output duty cycle at 2.2 GHz | at least 0.45, at most 0.55 | 0.5162 |  | ss_hot | 0.5054 | 0.5162 | met on the schematic | schematic |
+| Converter output duty cycle at 1.3 GHz | at least 0.45, at most 0.55 | 0.50799 |  | ss_hot | 0.49892 | 0.50799 | met on the schematic | schematic |
+| Converter supply current at 2.2 GHz | at most 1 | 0.74618 | mA | ff_cold | 0.65323 | 0.74618 | met on the schematic | schematic |
+| Input over output frequency of four stages in series at 2.3 GHz, from a supply ramp | at least 15.99, at most 16.01 | 16 |  | tt | 16 | 16 | met on the schematic | schematic |
+| Input over output frequency of one stage clocked at 80 MHz | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met on the schematic | schematic |
+| Supply current of four stages in series at 2.3 GHz input | at most 1 | 0.17461 | mA | ff_cold | 0.13888 | 0.17461 | met on the schematic | schematic |
+| Tuning DAC: most negative DNL over the 256 DC levels with fll high, in endpoint LSB, both tanks' varactors as load | at least -0.5 | -0.056315 | LSB | ss_cold | -0.056315 | -0.046567 | met on the schematic | schematic |
+| Tuning DAC: sigma of the most negative DNL over 30 mismatch samples | at most 0.15 | 0.038649 | LSB | tt, sigma of 30 samples | 0.038649 | 0.038649 | met on the schematic | schematic |
+| Tuning DAC: largest INL from the endpoint line | at most 2 | 0.21239 | LSB | ss_cold | 0.076303 | 0.21239 | met on the schematic | schematic |
+| Tuning DAC: distance of vtune_int from its final level 320 ns after the code steps 0 to 255 and back | at most 0.5 | 0.003478 | LSB | ss_hot | 0.00025859 | 0.003478 | met on the schematic | schematic |
+| Tuning DAC: supply current with fll high at the worst of the 256 codes | at most 100 | 79.585 | uA | ff_cold | 46.716 | 79.585 | met on the schematic | schematic |
+| Tuning DAC: supply current with fll low, the ladder floating | at most 1 | 0.044162 | uA | ss_hot | 2.4719e-05 | 0.044162 | met on the schematic | schematic |
+| Tuning DAC: largest resistance of the mode switch with fll low, vtune from 0.1 V to vdd - 0.1 V | at most 5 | 1.2609 | kohm | ss_cold | 0.23491 | 1.2609 | met on the schematic | schematic |
+| Worst distance of the locked frequency from the target, on the model's bank and DAC table, for 64 targets over 1.40 to 1.90 GHz and targets at the 127/128 carry and at the ends of a code's fine range | at most 200 | 58.971 | ppm | ss_hot | 46.588 | 58.971 | met on the schematic | model |
+| Longest time from start to locked for the same targets, in 50 MHz reference cycles | at most 100000 | 74157 | cycles | ss_cold | 74149 | 74157 | met on the schematic | model |
+| Bank codes at which some count of the 2^12-cycle window inside the code's fine range has no DAC code within one count of it | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic | model |
+| Least margin to a DAC end of the DAC code that holds each in-band target at the same bank code after a lock at the other temperature, in either direction, over every bank code on which the acquisition can end (DAC code between the guards, or the code of the search rules) | at least 0 | 4.116 | LSB | ss_hot | 4.116 | 4.116 | met on the schematic | model |
+| Estimate of the DAC's phase noise at 1 MHz from 1.90 GHz, Kv^2 Sv / (2 fm^2), from .noise of qlc_vdac into both tanks' varactors and the model's tuning slope, the steepest over the bank codes on which a lock at 1.90 GHz can end | at most -126 | -135.47 | dBc/Hz | ss_hot | -141.03 | -135.47 | met on the schematic | model |
+| Whole macro with fll high at code 90 and trim 8: worst distance of the frequency steps from DAC 128 to 64 and to 192 from the model's steps, each taken 320 ns after the change against a run that stays at DAC 128; a step of the wrong sign reads 200 or more | at most 10 | 1.8244 | % | tt | 1.8244 | 1.8244 | met on the schematic | extracted core |
+| Distance of the tank amplitude from its final value 60 ns after code changes 0 to 127, 127 to 255 and 127 to 128 | at most 10 | 0.54353 | % | ss_hot | 0.06669 | 0.54353 | met on the schematic | extracted core |
