@@ -8,7 +8,6 @@ OUT = ROOT / "netlist" / "qlc_bank.spice"
 
 BITS = 8
 UNIT_SIDE = 3.5  # cap_mim_m3_1, um
-PLATE_FF = 0.9  # met3 bottom plate and strap of one unit
 SWITCH_UNIT = 12.0  # um of switch a unit
 FINGER = 4.0  # um a finger
 GROUP = 8  # units a switch device from bit 3 up
@@ -56,8 +55,6 @@ def bit_lines(bit):
             if bit == 0 and index == 0 and side == "p":
                 line += " ; unit MIM, 27 fF at tt"
             lines.append(line)
-    lines.append(f"cbp{bit} swp{bit} vss {PLATE_FF * units:g}f" + (" ; met3 bottom plate, estimate" if bit == 0 else ""))
-    lines.append(f"cbn{bit} swn{bit} vss {PLATE_FF * units:g}f")
 
     if bit < 3:
         count, size = units, 1

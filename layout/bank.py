@@ -1,0 +1,530 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from core import LAYER, Drawing, Mos, Resistor, read_netlist, snap  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ARRAY
+PLATE = 0.15          # met3 around capm
+PLATE_GAP = 1.2       # between bottom plates; capm keeps 1.34 um from another plate
+PITCH_X = 5.0
+COLUMNS = 8           # units a row; the array grows in rows
+TAB = 0.8             # tab offset from the unit's centre
+TRACK = 0.6           # met2 track pitch in a channel
+TRACK_CLEAR = 1.355   # via2 centre to the other row's plate edge
+EXTENSION = 0.6       # dummy plate beyond its capm side, for the shorting via3
+
+# CENTRE COLUMN
+TRUNK = 1.0           # met3 trunk pitch beside the array
+GAP_PITCH = 0.6       # met2 trunks between the switch halves
+HALF_FINGERS = 48     # switch fingers in one half row
+ROW_SPACE = 0.6
+MOS_PITCH_EXTRA = 0.55
+
+# LOGIC
+SLOT = 0.6
+LOGIC_TRACK = 0.8
+PIN4 = (71, 16)
+
+
+class Mirror(Drawing):
+    """Draws the n side: the p side's coordinates reflected about the axis."""
+
+    def box(self, layer, x0, y0, x1, y1):
+        super().box(layer, -x1, y0, -x0, y1)
+
+
+def size_of(params, key):
+    return float(re.sub(r"[^0-9.eE+-]", "", params[key]))
+
+
+# NETLIST
+class Stripped:
+    """The netlist without its end-of-line comments, which read_netlist would take for nodes."""
+
+    def __init__(self, path):
+        self.path = path
+
+    def read_text(self):
+        return "\n".join(line.split(";")[0].rstrip() for line in self.path.read_text().splitlines())
+
+
+def parse(path):
+    cells = read_netlist(Stripped(path))
+    parts = cells["qlc_bank"]["parts"]
+    units, switches, resistors, logic = {}, {}, {}, []
+    for name, model, nodes, params in parts:
+        if "cap_mim" in model:
+            units.setdefault(nodes[1], []).append((name, nodes[0], size_of(params, "w"), size_of(params, "l")))
+        elif "res_" in model:
+            resistors[nodes[0]] = (name, model, nodes, size_of(params, "w"), size_of(params, "l"))
+        elif nodes[0].startswith("swp") and nodes[2].startswith("swn"):
+            width, fingers = size_of(params, "w"), int(size_of(params, "nf"))
+            entry = switches.setdefault(nodes[1], {"drain": nodes[0], "source": nodes[2], "w": 0.0,
+                                                   "l": size_of(params, "l"), "finger": width / fingers})
+            entry["w"] += width
+        else:
+            kind = "p" if "pfet" in model else "n"
+            logic.append((name, kind, nodes[:3], size_of(params, "w"), size_of(params, "l"), int(size_of(params, "nf"))))
+    bits = sorted((net[3:] for net in units if net.startswith("swp")), key=lambda bit: (len(units["swp" + bit]), bit))
+    return units, switches, resistors, logic, bits
+
+
+# COMMON CENTROID
+def assign(counts, rows):
+    """Quad orbits about the array's centre, the bits of one or two units on the central orbit,
+    the smallest bits on the orbits nearest the centre row."""
+    half_x, half_y = COLUMNS // 2, rows // 2
+    orbit = lambda a, b: [(half_x - 1 - a, half_y - 1 - b), (half_x + a, half_y - 1 - b),
+                          (half_x - 1 - a, half_y + b), (half_x + a, half_y + b)]
+    cells = {}
+    centre = orbit(0, 0)
+    singles = [bit for bit, count in counts if count == 1]
+    pairs = [bit for bit, count in counts if count == 2]
+    if len(singles) > 1 or len(pairs) > 1:
+        raise SystemExit("the central orbit takes one single and one pair")
+    if singles:
+        cells[centre[3]] = singles[0]
+    if pairs:
+        cells[centre[1]] = cells[centre[2]] = pairs[0]
+    free = sorted(((a, b) for a in range(half_x) for b in range(half_y) if (a, b) != (0, 0)), key=lambda ab: (ab[1], ab[0]))
+    for bit, count in counts:
+        if count <= 2:
+            continue
+        if count % 4:
+            raise SystemExit(f"bit {bit}: {count} units do not form quad orbits")
+        for _ in range(count // 4):
+            if not free:
+                raise SystemExit("array too small")
+            for cell in orbit(*free.pop(0)):
+                cells[cell] = bit
+    return cells
+
+
+def rows_needed(counts):
+    total = sum(count for _, count in counts) + 1
+    rows = math.ceil(total / COLUMNS)
+    return rows + rows % 2
+
+
+# DRAWING
+def unit(art, xc, yc, side_w, top=True):
+    half = side_w / 2
+    art.box("met3", xc - half - PLATE, yc - half - PLATE, xc + half + PLATE, yc + half + PLATE)
+    if not top:
+        return
+    art.box("capm", xc - half, yc - half, xc + half, yc + half)
+    art.box("met4", xc - half + 0.2, yc - half + 0.2, xc + half - 0.2, yc + half - 0.2)
+    count = int((side_w - 0.8) / 0.4 + 1e-6) + 1
+    for row in range(count):
+        for column in range(count):
+            art.cut("via3", xc + (column - (count - 1) / 2) * 0.4, yc + (row - (count - 1) / 2) * 0.4, 0.2)
+
+
+def dummy(art, xc, yc, side_w, direction):
+    """A unit whose top plate is tied to its own bottom plate on a met3 extension, so that LVS drops it."""
+    unit(art, xc, yc, side_w)
+    half = side_w / 2 + PLATE
+    dx, dy = direction
+    if dx:
+        edge = xc + dx * half
+        art.box("met3", edge, yc - 0.5, edge + dx * EXTENSION, yc + 0.5)
+        art.box("met4", xc + dx * (side_w / 2 - 0.2), yc - 0.5, edge + dx * EXTENSION, yc + 0.5)
+        art.cut("via3", edge + dx * 0.3, yc, 0.2)
+    else:
+        edge = yc + dy * half
+        art.box("met3", xc - 0.5, edge, xc + 0.5, edge + dy * EXTENSION)
+        art.box("met4", xc - 0.5, yc + dy * (side_w / 2 - 0.2), xc + 0.5, edge + dy * EXTENSION)
+        art.cut("via3", xc, edge + dy * 0.3, 0.2)
+
+
+def tap_strip(art, x0, x1, tie, kind):
+    art.box("tap", x0, tie - 0.205, x1, tie + 0.205)
+    art.box("nsdm" if kind == "p" else "psdm", x0 - 0.125, tie - 0.33, x1 + 0.125, tie + 0.33)
+    art.row_of("licon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
+    art.box("li", x0, tie - 0.085, x1, tie + 0.085)
+    art.row_of("mcon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
+    art.box("met1", x0, tie - 0.2, x1, tie + 0.2)
+
+
+def via12(art, x, y):
+    """met1 at (x, y) up to met3 at (x, y + 0.4)."""
+    art.cut("via1", x, y, 0.15)
+    art.box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.6)
+    art.cut("via2", x, y + 0.4, 0.2)
+
+
+class Poly(Resistor):
+    """A res_high_po whose implant and marker grow with its width."""
+
+    def draw(self, art, x, y):
+        center, half, body = x + self.width / 2, self.w / 2, self.length
+        art.box("poly", center - half, y - self.head, center + half, y + body + self.head)
+        art.box("polyres", center - half, y, center + half, y + body)
+        pins = []
+        for end, sign, net in ((y + body, 1, self.nets[0]), (y, -1, self.nets[1])):
+            outer = end + sign * self.head
+            art.box("licon", center - 0.095, end, center + 0.095, end + sign * 2.0)
+            art.box("li", center - half, end - sign * 0.08, center + half, outer)
+            low, high = art.column_of("mcon", center, min(end, end + sign * 2.0), max(end, end + sign * 2.0), 0.17, 0.36)
+            art.box("met1", center - 0.145, low - 0.06, center + 0.145, high + 0.06)
+            bar = outer - sign * 0.2
+            art.box("met1", x, bar - 0.2, x + self.width, bar + 0.2)
+            pins.append((net, "met1", x, x + self.width, bar))
+        marker = max(0.635, half + 0.46)
+        implant = max(0.95, half + 0.775)
+        art.box("rpm", center - marker, y - self.head - 0.2, center + marker, y + body + self.head + 0.2)
+        art.box("npc", center - half - 0.095, y - self.head - 0.095, center + half + 0.095, y + body + self.head + 0.095)
+        art.box("psdm", center - implant, y - self.head - 0.375, center + implant, y + body + self.head + 0.375)
+        return pins
+
+
+def resistor(art, model, nets, width, length, right, yc):
+    """A res_high_po laid flat: its first net at the outer (left) end, its right edge at `right`."""
+    part = Poly(model, nets, snap(width), snap(length))
+    part.width = snap(max(part.width, 2 * max(0.95, part.w / 2 + 0.775)))
+    scratch = gdstk.Cell("scratch")
+    pins = part.draw(Drawing(scratch), 0.0, 0.0)
+    low = part.bottom
+    for polygon in scratch.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        art.box((polygon.layer, polygon.datatype), right - (y1 - low), yc + x0 - part.width / 2,
+                right - (y0 - low), yc + x1 - part.width / 2)
+    ends = [snap(right - (pin[4] - low)) for pin in pins]
+    return ends, part.width, right - (part.top - low)
+
+
+def build(netlist, out):
+    units, switches, resistors, logic, bits = parse(netlist)
+    counts = [(bit, len(units["swp" + bit])) for bit in bits]
+    side_w = units["swp" + bits[0]][0][2]
+    rows = rows_needed(counts)
+    cells = assign(counts, rows)
+    plate = side_w + 2 * PLATE
+
+    library = gdstk.Library("pufquadlc", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("qlc_bank")
+    art, mirror = Drawing(cell), Mirror(cell)
+
+    # CHANNELS AND ROWS
+    # Rows from the bottom: dummy row, then pairs of unit rows with a channel inside each pair,
+    # a strap gap between pairs, and the top dummy row.
+    channel_bits = []
+    for pair in range(rows // 2):
+        found = {cells[(column, row)] for column in range(COLUMNS) for row in (2 * pair, 2 * pair + 1) if (column, row) in cells}
+        channel_bits.append(sorted(found, key=lambda bit: bits.index(bit)))
+    row_y, gap_y, channel_y = {}, [], []
+    y = 0.0
+    row_y[-1] = y + plate / 2
+    y += plate
+    for pair in range(rows // 2):
+        gap_y.append(y + PLATE_GAP / 2)
+        y += PLATE_GAP
+        row_y[2 * pair] = y + plate / 2
+        low = y + plate
+        count = max(1, len(channel_bits[pair]))
+        height = 2 * TRACK_CLEAR + (count - 1) * TRACK
+        channel_y.append({bit: snap(low + TRACK_CLEAR + index * TRACK) for index, bit in enumerate(channel_bits[pair])})
+        y = low + height
+        row_y[2 * pair + 1] = y + plate / 2
+        y += plate
+    gap_y.append(y + PLATE_GAP / 2)
+    y += PLATE_GAP
+    row_y[rows] = y + plate / 2
+    top = y + plate
+    middle = top / 2
+
+    # CENTRE COLUMN GEOMETRY
+    gap_nets = ["vss"] + [f"{name}{bit}" for bit in bits for name in ("gate", "bias")]
+    gap_half = snap((len(gap_nets) + 1) * GAP_PITCH / 2)
+    gap_x = {net: snap(-gap_half + GAP_PITCH * (index + 1)) for index, net in enumerate(gap_nets)}
+    half_width = 0.0
+    plans = {}
+    for bit in bits:
+        switch = switches[f"gate{bit}"]
+        fingers = round(switch["w"] / switch["finger"])
+        per_row = min(fingers, 2 * HALF_FINGERS)
+        count = math.ceil(fingers / per_row)
+        per_row = fingers // count
+        if per_row % 2:
+            mos = Mos("n", (switch["drain"], f"gate{bit}", switch["source"]), switch["l"], snap(switch["finger"] / 2), per_row)
+        else:
+            mos = Mos("n", (switch["drain"], f"gate{bit}", switch["source"]), switch["l"], snap(switch["finger"]), per_row // 2)
+        if count * per_row != fingers:
+            raise SystemExit(f"bit {bit}: {fingers} fingers do not split into rows")
+        rname, rmodel, rnets, rwidth, rlength = resistors["swp" + bit]
+        rpart = Poly(rmodel, rnets, snap(rwidth), snap(rlength))
+        rpart.width = snap(max(rpart.width, 2 * max(0.95, rpart.w / 2 + 0.775)))
+        plans[bit] = (mos, count, rpart)
+        half_width = max(half_width, mos.width, rpart.top - rpart.bottom)
+    column_edge = snap(-gap_half - half_width - 0.6)
+    trunk_x = {bit: snap(column_edge - 1.0 - TRUNK * index) for index, bit in enumerate(reversed(bits))}
+    array_edge = snap(min(trunk_x.values()) - 0.2 - 1.6)
+    column_x = [snap(array_edge - plate / 2 - index * PITCH_X) for index in range(COLUMNS + 2)]
+
+    # STACK
+    # Each bit's resistor row and switch rows, the smallest bits nearest the middle of the array,
+    # alternately above and below it.
+    groups = []
+    for bit in bits:
+        mos, count, rpart = plans[bit]
+        height = rpart.width + ROW_SPACE + count * (mos.finger + 3.2 + MOS_PITCH_EXTRA)
+        groups.append((bit, height))
+    above, below = [], []
+    for index, group in enumerate(groups):
+        (above if index % 2 == 0 else below).append(group)
+    places = {}
+    cursor = middle
+    for bit, height in above:
+        places[bit] = (cursor, cursor + height, 1)
+        cursor += height + ROW_SPACE
+    cursor = middle - ROW_SPACE
+    for bit, height in below:
+        places[bit] = (cursor - height, cursor, -1)
+        cursor -= height + ROW_SPACE
+    stack_low = min(low for low, _, _ in places.values())
+
+    # UNITS
+    tracks = {"p": [], "n": []}  # (bit, y, x_far)
+    for side, draw in (("p", art), ("n", mirror)):
+        for column in range(COLUMNS):
+            for row in range(rows):
+                unit(draw, column_x[column + 1], row_y[row], side_w, top=(column, row) in cells)
+        for pair, ys in enumerate(channel_y):
+            for bit, ty in ys.items():
+                far = 0.0
+                for row, sign in ((2 * pair, 1), (2 * pair + 1, -1)):
+                    for column in range(COLUMNS):
+                        if cells.get((column, row)) != bit:
+                            continue
+                        xc, yc = column_x[column + 1], row_y[row]
+                        tx = snap(xc - sign * TAB)
+                        edge = yc + sign * plate / 2
+                        draw.box("met3", tx - 0.2, edge - sign * 0.1, tx + 0.2, ty + sign * 0.165)
+                        draw.cut("via2", tx, ty, 0.2)
+                        far = min(far, tx)
+                draw.box("met2", far - 0.2, ty - 0.15, trunk_x[bit] + 0.2, ty + 0.15)
+                draw.cut("via2", trunk_x[bit], ty, 0.2)
+                tracks[side].append((bit, ty, far))
+
+        # dummy ring, each tied to itself
+        for row in range(-1, rows + 1):
+            for column in (-1, COLUMNS):
+                direction = (1, 0) if column == -1 else (-1, 0)
+                if row in (-1, rows):
+                    direction = (0, -1 if row == -1 else 1)
+                dummy(draw, column_x[column + 1], row_y[row], side_w, direction)
+        for column in range(COLUMNS):
+            for row in (-1, rows):
+                dummy(draw, column_x[column + 1], row_y[row], side_w, (0, -1 if row == -1 else 1))
+
+        # tank straps: along each row, out through its strap gap to the bus
+        exit_x = snap((column_x[COLUMNS] + column_x[COLUMNS + 1]) / 2)
+        bus_x = snap(column_x[COLUMNS + 1] - plate / 2 - EXTENSION - 1.6)
+        for row in range(rows):
+            yc = row_y[row]
+            gap = gap_y[(row + 1) // 2]
+            draw.box("met4", exit_x - 0.2, yc - 0.5, column_x[1], yc + 0.5)
+            draw.box("met4", exit_x - 0.2, min(yc, gap) - 0.2, exit_x + 0.2, max(yc, gap) + 0.2)
+            draw.box("met4", bus_x, gap - 0.2, exit_x + 0.2, gap + 0.2)
+        draw.box("met4", bus_x - 2.0, gap_y[0] - 0.2, bus_x, gap_y[-1] + 0.2)
+
+    # SWITCH AND RESISTOR ROWS
+    strips = {"p": [], "n": []}  # met1 strips to the trunks: (y, trunk x)
+    requests = []
+    gap_top = {}
+    for bit in bits:
+        mos, count, rpart = plans[bit]
+        low, high, direction = places[bit]
+        rname, rmodel, rnets, rwidth, rlength = resistors["swp" + bit]
+        nnets = resistors["swn" + bit][2]
+        row_h = mos.finger + 3.2 + MOS_PITCH_EXTRA
+        if direction > 0:
+            res_y = low + rpart.width / 2
+            bases = [low + rpart.width + ROW_SPACE + index * row_h + 1.7 for index in range(count)]
+        else:
+            res_y = high - rpart.width / 2
+            bases = [high - rpart.width - ROW_SPACE - (index + 1) * row_h + 1.7 for index in range(count)]
+        res_y = snap(res_y)
+
+        # resistors, their bias ends joined across the gap
+        for draw, nets in ((art, rnets), (mirror, nnets)):
+            (outer, inner), _, _ = resistor(draw, rmodel, nets[:2], rwidth, rlength, -gap_half - 0.6, res_y)
+            draw.box("met1", trunk_x[bit] - 0.2, res_y - 0.2, outer, res_y + 0.2)
+        art.box("met1", inner - 0.2, res_y - 0.2, -inner + 0.2, res_y + 0.2)
+        art.cut("via1", gap_x[f"bias{bit}"], res_y, 0.15)
+        gap_top[f"bias{bit}"] = res_y
+        for side in ("p", "n"):
+            strips[side].append((res_y, trunk_x[bit]))
+            requests.append((side, bit, res_y))
+
+        for base in bases:
+            base = snap(base)
+            left, right = snap(-gap_half - mos.width), snap(gap_half)
+            mos.draw(art, left, base)
+            mos.draw(art, right, base)
+            drain, source, gate = snap(base + mos.finger + 0.7), snap(base - 0.7), snap(base + mos.finger + 1.385)
+            art.box("met1", trunk_x[bit] - 0.2, drain - 0.2, right + mos.width, drain + 0.2)
+            art.box("met1", left, source - 0.2, -trunk_x[bit] + 0.2, source + 0.2)
+            art.box("met1", left, gate - 0.2, right + mos.width, gate + 0.2)
+            tap_strip(art, left, right + mos.width, base - 1.3, "n")
+            art.cut("via1", gap_x[f"gate{bit}"], gate, 0.15)
+            art.cut("via1", gap_x["vss"], base - 1.3, 0.15)
+            gap_top[f"gate{bit}"] = max(gap_top.get(f"gate{bit}", -1e9), gate)
+            gap_top["vss"] = max(gap_top.get("vss", -1e9), base - 1.3)
+            strips["p"].append((drain, trunk_x[bit]))
+            strips["n"].append((source, trunk_x[bit]))
+            requests.append(("p", bit, drain))
+            requests.append(("n", bit, source))
+
+    # PADS ON THE TRUNKS
+    # A strip meets its trunk where no track passes, or jogs in met1 to the nearest free height.
+    ends = {(side, bit): [ty for b, ty, _ in tracks[side] if b == bit] for side in ("p", "n") for bit in bits}
+    for side, bit, y in requests:
+        x = trunk_x[bit]
+        draw = art if side == "p" else mirror
+        busy = [ty for b, ty, _ in tracks[side] if b == bit or trunk_x[b] > x]
+        passing = [sy for sy, sx in strips[side] if sx < x - 0.1]
+        for step in range(80):
+            target = snap(y + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+            low, high = min(y, target), max(y, target)
+            if any(target - 0.55 < ty < target + 0.95 for ty in busy):
+                continue
+            if any(low - 0.6 < sy < high + 0.6 for sy in passing):
+                continue
+            break
+        else:
+            raise SystemExit(f"no pad for bit {bit} at {y:.2f}")
+        if target != y:
+            draw.box("met1", x - 0.15, low - 0.2, x + 0.15, high + 0.2)
+        via12(draw, x, target)
+        ends[(side, bit)].append(target + 0.4)
+
+    # trunks beside the arrays
+    for (side, bit), ys in ends.items():
+        draw = art if side == "p" else mirror
+        draw.box("met3", trunk_x[bit] - 0.2, min(ys) - 0.2, trunk_x[bit] + 0.2, max(ys) + 0.2)
+
+    # LOGIC
+    # One slice a bit, its n devices then its p devices, both rows wiring into the channel between them.
+    def mos_of(entry):
+        name, kind, nets, width, length, fingers = entry
+        return Mos(kind, tuple(nets), length, snap(width / fingers), fingers)
+
+    slices = []
+    for bit in bits:
+        nmos = [mos_of(e) for e in logic if re.fullmatch(rf"x\D+{bit}", e[0]) and e[1] == "n"]
+        pmos = [mos_of(e) for e in logic if re.fullmatch(rf"x\D+{bit}", e[0]) and e[1] == "p"]
+        slices.append((nmos, pmos))
+    widths = [sum(part.width + SLOT for part in nmos + pmos) + 0.6 for nmos, pmos in slices]
+    left_count = len(slices) // 2
+    origins, x = [], snap(-gap_half - 0.6 - sum(widths[:left_count]))
+    for index, width in enumerate(widths):
+        if index == left_count:
+            x = snap(gap_half + 0.6)
+        origins.append(x)
+        x = snap(x + width)
+    x0_all, x1_all = snap(origins[0] - 1.0), snap(origins[-1] + widths[-1] + 0.4)
+
+    def place_row(draw, base, which):
+        pins = []
+        for (nmos, pmos), origin in zip(slices, origins):
+            x = origin
+            for part in nmos:
+                if which == "n":
+                    pins += part.draw(draw, x, base)
+                x = snap(x + part.width + SLOT)
+            for part in pmos:
+                if which == "p":
+                    pins += part.draw(draw, x, base)
+                x = snap(x + part.width + SLOT)
+        return pins
+
+    scratch = Drawing(gdstk.Cell("scratch"))
+    pins = [(pin, "n") for pin in place_row(scratch, 0.0, "n")] + [(pin, "p") for pin in place_row(scratch, 0.0, "p")]
+    pins += [(("vss", "met1", x0_all, x1_all, -1.3), "n"), (("vdd", "met1", x0_all, x1_all, -1.3), "p")]
+    used = list(gap_x.values())
+    stubs, xs = [], {}
+    for (net, _, x0, x1, py), row in sorted(pins, key=lambda item: (item[0][3] - item[0][2], item[0][2])):
+        centre = (x0 + x1) / 2
+        free = [snap(k * SLOT) for k in range(math.ceil((x0 + 0.2) / SLOT), math.floor((x1 - 0.2) / SLOT) + 1)]
+        free = [s for s in free if all(abs(s - other) > SLOT - 1e-6 for other in used)]
+        if not free:
+            raise SystemExit(f"no stub slot for {net}")
+        sx = min(free, key=lambda s: abs(s - centre))
+        used.append(sx)
+        stubs.append((net, sx, py, row))
+        xs.setdefault(net, []).append(sx)
+    for net in gap_nets:
+        xs.setdefault(net, []).append(gap_x[net])
+    lanes, lane_of = [], {}
+    for net in sorted(xs, key=lambda net: (min(xs[net]), net)):
+        low, high = min(xs[net]) - 0.2, max(xs[net]) + 0.2
+        for index, lane_end in enumerate(lanes):
+            if lane_end < low - 0.6:
+                lanes[index] = high
+                break
+        else:
+            index = len(lanes)
+            lanes.append(high)
+        lane_of[net] = index
+
+    p_finger = max(part.finger for _, pmos in slices for part in pmos)
+    n_finger = max(part.finger for nmos, _ in slices for part in nmos)
+    p_base = snap(min(stack_low, -EXTENSION) - 2.0 - p_finger - 1.585)
+    channel_top = snap(p_base - 1.9 - 1.0)
+    track_y = {net: snap(channel_top - LOGIC_TRACK * index) for net, index in lane_of.items()}
+    n_base = snap(channel_top - LOGIC_TRACK * len(lanes) - 1.0 - n_finger - 1.585)
+    place_row(art, p_base, "p")
+    place_row(art, n_base, "n")
+    tap_strip(art, x0_all, x1_all, p_base - 1.3, "p")
+    art.box("nwell", x0_all - 0.6, p_base - 1.9, x1_all + 0.6, p_base + p_finger + 0.6)
+    tap_strip(art, x0_all, x1_all, n_base - 1.3, "n")
+    for net in xs:
+        art.box("met3", min(xs[net]) - 0.2, track_y[net] - 0.2, max(xs[net]) + 0.2, track_y[net] + 0.2)
+    for net, sx, py, row in stubs:
+        py = snap(py + (p_base if row == "p" else n_base))
+        ty = track_y[net]
+        art.cut("via1", sx, py, 0.15)
+        art.box("met2", sx - 0.19, min(py, ty) - 0.19, sx + 0.19, max(py, ty) + 0.19)
+        art.cut("via2", sx, ty, 0.2)
+    for net in gap_nets:
+        gx = gap_x[net]
+        art.box("met2", gx - 0.15, track_y[net] - 0.19, gx + 0.15, gap_top[net] + 0.2)
+        art.cut("via2", gx, track_y[net], 0.2)
+
+    # PORT LABELS
+    def label(text, layer, x, y):
+        number, datatype = layer
+        art.box(layer, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+    bus_x = snap(column_x[COLUMNS + 1] - plate / 2 - EXTENSION - 1.6)
+    label("p", PIN4, bus_x - 1.0, middle)
+    label("n", PIN4, -bus_x + 1.0, middle)
+    for net in [f"code{bit}" for bit in bits] + ["vsw", "vdd", "vss"]:
+        label(net, (70, 16), min(xs[net]), track_y[net])
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draws qlc_bank: two common-centroid MIM arrays about the switch column.")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "netlist/qlc_bank.spice")
+    parser.add_argument("--out", type=Path, default=ROOT / "build/gds/qlc_bank.gds")
+    args = parser.parse_args()
+    build(args.netlist, args.out)
+
+
+if __name__ == "__main__":
+    main()
