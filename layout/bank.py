@@ -29,6 +29,13 @@ HALF_FINGERS = 48     # switch fingers in one half row
 ROW_SPACE = 0.6
 MOS_PITCH_EXTRA = 0.55
 
+# CARRY BALANCE
+# Poly plate side (um) on each switch node of bits 6 and 7. The tracks and strips of the small
+# bits do not shrink with their unit count, so their off capacitance a unit is higher; the plates
+# give bit 6 the sum of bits 0 to 5's excess and bit 7 that of bits 0 to 6, which keeps the
+# 63 to 64 and 127 to 128 steps at one LSB.
+BALANCE = {"6": 22.4, "7": 30.6}
+
 # LOGIC
 SLOT = 0.6
 LOGIC_TRACK = 0.8
@@ -407,6 +414,27 @@ def build(netlist, out):
             draw.box("met1", x - 0.15, low - 0.2, x + 0.15, high + 0.2)
         via12(draw, x, target)
         ends[(side, bit)].append(target + 0.4)
+
+    # balance plates above the array, the largest bit lowest
+    y0 = snap(max(top + EXTENSION, max(high for _, high, _ in places.values()), max(max(ys) for ys in ends.values())) + 2.0)
+    for bit in sorted(BALANCE, key=lambda bit: bits.index(bit) if bit in bits else -1, reverse=True):
+        if bit not in trunk_x:
+            continue
+        side_len = BALANCE[bit]
+        x1 = snap(trunk_x[bit] - 1.0)
+        x0 = snap(x1 - side_len)
+        y1 = snap(y0 + side_len)
+        contact = snap(y0 + 0.6)
+        for side, draw in (("p", art), ("n", mirror)):
+            draw.box("poly", x0, y0, x1, y1)
+            draw.box("npc", x0 + 0.1, contact - 0.3, x1 - 0.1, contact + 0.3)
+            draw.row_of("licon", x0 + 0.3, x1 - 0.3, contact, 0.17, 0.5)
+            draw.box("li", x0 + 0.2, contact - 0.165, x1 - 0.2, contact + 0.165)
+            draw.row_of("mcon", x0 + 0.3, x1 - 0.3, contact, 0.17, 0.5)
+            draw.box("met1", x0 + 0.2, contact - 0.2, trunk_x[bit] + 0.15, contact + 0.2)
+            via12(draw, trunk_x[bit], contact)
+            ends[(side, bit)].append(contact + 0.4)
+        y0 = snap(y1 + 2.0)
 
     # trunks beside the arrays
     for (side, bit), ys in ends.items():
