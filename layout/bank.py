@@ -21,11 +21,14 @@ TAB = 0.8             # tab offset from the unit's centre
 TRACK = 0.6           # met2 track pitch in a channel
 TRACK_CLEAR = 1.355   # via2 centre to the other row's plate edge
 EXTENSION = 0.6       # dummy plate beyond its capm side, for the shorting via3
+TOP_VIAS = 5          # via3 a side on a unit's top plate
+TOP_METAL = 1.0       # half side of the met4 over them
+STRAP = 0.3           # half width of the met4 strap along a row
 
 # CENTRE COLUMN
 TRUNK = 1.0           # met3 trunk pitch beside the array
 GAP_PITCH = 0.6       # met2 trunks between the switch halves
-HALF_FINGERS = 48     # switch fingers in one half row
+ROW_FINGERS = 96      # switch fingers in one row
 ROW_SPACE = 0.6
 MOS_PITCH_EXTRA = 0.55
 
@@ -34,7 +37,7 @@ MOS_PITCH_EXTRA = 0.55
 # bits do not shrink with their unit count, so their off capacitance a unit is higher; the plates
 # give bit 6 the sum of bits 0 to 5's excess and bit 7 that of bits 0 to 6, which keeps the
 # 63 to 64 and 127 to 128 steps at one LSB.
-BALANCE = {"6": 22.4, "7": 30.6}
+BALANCE = {"6": 22.6, "7": 29.4}
 
 # LOGIC
 SLOT = 0.6
@@ -113,6 +116,9 @@ def assign(counts, rows):
                 raise SystemExit("array too small")
             for cell in orbit(*free.pop(0)):
                 cells[cell] = bit
+    for a, b in [(0, 0)] + free:
+        for cell in orbit(a, b):
+            cells.setdefault(cell, "vss")
     return cells
 
 
@@ -129,8 +135,11 @@ def unit(art, xc, yc, side_w, top=True):
     if not top:
         return
     art.box("capm", xc - half, yc - half, xc + half, yc + half)
-    art.box("met4", xc - half + 0.2, yc - half + 0.2, xc + half - 0.2, yc + half - 0.2)
-    count = int((side_w - 0.8) / 0.4 + 1e-6) + 1
+
+    # The top plate is contacted in its middle only: Magic counts met4 over the plate as coupling
+    # to the bottom plate, which a full cover made 1.3 fF a unit and 50 fF of the bank's C(0).
+    count = TOP_VIAS
+    art.box("met4", xc - TOP_METAL, yc - TOP_METAL, xc + TOP_METAL, yc + TOP_METAL)
     for row in range(count):
         for column in range(count):
             art.cut("via3", xc + (column - (count - 1) / 2) * 0.4, yc + (row - (count - 1) / 2) * 0.4, 0.2)
@@ -144,13 +153,58 @@ def dummy(art, xc, yc, side_w, direction):
     if dx:
         edge = xc + dx * half
         art.box("met3", edge, yc - 0.5, edge + dx * EXTENSION, yc + 0.5)
-        art.box("met4", xc + dx * (side_w / 2 - 0.2), yc - 0.5, edge + dx * EXTENSION, yc + 0.5)
+        art.box("met4", xc, yc - 0.5, edge + dx * EXTENSION, yc + 0.5)
         art.cut("via3", edge + dx * 0.3, yc, 0.2)
     else:
         edge = yc + dy * half
         art.box("met3", xc - 0.5, edge, xc + 0.5, edge + dy * EXTENSION)
-        art.box("met4", xc - 0.5, yc + dy * (side_w / 2 - 0.2), xc + 0.5, edge + dy * EXTENSION)
+        art.box("met4", xc - 0.5, yc, xc + 0.5, edge + dy * EXTENSION)
         art.cut("via3", xc, edge + dy * 0.3, 0.2)
+
+
+class Switch(Mos):
+    """A switch whose source and drain columns carry met1 only over the half of the finger next to
+    their own strip, so that the two columns never run side by side. Full-length columns put 1.75 fF
+    a unit between swp and swn, which adds to the off capacitance across the tank."""
+
+    def draw(self, art, x, y):
+        drain, gate, source = self.nets
+        w, pitch = self.finger, self.length + 0.37
+        left = snap(x + (self.width - self.diff_width) / 2)
+        art.box("diff", left, y, left + self.diff_width, y + w)
+        art.box("nsdm", left - 0.125, y - 0.125, left + self.diff_width + 0.125, y + w + 0.125)
+
+        # gates and their strap
+        strap = y + w + 1.385
+        first, last = left + 0.37, left + 0.37 + (self.fingers - 1) * pitch + self.length
+        middle = (first + last) / 2
+        x0, x1 = min(first, middle - 0.3), max(last, middle + 0.3)
+        for finger in range(self.fingers):
+            gate_x = first + finger * pitch
+            art.box("poly", gate_x, y - 0.13, gate_x + self.length, strap + 0.185)
+        art.box("poly", x0, strap - 0.185, x1, strap + 0.185)
+        art.box("npc", x0 - 0.05, strap - 0.2, x1 + 0.05, strap + 0.2)
+        art.row_of("licon", x0 + 0.1, x1 - 0.1, strap, 0.17, 0.5)
+        art.box("li", x0, strap - 0.165, x1, strap + 0.165)
+        art.row_of("mcon", x0 + 0.1, x1 - 0.1, strap, 0.17, 0.5)
+        art.box("met1", x, strap - 0.2, x + self.width, strap + 0.2)
+
+        # source and drain columns: li over the finger, met1 over the half next to the strip
+        art.box("met1", x, y - 0.9, x + self.width, y - 0.5)
+        art.box("met1", x, y + w + 0.5, x + self.width, y + w + 0.9)
+        half = snap(y + w / 2)
+        for column in range(self.fingers + 1):
+            center = left + 0.185 + column * pitch
+            low, high = art.column_of("licon", center, y + 0.12, y + w - 0.12, 0.17, 0.34)
+            art.box("li", center - 0.085, low - 0.08, center + 0.085, high + 0.08)
+            if column % 2:
+                m_low, m_high = art.column_of("mcon", center, half + 0.1, high + 0.08, 0.17, 0.36)
+                art.box("met1", center - 0.145, m_low - 0.06, center + 0.145, y + w + 0.9)
+            else:
+                m_low, m_high = art.column_of("mcon", center, low - 0.08, half - 0.1, 0.17, 0.36)
+                art.box("met1", center - 0.145, y - 0.9, center + 0.145, m_high + 0.06)
+        return [(source, "met1", x, x + self.width, y - 0.7), (drain, "met1", x, x + self.width, y + w + 0.7),
+                (gate, "met1", x, x + self.width, strap)]
 
 
 def tap_strip(art, x0, x1, tie, kind):
@@ -227,7 +281,7 @@ def build(netlist, out):
     channel_bits = []
     for pair in range(rows // 2):
         found = {cells[(column, row)] for column in range(COLUMNS) for row in (2 * pair, 2 * pair + 1) if (column, row) in cells}
-        channel_bits.append(sorted(found, key=lambda bit: bits.index(bit)))
+        channel_bits.append(sorted(found, key=lambda bit: bits.index(bit) if bit in bits else -1))
     row_y, gap_y, channel_y = {}, [], []
     y = 0.0
     row_y[-1] = y + plate / 2
@@ -258,22 +312,20 @@ def build(netlist, out):
     for bit in bits:
         switch = switches[f"gate{bit}"]
         fingers = round(switch["w"] / switch["finger"])
-        per_row = min(fingers, 2 * HALF_FINGERS)
+        per_row = min(fingers, ROW_FINGERS)
         count = math.ceil(fingers / per_row)
         per_row = fingers // count
-        if per_row % 2:
-            mos = Mos("n", (switch["drain"], f"gate{bit}", switch["source"]), switch["l"], snap(switch["finger"] / 2), per_row)
-        else:
-            mos = Mos("n", (switch["drain"], f"gate{bit}", switch["source"]), switch["l"], snap(switch["finger"]), per_row // 2)
+        mos = Switch("n", (switch["drain"], f"gate{bit}", switch["source"]), switch["l"], snap(switch["finger"]), per_row)
         if count * per_row != fingers:
             raise SystemExit(f"bit {bit}: {fingers} fingers do not split into rows")
         rname, rmodel, rnets, rwidth, rlength = resistors["swp" + bit]
         rpart = Poly(rmodel, rnets, snap(rwidth), snap(rlength))
         rpart.width = snap(max(rpart.width, 2 * max(0.95, rpart.w / 2 + 0.775)))
         plans[bit] = (mos, count, rpart)
-        half_width = max(half_width, mos.width, rpart.top - rpart.bottom)
-    column_edge = snap(-gap_half - half_width - 0.6)
-    trunk_x = {bit: snap(column_edge - 1.0 - TRUNK * index) for index, bit in enumerate(reversed(bits))}
+        half_width = max(half_width, mos.width / 2, gap_half + 0.6 + rpart.top - rpart.bottom)
+    column_edge = snap(-half_width - 0.6)
+    # vss outermost: the spare plates' tracks and the dummy ring land on it
+    trunk_x = {bit: snap(column_edge - 1.0 - TRUNK * index) for index, bit in enumerate(list(reversed(bits)) + ["vss"])}
     array_edge = snap(min(trunk_x.values()) - 0.2 - 1.6)
     column_x = [snap(array_edge - plate / 2 - index * PITCH_X) for index in range(COLUMNS + 2)]
 
@@ -304,7 +356,7 @@ def build(netlist, out):
     for side, draw in (("p", art), ("n", mirror)):
         for column in range(COLUMNS):
             for row in range(rows):
-                unit(draw, column_x[column + 1], row_y[row], side_w, top=(column, row) in cells)
+                unit(draw, column_x[column + 1], row_y[row], side_w, top=cells[(column, row)] != "vss")
         for pair, ys in enumerate(channel_y):
             for bit, ty in ys.items():
                 far = 0.0
@@ -322,7 +374,17 @@ def build(netlist, out):
                 draw.cut("via2", trunk_x[bit], ty, 0.2)
                 tracks[side].append((bit, ty, far))
 
-        # dummy ring, each tied to itself
+        # dummy ring on vss, each dummy's plates tied together, bridges in met3 round the ring
+        for column in (-1, COLUMNS):
+            xc = column_x[column + 1]
+            for row in range(-1, rows):
+                draw.box("met3", xc - 0.5, row_y[row], xc + 0.5, row_y[row + 1])
+        for row in (-1, rows):
+            for column in range(-1, COLUMNS):
+                draw.box("met3", column_x[column + 1], row_y[row] - 0.5, column_x[column + 2], row_y[row] + 0.5)
+        edge = column_x[0] + plate / 2
+        for row in range(-1, rows + 1):
+            draw.box("met3", edge - 0.1, row_y[row] - 0.5, trunk_x["vss"] + 0.2, row_y[row] + 0.5)
         for row in range(-1, rows + 1):
             for column in (-1, COLUMNS):
                 direction = (1, 0) if column == -1 else (-1, 0)
@@ -339,10 +401,10 @@ def build(netlist, out):
         for row in range(rows):
             yc = row_y[row]
             gap = gap_y[(row + 1) // 2]
-            draw.box("met4", exit_x - 0.2, yc - 0.5, column_x[1], yc + 0.5)
+            draw.box("met4", exit_x - 0.2, yc - STRAP, column_x[1], yc + STRAP)
             draw.box("met4", exit_x - 0.2, min(yc, gap) - 0.2, exit_x + 0.2, max(yc, gap) + 0.2)
             draw.box("met4", bus_x, gap - 0.2, exit_x + 0.2, gap + 0.2)
-        draw.box("met4", bus_x - 2.0, gap_y[0] - 0.2, bus_x, gap_y[-1] + 0.2)
+        draw.box("met4", bus_x - 1.0, gap_y[0] - 0.2, bus_x, gap_y[-1] + 0.2)
 
     # SWITCH AND RESISTOR ROWS
     strips = {"p": [], "n": []}  # met1 strips to the trunks: (y, trunk x)
@@ -373,16 +435,25 @@ def build(netlist, out):
             strips[side].append((res_y, trunk_x[bit]))
             requests.append((side, bit, res_y))
 
+        # One device a row, centred on the axis under the gap trunks, so that the strips to the two
+        # trunk sets add up to one crossing of the column and not two.
         for base in bases:
             base = snap(base)
-            left, right = snap(-gap_half - mos.width), snap(gap_half)
+            left = snap(-mos.width / 2)
+            right = snap(left + mos.width)
             mos.draw(art, left, base)
-            mos.draw(art, right, base)
             drain, source, gate = snap(base + mos.finger + 0.7), snap(base - 0.7), snap(base + mos.finger + 1.385)
-            art.box("met1", trunk_x[bit] - 0.2, drain - 0.2, right + mos.width, drain + 0.2)
+            art.box("met1", trunk_x[bit] - 0.2, drain - 0.2, right, drain + 0.2)
             art.box("met1", left, source - 0.2, -trunk_x[bit] + 0.2, source + 0.2)
-            art.box("met1", left, gate - 0.2, right + mos.width, gate + 0.2)
-            tap_strip(art, left, right + mos.width, base - 1.3, "n")
+            art.box("met1", min(left, -gap_half), gate - 0.2, max(right, gap_half), gate + 0.2)
+            tap_strip(art, min(left, -gap_half), max(right, gap_half), base - 1.3, "n")
+            if bit == bits[-1] and base == snap(bases[-1]):
+                # the dummy rings and spare plates reach vss through this row's tap only
+                tie = snap(base - 1.3)
+                art.box("met1", trunk_x["vss"] - 0.2, tie - 0.2, -trunk_x["vss"] + 0.2, tie + 0.2)
+                for side in ("p", "n"):
+                    strips[side].append((tie, trunk_x["vss"]))
+                    requests.append((side, "vss", tie))
             art.cut("via1", gap_x[f"gate{bit}"], gate, 0.15)
             art.cut("via1", gap_x["vss"], base - 1.3, 0.15)
             gap_top[f"gate{bit}"] = max(gap_top.get(f"gate{bit}", -1e9), gate)
@@ -394,7 +465,9 @@ def build(netlist, out):
 
     # PADS ON THE TRUNKS
     # A strip meets its trunk where no track passes, or jogs in met1 to the nearest free height.
-    ends = {(side, bit): [ty for b, ty, _ in tracks[side] if b == bit] for side in ("p", "n") for bit in bits}
+    ends = {(side, bit): [ty for b, ty, _ in tracks[side] if b == bit] for side in ("p", "n") for bit in bits + ["vss"]}
+    for side in ("p", "n"):
+        ends[(side, "vss")] += [row_y[-1], row_y[rows]]
     for side, bit, y in requests:
         x = trunk_x[bit]
         draw = art if side == "p" else mirror
@@ -405,7 +478,7 @@ def build(netlist, out):
             low, high = min(y, target), max(y, target)
             if any(target - 0.55 < ty < target + 0.95 for ty in busy):
                 continue
-            if any(low - 0.6 < sy < high + 0.6 for sy in passing):
+            if target != y and any(low - 0.6 < sy < high + 0.6 for sy in passing):
                 continue
             break
         else:
@@ -536,8 +609,8 @@ def build(netlist, out):
         cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
 
     bus_x = snap(column_x[COLUMNS + 1] - plate / 2 - EXTENSION - 1.6)
-    label("p", PIN4, bus_x - 1.0, middle)
-    label("n", PIN4, -bus_x + 1.0, middle)
+    label("p", PIN4, bus_x - 0.5, middle)
+    label("n", PIN4, -bus_x + 0.5, middle)
     for net in [f"code{bit}" for bit in bits] + ["vsw", "vdd", "vss"]:
         label(net, (70, 16), min(xs[net]), track_y[net])
 
