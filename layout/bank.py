@@ -26,9 +26,11 @@ TOP_METAL = 1.0       # half side of the met4 over them
 STRAP = 0.3           # half width of the met4 strap along a row
 
 # CENTRE COLUMN
-TRUNK = 1.0           # met3 trunk pitch beside the array
+TRUNK = 0.7           # met3 trunk pitch beside the array
 GAP_PITCH = 0.6       # met2 trunks between the switch halves
-ROW_FINGERS = 96      # switch fingers in one row
+ROW_FINGERS = 48      # switch fingers in one row
+FOLD = 12.0           # narrow bias resistors longer than this are drawn as three segments in series
+WIDE = 1.0            # wider bias resistors are placed beyond the array's height
 ROW_SPACE = 0.6
 MOS_PITCH_EXTRA = 0.55
 
@@ -37,7 +39,7 @@ MOS_PITCH_EXTRA = 0.55
 # bits do not shrink with their unit count, so their off capacitance a unit is higher; the plates
 # give bit 6 the sum of bits 0 to 5's excess and bit 7 that of bits 0 to 6, which keeps the
 # 63 to 64 and 127 to 128 steps at one LSB.
-BALANCE = {"6": 22.6, "7": 29.4}
+BALANCE = {"6": 21.55, "7": 24.3}
 
 # LOGIC
 SLOT = 0.6
@@ -319,10 +321,15 @@ def build(netlist, out):
         if count * per_row != fingers:
             raise SystemExit(f"bit {bit}: {fingers} fingers do not split into rows")
         rname, rmodel, rnets, rwidth, rlength = resistors["swp" + bit]
-        rpart = Poly(rmodel, rnets, snap(rwidth), snap(rlength))
+        outside = rwidth >= WIDE
+        segments = 3 if not outside and rlength > FOLD else 1
+        rpart = Poly(rmodel, rnets, snap(rwidth), snap(rlength / segments))
         rpart.width = snap(max(rpart.width, 2 * max(0.95, rpart.w / 2 + 0.775)))
-        plans[bit] = (mos, count, rpart)
-        half_width = max(half_width, mos.width / 2, gap_half + 0.6 + rpart.top - rpart.bottom)
+        height = segments * (rpart.width + 0.4) - 0.4
+        plans[bit] = (mos, count, rpart, segments, outside, height)
+        half_width = max(half_width, mos.width / 2)
+        if not outside:
+            half_width = max(half_width, gap_half + 0.6 + rpart.top - rpart.bottom)
     column_edge = snap(-half_width - 0.6)
     # vss outermost: the spare plates' tracks and the dummy ring land on it
     trunk_x = {bit: snap(column_edge - 1.0 - TRUNK * index) for index, bit in enumerate(list(reversed(bits)) + ["vss"])}
@@ -334,8 +341,8 @@ def build(netlist, out):
     # alternately above and below it.
     groups = []
     for bit in bits:
-        mos, count, rpart = plans[bit]
-        height = rpart.width + ROW_SPACE + count * (mos.finger + 3.2 + MOS_PITCH_EXTRA)
+        mos, count, rpart, segments, outside, rheight = plans[bit]
+        height = (0 if outside else rheight + ROW_SPACE) + count * (mos.finger + 3.2 + MOS_PITCH_EXTRA)
         groups.append((bit, height))
     above, below = [], []
     for index, group in enumerate(groups):
@@ -349,7 +356,22 @@ def build(netlist, out):
     for bit, height in below:
         places[bit] = (cursor - height, cursor, -1)
         cursor -= height + ROW_SPACE
-    stack_low = min(low for low, _, _ in places.values())
+    # the wide resistors beyond the array's top and bottom, where their length costs no width
+    outer_rows = {}
+    high_mark = max(top + EXTENSION, max(high for _, high, _ in places.values())) + 2.0
+    low_mark = min(-EXTENSION, min(low for low, _, _ in places.values())) - 2.0
+    for bit in bits:
+        mos, count, rpart, segments, outside, rheight = plans[bit]
+        if not outside:
+            continue
+        if places[bit][2] > 0:
+            outer_rows[bit] = snap(high_mark + rheight / 2)
+            high_mark += rheight + 2.0
+        else:
+            outer_rows[bit] = snap(low_mark - rheight / 2)
+            low_mark -= rheight + 2.0
+    stack_low = low_mark
+    stack_high = high_mark
 
     # UNITS
     tracks = {"p": [], "n": []}  # (bit, y, x_far)
@@ -411,29 +433,40 @@ def build(netlist, out):
     requests = []
     gap_top = {}
     for bit in bits:
-        mos, count, rpart = plans[bit]
+        mos, count, rpart, segments, outside, rheight = plans[bit]
         low, high, direction = places[bit]
         rname, rmodel, rnets, rwidth, rlength = resistors["swp" + bit]
         nnets = resistors["swn" + bit][2]
         row_h = mos.finger + 3.2 + MOS_PITCH_EXTRA
+        inside = 0 if outside else rheight + ROW_SPACE
         if direction > 0:
-            res_y = low + rpart.width / 2
-            bases = [low + rpart.width + ROW_SPACE + index * row_h + 1.7 for index in range(count)]
+            res_top = low + rheight
+            bases = [low + inside + index * row_h + 1.7 for index in range(count)]
         else:
-            res_y = high - rpart.width / 2
-            bases = [high - rpart.width - ROW_SPACE - (index + 1) * row_h + 1.7 for index in range(count)]
-        res_y = snap(res_y)
+            res_top = high
+            bases = [high - inside - (index + 1) * row_h + 1.7 for index in range(count)]
+        if outside:
+            res_top = outer_rows[bit] + rheight / 2
 
-        # resistors, their bias ends joined across the gap
+        # resistors, in series segments that fold back and forth, their bias ends joined across the gap
+        pitch = rpart.width + 0.4
         for draw, nets in ((art, rnets), (mirror, nnets)):
-            (outer, inner), _, _ = resistor(draw, rmodel, nets[:2], rwidth, rlength, -gap_half - 0.6, res_y)
-            draw.box("met1", trunk_x[bit] - 0.2, res_y - 0.2, outer, res_y + 0.2)
+            ends_x = []
+            for index in range(segments):
+                yc = snap(res_top - rpart.width / 2 - index * pitch)
+                (outer, inner), _, _ = resistor(draw, rmodel, nets[:2], rwidth, rlength / segments, -gap_half - 0.6, yc)
+                ends_x.append((outer, inner, yc))
+            for index in range(segments - 1):
+                x = ends_x[index][1] if index % 2 == 0 else ends_x[index][0]
+                draw.box("met1", x - 0.2, ends_x[index + 1][2], x + 0.2, ends_x[index][2])
+            swp_y, inner, res_y = ends_x[0][2], ends_x[-1][1], ends_x[-1][2]
+            draw.box("met1", min(trunk_x[bit] - 0.2, ends_x[0][0]), swp_y - 0.2, max(trunk_x[bit] + 0.2, ends_x[0][0]), swp_y + 0.2)
         art.box("met1", inner - 0.2, res_y - 0.2, -inner + 0.2, res_y + 0.2)
         art.cut("via1", gap_x[f"bias{bit}"], res_y, 0.15)
         gap_top[f"bias{bit}"] = res_y
         for side in ("p", "n"):
-            strips[side].append((res_y, trunk_x[bit]))
-            requests.append((side, bit, res_y))
+            strips[side].append((swp_y, trunk_x[bit]))
+            requests.append((side, bit, swp_y))
 
         # One device a row, centred on the axis under the gap trunks, so that the strips to the two
         # trunk sets add up to one crossing of the column and not two.
@@ -488,16 +521,23 @@ def build(netlist, out):
         via12(draw, x, target)
         ends[(side, bit)].append(target + 0.4)
 
-    # balance plates above the array, the largest bit lowest
-    y0 = snap(max(top + EXTENSION, max(high for _, high, _ in places.values()), max(max(ys) for ys in ends.values())) + 2.0)
-    for bit in sorted(BALANCE, key=lambda bit: bits.index(bit) if bit in bits else -1, reverse=True):
+    # balance plates beyond the array's top or bottom, on the side of their bit's rows
+    high_mark = snap(max(stack_high, max(max(ys) for ys in ends.values())) + 2.0)
+    low_mark = snap(min(stack_low, min(min(ys) for ys in ends.values())) - 2.0)
+    for bit, side_len in BALANCE.items():
         if bit not in trunk_x:
             continue
-        side_len = BALANCE[bit]
         x1 = snap(trunk_x[bit] - 1.0)
         x0 = snap(x1 - side_len)
+        if places[bit][2] > 0:
+            y0 = high_mark
+            contact = snap(y0 + 0.6)
+            high_mark = snap(y0 + side_len + 2.0)
+        else:
+            y0 = snap(low_mark - side_len)
+            contact = snap(low_mark - 0.6)
+            low_mark = snap(y0 - 2.0)
         y1 = snap(y0 + side_len)
-        contact = snap(y0 + 0.6)
         for side, draw in (("p", art), ("n", mirror)):
             draw.box("poly", x0, y0, x1, y1)
             draw.box("npc", x0 + 0.1, contact - 0.3, x1 - 0.1, contact + 0.3)
@@ -507,7 +547,7 @@ def build(netlist, out):
             draw.box("met1", x0 + 0.2, contact - 0.2, trunk_x[bit] + 0.15, contact + 0.2)
             via12(draw, trunk_x[bit], contact)
             ends[(side, bit)].append(contact + 0.4)
-        y0 = snap(y1 + 2.0)
+    stack_low = low_mark
 
     # trunks beside the arrays
     for (side, bit), ys in ends.items():
