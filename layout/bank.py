@@ -656,7 +656,7 @@ def build(netlist, out):
 
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
-    return cell
+    return {"cells": cells, "column_x": column_x, "row_y": row_y, "side": side_w}
 
 
 def main():
