@@ -8,13 +8,13 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import LAYER, Drawing, Mos, Resistor, read_netlist, snap  # noqa: E402
+from core import Drawing, Mos, Resistor, read_netlist, snap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # ARRAY
 PLATE = 0.15          # met3 around capm
-PLATE_GAP = 1.2       # between bottom plates; capm keeps 1.34 um from another plate
+PLATE_GAP = 1.2       # between bottom plates, so that capm keeps 1.34 um from another plate
 PITCH_X = 5.0
 COLUMNS = 8           # units a row; the array grows in rows
 TAB = 0.8             # tab offset from the unit's centre
@@ -27,7 +27,7 @@ STRAP = 0.3           # half width of the met4 strap along a row
 
 # CENTRE COLUMN
 TRUNK = 0.7           # met3 trunk pitch beside the array
-GAP_PITCH = 0.6       # met2 trunks between the switch halves
+GAP_PITCH = 0.6       # met2 trunks on the axis
 ROW_FINGERS = 48      # switch fingers in one row
 FOLD = 12.0           # narrow bias resistors longer than this are drawn as three segments in series
 WIDE = 1.0            # wider bias resistors are placed beyond the array's height
@@ -35,10 +35,11 @@ ROW_SPACE = 0.6
 MOS_PITCH_EXTRA = 0.55
 
 # CARRY BALANCE
-# Poly plate side (um) on each switch node of bits 6 and 7. The tracks and strips of the small
-# bits do not shrink with their unit count, so their off capacitance a unit is higher; the plates
-# give bit 6 the sum of bits 0 to 5's excess and bit 7 that of bits 0 to 6, which keeps the
-# 63 to 64 and 127 to 128 steps at one LSB.
+# Poly plate side (um) on each switch node of bits 6 and 7. The tracks and strips of the small bits
+# do not shrink with their unit count, so their off capacitance a unit is higher. The plate of bit 6
+# carries the excess of bits 0 to 5 and that of bit 7 the excess of bits 0 to 6, which keeps the
+# 63 to 64 and 127 to 128 steps at one LSB. The sides come from the measured steps, about 0.1 LSB
+# a fF of off capacitance, and must be set again when the floorplan changes.
 BALANCE = {"6": 21.55, "7": 24.3}
 
 # LOGIC
@@ -138,8 +139,8 @@ def unit(art, xc, yc, side_w, top=True):
         return
     art.box("capm", xc - half, yc - half, xc + half, yc + half)
 
-    # The top plate is contacted in its middle only: Magic counts met4 over the plate as coupling
-    # to the bottom plate, which a full cover made 1.3 fF a unit and 50 fF of the bank's C(0).
+    # The top plate is contacted in its middle only, because Magic counts met4 over the plate as
+    # coupling to the bottom plate (1.3 fF a unit under a full cover, 1.0 fF under this one).
     count = TOP_VIAS
     art.box("met4", xc - TOP_METAL, yc - TOP_METAL, xc + TOP_METAL, yc + TOP_METAL)
     for row in range(count):
@@ -320,7 +321,7 @@ def build(netlist, out):
         mos = Switch("n", (switch["drain"], f"gate{bit}", switch["source"]), switch["l"], snap(switch["finger"]), per_row)
         if count * per_row != fingers:
             raise SystemExit(f"bit {bit}: {fingers} fingers do not split into rows")
-        rname, rmodel, rnets, rwidth, rlength = resistors["swp" + bit]
+        _, rmodel, rnets, rwidth, rlength = resistors["swp" + bit]
         outside = rwidth >= WIDE
         segments = 3 if not outside and rlength > FOLD else 1
         rpart = Poly(rmodel, rnets, snap(rwidth), snap(rlength / segments))
@@ -374,7 +375,7 @@ def build(netlist, out):
     stack_high = high_mark
 
     # UNITS
-    tracks = {"p": [], "n": []}  # (bit, y, x_far)
+    tracks = {"p": [], "n": []}  # (bit, y, far end)
     for side, draw in (("p", art), ("n", mirror)):
         for column in range(COLUMNS):
             for row in range(rows):
@@ -435,7 +436,7 @@ def build(netlist, out):
     for bit in bits:
         mos, count, rpart, segments, outside, rheight = plans[bit]
         low, high, direction = places[bit]
-        rname, rmodel, rnets, rwidth, rlength = resistors["swp" + bit]
+        _, rmodel, rnets, rwidth, rlength = resistors["swp" + bit]
         nnets = resistors["swn" + bit][2]
         row_h = mos.finger + 3.2 + MOS_PITCH_EXTRA
         inside = 0 if outside else rheight + ROW_SPACE
