@@ -60,6 +60,8 @@ The capacitances are from `build/extracted/qlc_bank.spice`. The switch-node figu
 | bank_large | settling | 0.096 LSB | 0.079 LSB |
 | freq | f at code 0, code 255 | 2.098, 1.227 GHz | 2.012, 1.201 GHz |
 
+At ss_hot the freq bench gives 1.939 GHz at code 0 (2.003 GHz with the schematic), so the 2.0 GHz stretch row is missed there, and at ff_cold 1.297 GHz at code 255 against at most 1.3 GHz (`doc/failures/bank-layout-code0-capacitance.md`).
+
 Each figure comes from `signoff sim signoff/pufquadlc.toml BENCH --corner tt` on this commit, and on the commit before the bank was drawn for the schematic column.
 
 ## Ports
