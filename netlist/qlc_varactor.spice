@@ -10,8 +10,6 @@
 * LOWER SECTION, CHANNEL AT VSS
 xcpa p vpa sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7 ; 0.33 pF, area in proportion to the section's width
 xcna n vna sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
-cbpa vpa vss 3.0f ; met3 bottom plate 13 um square, area and fringe estimate
-cbna vna vss 3.0f
 xmpa vpa vtune vpa vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
 xmpla vpa vtune vpa vss sky130_fd_pr__nfet_01v8_lvt w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
 xmna vna vtune vna vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
@@ -22,8 +20,6 @@ xrna vna vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 * UPPER SECTION, CHANNEL AT VVAR
 xcpb p vpb sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 xcnb n vnb sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
-cbpb vpb vss 3.0f
-cbnb vnb vss 3.0f
 xmpb vpb vtune vpb vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
 xmplb vpb vtune vpb vss sky130_fd_pr__nfet_01v8_lvt w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
 xmnb vnb vtune vnb vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02
