@@ -29,7 +29,7 @@ The core (both sections with their coupling stages and tail mirrors) is drawn as
 |---|---|---|
 | qlc_core | `netlist/qlc_core.spice`, drawn by `layout/core.py` | both sections: PMOS pair, AC-coupled NMOS pair, trimmed tail with legs on code6 and code7, coupling pair with C_h and R_b |
 | qlc_bank | `netlist/qlc_bank.spice`, written by `scripts/bank_netlist.py` | 8 bits of 26.6 fF unit MIMs with nfet switches, off-state bias through nfet pass devices from vsw |
-| qlc_varactor | `netlist/qlc_varactor.spice` | two inversion-mode sections a side (nfet_01v8 beside nfet_01v8_lvt), channels at vss and vdd/3, behind coupling MIMs |
+| qlc_varactor | `netlist/qlc_varactor.spice`, drawn by `layout/varactor.py` | two inversion-mode sections a side (nfet_01v8 beside nfet_01v8_lvt), channels at vss and vdd/3, behind coupling MIMs |
 | qlc_vdac | `netlist/qlc_vdac.spice` | 8-bit DAC of res_high_po unit legs and an R-2R ladder with rail switches, RC filter, low-threshold mode switch from the vtune pin |
 | qlc_coil | `netlist/qlc_coil.spice` | 4.5 nH, Q of 12, lumped |
 | qlc_bias | `netlist/qlc_bias.spice` | reference mirror, enable, replica biases, vsw follower rail and the vdd/3 vvar divider |
@@ -158,6 +158,7 @@ The Python scripts need numpy, scipy, pytest, matplotlib and gdstk (`requirement
 - `doc/design_review.rst`: the findings of the plan's reviews, with their fixes and the runs that cover them.
 - `doc/operating-point.md`: pair and tail operating point from the gm/ID tables.
 - `doc/layout.md`: the drawn core, its floorplan, interleaving and wiring balance.
+- `doc/layout_varactor.md`: the drawn varactor, its mirrored floorplan and extracted loads.
 - `doc/crossings.md`: the blocks' benches at the crossing corners.
 - `doc/time-step.md`: the transient step of the whole-macro benches, 10 ps against 5 ps and 20 ps.
 - `doc/failures/`: a short note for each design failure met, with cause and fix.
