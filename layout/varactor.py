@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 from pathlib import Path
 
 import gdstk
@@ -13,6 +14,7 @@ LVTN = (125, 44)
 PIN = {"met1": (68, 16), "met2": (69, 16), "met4": (71, 16)}
 STUB = 0.19      # half width of a met2 line, encloses a via2
 JOG = 0.8        # pitch of the met3 jogs between the device row and the MIMs
+MAX_FINGER = 1.5  # MOS capacitor fingers, see below
 
 
 def label(art, text, layer, x, y):
@@ -100,7 +102,9 @@ def build(netlist, out):
     fets = []
     for s in p_sections:
         for name, model, sizes in s["fets"]:
-            fingers = int(sizes.get("nf", 1))
+            # Narrow fingers share their drains, which takes a third of the diffusion off the section
+            # node and cuts the gate resistance. LVS merges the fingers back into the schematic's device.
+            fingers = max(int(sizes.get("nf", 1)), math.ceil(sizes["w"] / MAX_FINGER - 1e-9))
             device = Mos("n", (s["node"], "vtune", s["node"]), sizes["l"], snap(sizes["w"] / fingers), fingers)
             fets.append((s["node"], "lvt" in model, device))
     finger = fets[0][2].finger
