@@ -19,11 +19,11 @@ Each side has one column per section, the lower section (channel at vss) next to
 | MIMs | coupling MIMs, lower section inside, upper section outside |
 | tank straps | met4 from both top plates of a side, labelled p and n |
 
-The eight MOS capacitors sit in one row of 28 um centred on the axis, each p device beside its n partner's mirror position, so a gradient along the axis moves both sides alike and one across it moves them by no more than the row's width. The low-threshold devices carry their own lvtn box. The resistors are folded to fit under the 13.1 um MIM columns, with an odd segment count so that the section end comes out at the top and the rail end at the bottom. LVS merges the segments back into one resistor. The kit's model gives each segment its own end resistance of about 0.66 kohm, so the folded resistor reads 1.3 kohm (1.2%) above one straight bar.
+The eight MOS capacitors sit in one row of 45 um centred on the axis, each p device beside its n partner's mirror position, so a gradient along the axis moves both sides alike and one across it moves them by no more than the row's width. Each device is drawn as fingers of at most 1.5 um (four of 1.43 um for the 5.72 um devices), whose shared drains take a third of the diffusion off the section node and whose short gates cut the gate resistance. LVS merges the fingers back into the schematic's one device. The low-threshold devices carry their own lvtn box. The resistors are folded to fit under the 13.1 um MIM columns, with an odd segment count so that the section end comes out at the top and the rail end at the bottom. LVS merges the segments back into one resistor. The kit's model gives each segment its own end resistance of about 0.66 kohm, so the folded resistor reads 1.3 kohm (1.2%) above one straight bar.
 
 ## Wiring
 
-Each section node is one vertical met2 line in its column, from the resistor's top bar through the source and drain bars of its devices to a via2 on a met3 tab below its MIM. The upper section's devices lie under the lower section's MIM, so their line stops at a met3 jog just under the MIM row that carries the node out to its own column. The gate straps of all eight devices form one met1 strap on vtune. The top plates leave upward on 1 um met4 tabs to a met4 strap per side, which keeps the tank nets off every other layer and away from the section nodes.
+Each section node is one vertical met2 line in its column, from the resistor's top bar through the source and drain bars of its devices to a via2 on a met3 tab below its MIM. Where a section's devices lie outside its column, the script adds a met3 jog just under the MIM row that carries the node out to the line. The present row is wide enough that neither section needs one. The gate straps of all eight devices form one met1 strap on vtune. The top plates leave upward on 1 um met4 tabs to a met4 strap per side, which keeps the tank nets off every other layer and away from the section nodes.
 
 ## Ports
 
