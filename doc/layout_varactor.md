@@ -36,39 +36,42 @@ Each section node is one vertical met2 line in its column, from the resistor's t
 
 ## Results
 
-Sign-off is `signoff run signoff/qlc_varactor.toml`, which passes DRC (the kit's KLayout deck and Magic's full rules), LVS (16 devices and 5 ports), extraction and the block row varactor_block_span_large (3.15 to 3.48 steps over the three corners, at least 1.5). The whole run takes 5 s.
+Sign-off is `signoff run signoff/qlc_varactor.toml`, which passes DRC (the kit's KLayout deck and Magic's full rules), LVS (16 devices and 5 ports) and extraction, and the block row varactor_block_span_large (3.19 to 3.52 steps over the three corners, at least 1.5). The whole run takes 5 s, its extraction under 1 s.
 
 | Figure | Value | Command |
 |---|---|---|
-| area (bounding box, 56.3 by 66.2 um) | 3,727 um2 | `signoff run signoff/qlc_varactor.toml` (qlc_varactor.area_um2) |
-| wiring capacitance, whole block | 125.5 fF | the same (qlc_varactor.wiring_fF) |
+| area (bounding box, 56.3 by 61.9 um) | 3,486 um2 | `signoff run signoff/qlc_varactor.toml` (qlc_varactor.area_um2) |
+| wiring capacitance, whole block | 133.0 fF | the same (qlc_varactor.wiring_fF) |
 
 Per net, from `build/extracted/qlc_varactor.spice` (both sides are equal to the last digit):
 
-| Net | Total fF | To the section nodes (fF) | Rest (fF) |
-|---|---|---|---|
-| p, n | 32.3 | 28.7 | 3.6, of which 3.0 to vss |
-| vpa, vna | 24.6 | 14.4 to p | 10.2, of which 6.2 to vss and 1.6 to vtune |
-| vpb, vnb | 25.6 | 14.4 to p | 11.2, of which 8.4 to vss and 1.5 to vtune |
+| Net | Total (fF) | To the other side of its MIM (fF) | To vss (fF) | To vtune (fF) |
+|---|---|---|---|---|
+| p, n | 32.3 | 28.7 (vpa and vpb) | 3.0 | 0.1 |
+| vpa, vna | 24.8 | 14.4 (p) | 6.1 | 2.5 |
+| vpb, vnb | 24.5 | 14.4 (p) | 7.0 | 2.3 |
 
-About 14 fF of each tank-to-section capacitance is the MIM's own edge (met4 over the met3 plate outside capm), in parallel with the 0.32 pF device. The schematic's estimate of 3.0 fF per bottom plate is replaced by 10 to 11 fF per section node, which includes the jog, the resistor's first segment and the MOS wiring. Magic also assigns each section node 12.7 um2 of drain and source area where the four diffusions drawn hold 8.5 um2, because a device whose source and drain are one net gets that net's whole area on its source as well as its own drain. The simulated junction load is therefore pessimistic by about 4 um2 per section node.
+About 14 fF of each tank-to-section capacitance is the MIM's own edge (met4 over the met3 plate outside capm), in parallel with the 0.32 pF device. The schematic's estimate of 3.0 fF per bottom plate is replaced by about 10 fF per section node, which includes the section wiring and the MOS straps. Magic assigns each section node 7.9 um2 of drain and source area where the diffusions drawn hold 5.3 um2, because a device whose source and drain are one net gets that net's whole area on its source as well as its own drain area. The simulated junction load is therefore pessimistic by about 2.6 um2 per section node.
 
 The varactor bench at tt, from the schematic with its estimates and from the extraction (`signoff sim signoff/pufquadlc.toml varactor --corner tt`):
 
 | Figure | Schematic | Extracted | Row |
 |---|---|---|---|
-| differential C at vtune 0.1 V | 23.0 fF | 36.8 fF | |
-| differential C at vdd - 0.1 V | 59.1 fF | 70.9 fF | |
-| margin_low_v | 0.737 V | 0.742 V | at least 0.56 |
-| margin_high_v | 0.863 V | 0.858 V | at least 0.56 |
-| dc_large_steps | 3.56 | 3.36 | at least 1.5 |
+| differential C at vtune 0.1 V | 23.0 fF | 32.7 fF | |
+| differential C at vdd - 0.1 V | 59.1 fF | 67.2 fF | |
+| margin_low_v | 0.737 V | 0.748 V | at least 0.56 |
+| margin_high_v | 0.863 V | 0.852 V | at least 0.56 |
+| dc_large_steps | 3.56 | 3.42 | at least 1.5 |
 
-The whole macro at tt with the varactor extracted (`signoff sim signoff/pufquadlc.toml BENCH --corner tt`), against the same benches before the change:
+The whole macro with the varactor extracted (`signoff sim signoff/pufquadlc.toml BENCH --corner tt`), against the same benches on the varactor's schematic:
 
-| Bench, figure | Before | After | Row |
+| Bench, figure | Schematic | Extracted | Row |
 |---|---|---|---|
-| freq, f_code0_ghz | 2.0982 | 2.0871 | at least 1.9 (2.0 stretch) |
-| freq, f_code255_ghz | 1.2267 | 1.2247 | at most 1.4 (1.3 stretch) |
-| span, span_steps at codes 0, 127, 255 | 3.89, 6.26, 3.71 | 3.67, 5.98, 3.51 | at least 1.5 |
-| core, loop_gain_code0 | 2.096 | 2.083 | at least 2 |
-| core, loop_gain_code255 | 2.212 | 2.205 | at least 2 |
+| freq, f_code0_ghz | 2.0982 | 2.0905 | at least 1.9 (2.0 stretch) |
+| freq, f_code255_ghz | 1.2267 | 1.2253 | at most 1.4 (1.3 stretch) |
+| freq at ss_hot, f_code0_ghz | 2.0029 | 1.9962 | the stretch row misses (doc/failures/varactor-extracted-stretch-top.md) |
+| span, span_steps at codes 0, 127, 255 | 3.89, 6.26, 3.71 | 3.73, 6.08, 3.56 | at least 1.5 |
+| core, loop_gain_code0 | 2.096 | 2.084 | at least 2 |
+| core, loop_gain_code255 | 2.212 | 2.207 | at least 2 |
+
+The freq bench took 3.3 minutes with the varactor extracted and 3.5 minutes on its schematic, so its 32 MOS fingers are simulated as extracted, with no merge step.
