@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from core import GAP, LAYER, MIM_GAP, Drawing, Mim, Mos, Resistor, flatten, read_netlist, snap
+from core import GAP, MIM_GAP, Drawing, Mim, Mos, Resistor, flatten, read_netlist, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "qlc_varactor"
@@ -14,7 +14,7 @@ LVTN = (125, 44)
 PIN = {"met1": (68, 16), "met2": (69, 16), "met4": (71, 16)}
 STUB = 0.19      # half width of a met2 line, encloses a via2
 JOG = 0.8        # pitch of the met3 jogs between the device row and the MIMs
-MAX_FINGER = 1.5  # MOS capacitor fingers, see below
+MAX_FINGER = 1.5  # widest MOS capacitor finger
 
 
 def label(art, text, layer, x, y):
