@@ -7,7 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "netlist" / "qlc_bank.spice"
 
 BITS = 8
-UNIT_SIDE = 3.5  # cap_mim_m3_1, um
+UNIT_SIDE = 3.4  # cap_mim_m3_1, um; 3.5 put code 0 at 1.934 GHz at ss_hot with the tank drawn
 SWITCH_UNIT = 12.0  # um of switch a unit
 FINGER = 4.0  # um a finger
 GROUP = 8  # units a switch device from bit 3 up
@@ -53,7 +53,7 @@ def bit_lines(bit):
         for index in range(units):
             line = f"xc{side}{bit}_{index} {tank} sw{side}{bit} sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIDE:g} l={UNIT_SIDE:g}"
             if bit == 0 and index == 0 and side == "p":
-                line += " ; unit MIM, 27 fF at tt"
+                line += " ; unit MIM, about 26 fF at tt"
             lines.append(line)
 
     if bit < 3:

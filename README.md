@@ -28,7 +28,7 @@ The core (both sections with their coupling stages and tail mirrors) is drawn as
 | Block | Netlist | Contents |
 |---|---|---|
 | qlc_core | `netlist/qlc_core.spice`, drawn by `layout/core.py` | both sections: PMOS pair, AC-coupled NMOS pair, trimmed tail with legs on code6 and code7, coupling pair with C_h and R_b |
-| qlc_bank | `netlist/qlc_bank.spice`, written by `scripts/bank_netlist.py` | 8 bits of 26.6 fF unit MIMs with nfet switches, off-state bias through nfet pass devices from vsw |
+| qlc_bank | `netlist/qlc_bank.spice`, written by `scripts/bank_netlist.py` | 8 bits of 3.4 um unit MIMs (about 26 fF) with nfet switches, off-state bias through nfet pass devices from vsw |
 | qlc_varactor | `netlist/qlc_varactor.spice`, drawn by `layout/varactor.py` | two inversion-mode sections a side (nfet_01v8 beside nfet_01v8_lvt), channels at vss and vdd/3, behind coupling MIMs |
 | qlc_vdac | `netlist/qlc_vdac.spice` | 8-bit DAC of res_high_po unit legs and an R-2R ladder with rail switches, RC filter, low-threshold mode switch from the vtune pin |
 | qlc_coil | `netlist/qlc_coil.spice` | 4.5 nH, Q of 12, lumped |

@@ -8,7 +8,7 @@ The plot is made by `make layout-bank-plot` (`layout/plot_bank.py`) from the lay
 
 ## Floorplan
 
-The p array sits left of the axis and the n array right of it, each the mirror of the other. An array has 8 columns and 32 rows of unit MIMs (cap_mim_m3_1, 3.5 by 3.5 um, 5.0 um pitch), in a ring of dummy units. Between the two arrays lie the met3 trunks of each side and the switch column on the axis. The drivers and pass devices are in two rows below, and the wide bias resistors and the balance plates are above and below the arrays.
+The p array sits left of the axis and the n array right of it, each the mirror of the other. An array has 8 columns and 32 rows of unit MIMs (cap_mim_m3_1, 3.4 by 3.4 um, 5.0 um pitch), in a ring of dummy units. Between the two arrays lie the met3 trunks of each side and the switch column on the axis. The drivers and pass devices are in two rows below, and the wide bias resistors and the balance plates are above and below the arrays.
 
 We place the units by quad orbits: the four cells (x, y), (-x, y), (x, -y) and (-x, -y) about the array's centre always belong to one bit, so a linear gradient in x or y leaves every bit's centroid at the centre. The central orbit holds bit 0, the two units of bit 1 and one spare. The other bits take whole orbits in order of size, those nearest the centre row first:
 
@@ -36,6 +36,9 @@ The small bits thus sit in the two channels next to the centre row, where their 
 The wiring of a small bit does not shrink with its unit count, so its off capacitance a unit is higher than that of bit 7. A poly plate on each switch node of bit 6 (21.55 um a side) carries the excess of bits 0 to 5, and one on bit 7 (24.3 um a side) that of bits 0 to 6, so the 63 to 64 and 127 to 128 steps stay at one LSB. The sides are set in `layout/bank.py` from the measured steps, and must be set again when the floorplan changes. See `doc/failures/bank-layout-carry-steps.md`.
 
 ## Extraction
+
+The figures of this section and the next were taken with a 3.5 um unit. The unit is now 3.4 um, which gives C(0) of 1.050 pF and C(255) of 3.372 pF at tt and steps of 0.998 and 0.996 LSB (bank bench at tt, signoff sim on the commit of the change), see the note on the top of the band with the tank drawn.
+
 
 The block's own configuration, `signoff/qlc_bank.toml`, simulates Magic's netlist finger by finger. The whole-macro configuration simulates `build/extracted/qlc_bank.merged.spice`, in which `make extract` merges the fingers of each switch and splits them again into devices of 24 fingers, the schematic's 96 um switch (`doc/failures/bank-layout-merged-switch.md`).
 
