@@ -74,4 +74,6 @@ The whole macro with the varactor extracted (`signoff sim signoff/pufquadlc.toml
 | core, loop_gain_code0 | 2.096 | 2.084 | at least 2 |
 | core, loop_gain_code255 | 2.212 | 2.207 | at least 2 |
 
+The other whole-macro benches at tt also meet their rows with the varactor extracted: top (I leads Q by 90.77 deg, div16 ratio 15.999), power (13.16 mW), startup (t90 112 to 128 ns, lead 90.8 deg), amplitude (0.715 to 0.862 V, recovery 0.38%), model (phase noise -117.6 dBc/Hz, agreement 0.28%), fll_model (58.5 ppm, 74,149 cycles, no band codes, DAC noise -138.4 dBc/Hz) and dac_step (2.94% against 10%).
+
 The freq bench took 3.3 minutes with the varactor extracted and 3.5 minutes on its schematic, so its 32 MOS fingers are simulated as extracted, with no merge step.
