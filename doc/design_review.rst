@@ -235,8 +235,8 @@ Own findings
    * - 36
      - The model's amplitude against code is a sawtooth, because the tail legs on code6 and code7 step the current while the bank lowers Rp between them. Its extremes fall between the codes that the amplitude row is judged at, just below code 64 and just above code 192. On the extracted core the amplitude is 0.572 V at code 63 at ss_hot and 1.062 V at code 195 at ff_cold, inside 0.55 to 1.1 V by 22 and 38 mV.
      - medium
-     - None yet. The row is judged at codes 0, 127 and 255, as the specification states. A further leg on code5 would make the steps smaller.
-     - The amplitude bench with code 195 (ff_cold, tt: 1.062 and 0.931 V) or code 63 (ss_hot, ss_cold: 0.572 and 0.602 V) in place of its fourth state, run by signoff sim on a copy of 9d923aa on 2026-12-23. It is not part of CI.
+     - The amplitude bench now judges codes 63 and 192 as well as 0, 127 and 255, within the same window (finding 60).
+     - The amplitude bench with code 195 (ff_cold, tt: 1.062 and 0.931 V) or code 63 (ss_hot, ss_cold: 0.572 and 0.602 V) in place of its fourth state, run by signoff sim on a copy of 9d923aa on 2026-12-23. Since then row ``amplitude`` at every corner in CI.
 
 Review of the third landing
 ---------------------------
@@ -327,3 +327,78 @@ The plan for the frequency-locked loop was reviewed before design work (findings
      - medium
      - The noise is a PWL through seeded samples 50 ps apart, which reads 111.87 and 111.95 ns at the two steps (doc/failures/startup-noise-held-draws.md).
      - ``startup`` bench at every corner, rows ``startup_time`` and ``startup_mode``.
+
+Review of the fourth landing
+----------------------------
+
+The bank, the varactor and the tuning DAC were drawn, each by a short gdstk script, with a configuration of its own (DRC, LVS, extraction and one row on the block alone), and every whole-macro and block bench now simulates their extractions. The loop-gain rows at ss_hot were reopened. Findings 52 to 63 come from that work. Figures marked signoff sim are single benches at one corner outside CI; the others are from the clean-clone run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 52
+     - With the bank, varactor and DAC extracted, f at code 0 at ss_hot fell from 2.003 to 1.934 GHz (signoff sim). The 1.90 GHz row held, with 1.8% of margin against the 2% of the coverage budget. The drawn bank added 113 fF to C(0) at tt and the varactor about 10 fF.
+     - high
+     - The bank's unit MIM is 3.4 um instead of 3.5 um, which lowers the bank's off-state share of C(0) and spends part of the 7% of margin at the bottom of the band (doc/failures/tank-drawn-top-margin.md).
+     - ``freq`` at every corner, rows ``f_code0`` and ``f_code255``; the margins are in the README's results.
+   * - 53
+     - In the first balanced bank layout the steps from 63 to 64 and from 127 to 128 read 2.39 and 2.07 LSB, because the tracks, trunks and switches of the small bits do not shrink with their unit count, so their off capacitance a unit is higher than bit 7's.
+     - high
+     - A poly plate on each switch node of bits 6 and 7 carries the excess of the lower bits. The plate sides are set in layout/bank.py from measured steps (doc/failures/bank-layout-carry-steps.md).
+     - ``bank`` and ``bank_large`` at every corner, rows ``bank_step_*``; ``bank_block`` on the bank's own extraction at its three corners, row ``bank_block_step_127_128``.
+   * - 54
+     - The source and drain columns of each bank switch finger ran side by side in met1 over the whole finger, 0.23 um apart, and put 1.75 fF a unit across the off switch, which adds to C(0).
+     - medium
+     - Each column carries met1 only over the half of the finger next to its own strip, which halved the coupling (doc/failures/bank-layout-code0-capacitance.md).
+     - ``freq`` at every corner.
+   * - 55
+     - Magic's netlist of the bank has 765 switch fingers, which made one freq run take over 13 minutes; merged into one device a bit, the 127 to 128 step read 1.247 LSB against 0.997 finger by finger.
+     - medium
+     - The whole-macro benches simulate the bank with its fingers merged and split again into devices of 24 fingers, the schematic's 96 um switch (scripts/split_fingers.py, doc/failures/bank-layout-merged-switch.md). The bank's own configuration simulates Magic's netlist finger by finger.
+     - ``tests/test_split_fingers.py``; row ``bank_step_127_128`` on the split netlist against ``bank_block_step_127_128`` on Magic's.
+   * - 56
+     - Floating dummy plates in the bank were extracted as devices that LVS could not match.
+     - low
+     - Dummies have their plates tied together and to vss (doc/failures/bank-layout-floating-dummies.md).
+     - ``lvs`` of signoff/qlc_bank.toml. The planted fault ``bank_unit_open`` (one bit 7 unit MIM left unconnected) must fail it.
+   * - 57
+     - Magic gives a MOS capacitor whose source and drain are one net that net's whole diffusion area on its source as well as each drain's own, so each varactor section node carried 12.7 um2 of junction against 8.5 um2 drawn, and the varactor's capacitance at vtune 0.1 V rose from 23.0 to 36.8 fF.
+     - medium
+     - The varactor devices are drawn as fingers of at most 1.5 um with shared drains, 32.7 fF at 0.1 V. What is left of the overcount, about 2.6 um2 a section node, is pessimistic for the top of the band and is kept (doc/failures/varactor-extracted-stretch-top.md).
+     - ``varactor`` at every corner; ``freq`` at every corner.
+   * - 58
+     - The netlist reader that the layout scripts share takes an end-of-line comment after ";" as nodes and model, so the first DAC and varactor drawings read a device of model "sigma" or "width".
+     - low
+     - The DAC, varactor and bank scripts strip the comments before reading. The core's netlist has none (doc/failures/vdac-layout-inline-comments.md, doc/failures/varactor-layout-inline-comments.md).
+     - ``lvs`` of each block's configuration; ``tests/test_vdac_layout.py`` and ``tests/test_varactor_layout.py``.
+   * - 59
+     - The DAC rows are judged on a capacitance-only extraction, as the kit notes ask. A one-off run with Magic's resistance extraction gave a DNL of -0.40 LSB at tt and -0.45 LSB at ff_hot, against -0.05 and -0.24 LSB without, with 25 to 320 ohm at unit ends that are drawn alike. A hand estimate for the longest leg track, about 90 um of met3, is under 12 ohm, 0.07% of the leg.
+     - medium
+     - None. The figures are within -0.5 LSB either way, and the spread of Magic's resistances could not be traced to the metal.
+     - The one-off run of ``vdac_block`` with ``parasitics = "rc"`` in a copy of signoff/qlc_vdac.toml outside the project. Not in CI.
+   * - 60
+     - The amplitude row was judged at codes 0, 127 and 255 only, while the tail legs on code6 and code7 put the lowest swing just below code 64 and the highest just above code 192 (finding 36).
+     - medium
+     - The amplitude bench judges codes 63 and 192 as well, within the same window.
+     - ``amplitude`` at every corner, row ``amplitude``.
+   * - 61
+     - The small-signal loop gain at ss_hot, trim 8, read 1.82 at code 0 and 1.73 at code 255 with the core extracted, against 2.
+     - high
+     - Trim legs of 3, 6, 12 and 24 units (6% steps) instead of 1, 2, 4 and 8, so trim 8 carries 74 units and ff trims down to 50 or 53: 2.12 at code 0. Code 255 stays out of reach after three recorded attempts (1.86 kept; code legs raised to 22 and 44 units, 2.00 but 1.18 V of swing at ff_cold; 16 um of bank switch, 1.91 and code 0 below the band), doc/failures/loop-gain-hot.md.
+     - ``core`` at every corner, rows ``loop_gain_code0`` and ``loop_gain_code255`` (out_of_reach with the three records); ``amplitude`` at every corner.
+   * - 62
+     - The bank Q at code 255 misses 150 at ss_hot at every switch width that keeps C(0) in its budget.
+     - medium
+     - None that holds C(0). The row takes out_of_reach with its three recorded switch widths (14, 16 and 20 um a unit: 90, 103 and 129 at ss_hot), doc/failures/bank-q-code255-4n5.md.
+     - ``bank`` at every corner, row ``bank_q_code255``, printed with its figure.
+   * - 63
+     - signoff/sweeps simulates the blocks' schematics, which lost the bank's and varactor's plate estimates when the blocks were drawn, so a rerun of make sweeps would read the tank lighter than drawn. signoff/crossings includes the whole-macro configuration and so simulates the extractions.
+     - low
+     - None yet; doc/sweeps.md comes from runs before the tank was drawn and names them. Listed in signoff/pending.
+     - None.
