@@ -331,7 +331,7 @@ The plan for the frequency-locked loop was reviewed before design work (findings
 Review of the fourth landing
 ----------------------------
 
-The bank, the varactor and the tuning DAC were drawn, each by a short gdstk script, with a configuration of its own (DRC, LVS, extraction and one row on the block alone), and every whole-macro and block bench now simulates their extractions. The loop-gain rows at ss_hot were reopened. Findings 52 to 63 come from that work. Figures marked signoff sim are single benches at one corner outside CI; the others are from the clean-clone run named in the README.
+The bank, the varactor and the tuning DAC were drawn, each by a short gdstk script, with a configuration of its own (DRC, LVS, extraction and one row on the block alone), and every whole-macro and block bench now simulates their extractions. The loop-gain rows at ss_hot were reopened. Findings 52 to 64 come from that work. Figures marked signoff sim are single benches at one corner outside CI; the others are from the clean-clone run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -390,15 +390,20 @@ The bank, the varactor and the tuning DAC were drawn, each by a short gdstk scri
    * - 61
      - The small-signal loop gain at ss_hot, trim 8, read 1.82 at code 0 and 1.73 at code 255 with the core extracted, against 2.
      - high
-     - Trim legs of 3, 6, 12 and 24 units (6% steps) instead of 1, 2, 4 and 8, so trim 8 carries 74 units and ff trims down to 50 or 53: 2.12 at code 0. Code 255 stays out of reach after three recorded attempts (1.86 kept; code legs raised to 22 and 44 units, 2.00 but 1.18 V of swing at ff_cold; 16 um of bank switch, 1.91 and code 0 below the band), doc/failures/loop-gain-hot.md.
+     - Trim legs of 3, 6, 12 and 24 units (6% steps) instead of 1, 2, 4 and 8, so trim 8 carries 74 units and ff trims down to 50 or 53: 2.12 at code 0. With the tank extracted, 2.17 at code 0 and 1.88 at code 255 (clean-clone run of 30803d1). Code 255 stays out of reach after three recorded attempts (the trim legs, kept; code legs raised to 22 and 44 units, 2.00 but 1.18 V of swing at ff_cold; 16 um of bank switch, 1.91 and code 0 below the band), doc/failures/loop-gain-hot.md, loop-gain-hot-code-legs.md and loop-gain-hot-bank-switch.md.
      - ``core`` at every corner, rows ``loop_gain_code0`` and ``loop_gain_code255`` (out_of_reach with the three records); ``amplitude`` at every corner.
    * - 62
      - The bank Q at code 255 misses 150 at ss_hot at every switch width that keeps C(0) in its budget.
      - medium
-     - None that holds C(0). The row takes out_of_reach with its three recorded switch widths (14, 16 and 20 um a unit: 90, 103 and 129 at ss_hot), doc/failures/bank-q-code255-4n5.md.
+     - None that holds C(0). The row takes out_of_reach with three records: switch widths with the 37.8 fF unit, switch widths with the 27 fF unit (14, 16 and 20 um: 90, 103 and 129 at ss_hot), and the drawn bank with the 3.4 um unit (79.9 at ss_hot), doc/failures/bank-q-code255.md, bank-q-code255-4n5.md and bank-q-code255-drawn.md.
      - ``bank`` at every corner, row ``bank_q_code255``, printed with its figure.
    * - 63
      - signoff/sweeps simulates the blocks' schematics, which lost the bank's and varactor's plate estimates when the blocks were drawn, so a rerun of make sweeps would read the tank lighter than drawn. signoff/crossings includes the whole-macro configuration and so simulates the extractions.
      - low
      - None yet; doc/sweeps.md comes from runs before the tank was drawn and names them. Listed in signoff/pending.
      - None.
+   * - 64
+     - The model built the bank's value at a code from code 0 and each bit's step alone. The drawn bank's switch-node tracks couple to each other, so a bit's step depends on the other bits: on the extraction at tt the model put C(63) 19.7 fF and C(127) 25.4 fF above the bank's own AC run, about 2 LSB. Its tuning table rose at codes 64, 128 and 192, the band search on the model missed by 4 codes at every corner and the logic testbench on the model's tt table failed 9 cases, in the clean-clone run of 30803d1.
+     - high
+     - The model's bank bench measures every pair of bits as well, and the model adds each pair's interaction. On the same extraction it then reads C(63), C(127) and C(191) within 0.9 fF of the bank's AC run at those codes (a deck run by hand on the run's cells), and the search at tt ends within 1 code (signoff sim). The same run shows a real step of only 0.16 LSB from 191 to 192, which no row judges; the table stays monotonic.
+     - ``search_model`` at every corner, row ``search_code``; ``logic`` at tt, row ``logic_bench``; the faults ``search_compare``, ``track_direction`` and ``bank_msb_model``; ``tests/test_model.py``.

@@ -21,13 +21,23 @@ def code_pins(code):
 
 # BANK
 
-def bank_admittance(env, frequencies, header=None, name="bank"):
-    """Differential admittance of the coil, and of the bank at code 0 and with each bit alone on.
+def bank_codes():
+    """Code 0, every single bit and every pair of bits."""
+    singles = [1 << bit for bit in range(BITS)]
+    pairs = [(1 << low) | (1 << high) for low in range(BITS) for high in range(low + 1, BITS)]
+    return [0] + singles + pairs
 
-    Returns the frequencies, the coil's complex admittance and, per code in (0, 1, 2, ..., 128),
-    the bank's conductance (S) and capacitance (F).
+
+def bank_admittance(env, frequencies, header=None, name="bank"):
+    """Differential admittance of the coil, and of the bank at code 0, with each bit alone on and with
+    each pair of bits on.
+
+    Returns the frequencies, the coil's complex admittance and, per code measured, the bank's
+    conductance (S) and capacitance (F).
     """
-    codes = [0] + [1 << bit for bit in range(BITS)]
+    # The drawn bank's switch-node tracks couple to each other, so a bit's step depends on which
+    # other bits are on, and the pairs are measured as well as the single bits.
+    codes = bank_codes()
     body = ["vdd vdd 0 {vdd}"] + bias_lines()
     for code in codes:
         body += [

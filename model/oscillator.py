@@ -51,6 +51,12 @@ class Tank:
         self.inductance, self.series, self.parallel = tank.fit_coil(2 * math.pi * frequencies, coil)
         self.bank_base = bank[0]
         self.bank_steps = [(bank[1 << bit][0] - bank[0][0], bank[1 << bit][1] - bank[0][1]) for bit in range(blocks.BITS)]
+        self.bank_pairs = {}
+        for low in range(blocks.BITS):
+            for high in range(low + 1, blocks.BITS):
+                both = bank[(1 << low) | (1 << high)]
+                self.bank_pairs[(low, high)] = tuple(both[part] - bank[1 << low][part] - bank[1 << high][part] + bank[0][part]
+                                                     for part in (0, 1))
         self.vtunes = sorted(set(round(v, 4) for v in vtunes))
         self.varactor = {}
         for frequency in VARACTOR_FREQUENCIES:
@@ -63,9 +69,11 @@ class Tank:
         return tank.coil_admittance(omega, self.inductance, self.series, self.parallel)
 
     def bank(self, code, frequency):
-        """Bank conductance and capacitance at a code, each bit's step added to code 0."""
-        conductance = tank.bank_value(code, self.bank_base[0], [step[0] for step in self.bank_steps])
-        capacitance = tank.bank_value(code, self.bank_base[1], [step[1] for step in self.bank_steps])
+        """Bank conductance and capacitance at a code, each bit's step and each pair's interaction added to code 0."""
+        conductance = tank.bank_value(code, self.bank_base[0], [step[0] for step in self.bank_steps],
+                                      {pair: value[0] for pair, value in self.bank_pairs.items()})
+        capacitance = tank.bank_value(code, self.bank_base[1], [step[1] for step in self.bank_steps],
+                                      {pair: value[1] for pair, value in self.bank_pairs.items()})
         return (float(np.interp(frequency, self.frequencies, conductance)),
                 float(np.interp(frequency, self.frequencies, capacitance)))
 

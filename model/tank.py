@@ -67,11 +67,16 @@ def fit_coil(omega, admittance):
 
 # BANK
 
-def bank_value(code, base, steps):
-    """Value of the bank at a code from its code-0 value and each bit's on-minus-off step."""
+def bank_value(code, base, steps, pairs=None):
+    """Value of the bank at a code from its code-0 value, each bit's on-minus-off step and, if given,
+    each pair of bits' interaction (the pair's value less both steps and the code-0 value)."""
     if not 0 <= code < 2 ** len(steps):
         raise ModelError(f"code {code} out of range")
-    return base + sum(step for bit, step in enumerate(steps) if (code >> bit) & 1)
+    value = base + sum(step for bit, step in enumerate(steps) if (code >> bit) & 1)
+    for (low, high), interaction in (pairs or {}).items():
+        if (code >> low) & 1 and (code >> high) & 1:
+            value = value + interaction
+    return value
 
 
 def reversals(table):

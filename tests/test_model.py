@@ -92,6 +92,13 @@ def bank_table(steps, base=0.96e-12, rest=0.33e-12):
     return np.array([lc_frequency(L_TANK, tank.bank_value(code, base, steps) + rest) for code in range(256)])
 
 
+def test_bank_value_adds_the_interaction_of_each_pair_on():
+    pairs = {(0, 1): 0.5, (0, 2): -0.25, (1, 2): 0.125}
+    assert tank.bank_value(3, 1.0, [1, 2, 4], pairs) == 4.5
+    assert tank.bank_value(4, 1.0, [1, 2, 4], pairs) == 5.0
+    assert tank.bank_value(7, 1.0, [1, 2, 4], pairs) == 8.375
+
+
 def test_bank_value_adds_the_bits_of_the_code():
     assert tank.bank_value(0, 1.0, [1, 2, 4]) == 1.0
     assert tank.bank_value(5, 1.0, [1, 2, 4]) == 6.0
