@@ -2,7 +2,7 @@
 
 pufquadlc is a quadrature LC oscillator hard macro on SKY130 for the half-rate clocks of an optical-link CDR lane. Two identical LC tanks, I and Q, are locked in quadrature by high-pass V/I coupling: in each tank a common-source pair, driven from the other tank through a series cap_mim_m3_1 and a poly resistor, injects a current that leads by about 60 to 80 degrees, so it adds nearly in phase with the cross-coupled pair's current. Each tank is a 4.5 nH coil tuned by an 8-bit binary MIM bank and an inversion-mode varactor, and its amplitude is set by a 4-bit tail trim. CML buffers drive both phases out, and a CML-to-CMOS converter and a divide-by-16 chain serve the lane's frequency counter. Band-search logic in SystemVerilog finds the bank code against the 50 MHz reference.
 
-The core (both sections with their coupling stages and tail mirrors) is drawn as one common-centroid array by a gdstk script, and every whole-macro bench simulates its extraction. The bank, varactor, coils, bias, buffers, converters and dividers are schematics with estimated wire loads. In the clean-clone run of 90e8d58 (the results table below), with the core extracted, the macro covers 2.00 to 1.33 GHz at its worst corners, keeps its amplitude in the window at every corner with one trim per process, and starts in quadrature within 172 ns. A Python model, whose parameters come from block benches at the same corner, agrees with the transistors on frequency and estimates the phase noise. The band search makes its first two decisions correctly on transistors at tt, and on the model's tuning tables it ends within one code of its target in under 4,200 reference cycles; the logic passes its own testbench and the stock OpenROAD flow. The macro also has a frequency-locked loop mode, in which an on-chip 8-bit DAC tunes the varactors and the logic locks the divided clock to its target. On the model it locks within 59 ppm of every target and within 74,157 reference cycles at every corner, and on transistors at tt the DAC's frequency steps lie within 1.8% of the model's. The loop gain at ss_hot (1.82 and 1.73 against 2, same run) and at the hot, low-supply crossing (make crossings, doc/crossings.md), and the bank Q at code 255 (77.5 against 150, same run), are still open, as the pending list says. The datasheet is `doc/datasheet.md`.
+The core (both sections with their coupling stages and tail mirrors), the bank, the varactor and the tuning DAC are drawn by short gdstk scripts, each with a sign-off configuration of its own (DRC, LVS, extraction and one row on the block alone), and every whole-macro and block bench simulates their extractions. The coils, bias, buffers, converters and dividers are schematics with estimated wire loads, and the top level keeps its estimates of the wiring between blocks. In the clean-clone run of 30803d1, with the tank drawn, the macro covers 1.945 to 1.328 GHz at its worst corners (2.4% and 5.1% beyond the 1.90 to 1.40 GHz band), keeps its amplitude between 0.623 and 1.072 V at codes 0, 63, 127, 192 and 255 at every corner with one trim per process, and starts in quadrature within 167 ns; with only the core drawn it covered 2.003 to 1.330 GHz (run of 90e8d58). A Python model, whose parameters come from block benches at the same corner, agrees with the transistors on frequency and estimates the phase noise. The band search makes its first two decisions correctly on transistors at tt, and on the model's tuning tables it ends within one code of its target in under 4,200 reference cycles; the logic passes its own testbench and the stock OpenROAD flow. The macro also has a frequency-locked loop mode, in which the on-chip 8-bit DAC tunes the varactors and the logic locks the divided clock to its target. The loop gain at ss_hot, code 255 (1.88 against 2, run of 30803d1), and the bank Q at code 255 (79.9 against 150, same run) are out of reach after three recorded attempts each and stay printed as unmet, as the pending list says. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -28,9 +28,9 @@ The core (both sections with their coupling stages and tail mirrors) is drawn as
 | Block | Netlist | Contents |
 |---|---|---|
 | qlc_core | `netlist/qlc_core.spice`, drawn by `layout/core.py` | both sections: PMOS pair, AC-coupled NMOS pair, trimmed tail with legs on code6 and code7, coupling pair with C_h and R_b |
-| qlc_bank | `netlist/qlc_bank.spice`, written by `scripts/bank_netlist.py` | 8 bits of 3.4 um unit MIMs (about 26 fF) with nfet switches, off-state bias through nfet pass devices from vsw |
+| qlc_bank | `netlist/qlc_bank.spice`, written by `scripts/bank_netlist.py`, drawn by `layout/bank.py` | 8 bits of 3.4 um unit MIMs (about 26 fF) with nfet switches, off-state bias through nfet pass devices from vsw |
 | qlc_varactor | `netlist/qlc_varactor.spice`, drawn by `layout/varactor.py` | two inversion-mode sections a side (nfet_01v8 beside nfet_01v8_lvt), channels at vss and vdd/3, behind coupling MIMs |
-| qlc_vdac | `netlist/qlc_vdac.spice` | 8-bit DAC of res_high_po unit legs and an R-2R ladder with rail switches, RC filter, low-threshold mode switch from the vtune pin |
+| qlc_vdac | `netlist/qlc_vdac.spice`, drawn by `layout/vdac.py` | 8-bit DAC of res_high_po unit legs and an R-2R ladder with rail switches, RC filter, low-threshold mode switch from the vtune pin |
 | qlc_coil | `netlist/qlc_coil.spice` | 4.5 nH, Q of 12, lumped |
 | qlc_bias | `netlist/qlc_bias.spice` | reference mirror, enable, replica biases, vsw follower rail and the vdd/3 vvar divider |
 | qlc_cmlbuf | `netlist/qlc_cmlbuf.spice` | AC-coupled NMOS pair with poly loads |
@@ -135,7 +135,8 @@ The commands are:
 
 ```
 make tt          # the whole macro at the typical corner: frequency, I/Q lead, div16 ratio, power
-make layout      # build/gds/qlc_core.gds from layout/core.py
+make layout      # build/gds/ of the core, bank, varactor and DAC from layout/*.py
+make extract     # their extractions, with MOS fingers merged, into build/extracted/
 make crossings   # each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
 make sweep-ch    # coupling capacitance sweep at tt and ss_hot, outside CI (doc/sweeps.md)
 make sweep-q     # coil Q sweep from 8 to 16 at tt and ss_hot, outside CI (doc/sweeps.md)
@@ -146,7 +147,7 @@ python3 scripts/trim.py PART.csv   # trim code from amplitudes measured on a par
 
 To run the frequency-locked loop, hold fll and track high and start the band search as usual. The logic searches the bank code with the DAC at mid-scale, searches the DAC code on 4,096-cycle windows, steps the bank once if the DAC ends outside codes 87 to 169, and then tracks the reference, with locked high while the count is within one of eight times the target. With fll low the DAC's ladder is off and vtune tunes the varactors through the mode switch, as before. The datasheet's section on the loop gives its rows and a plot of one lock.
 
-The test command is `make test`. The sign-off tool `signoff` is required; it is installed on the design machines and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints. `signoff/pufquadlc.toml` holds the whole macro, with the core simulated from its extraction, and `signoff/qlc_core.toml` the drawn core alone (DRC, LVS, extraction and its own row). The flow bench also needs the OpenROAD flow scripts at `$FLOW_HOME` with openroad and yosys on the path, which, like signoff, are installed on the design machines and not by `.ci/run`.
+The test command is `make test`. The sign-off tool `signoff` is required; it is installed on the design machines and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints. `signoff/pufquadlc.toml` holds the whole macro, with the core, bank, varactor and DAC simulated from their extractions, and `signoff/qlc_core.toml`, `signoff/qlc_bank.toml`, `signoff/qlc_varactor.toml` and `signoff/qlc_vdac.toml` each drawn block alone (DRC, LVS, extraction and its own row). The flow bench also needs the OpenROAD flow scripts at `$FLOW_HOME` with openroad and yosys on the path, which, like signoff, are installed on the design machines and not by `.ci/run`.
 
 The Python scripts need numpy, scipy, pytest, matplotlib and gdstk (`requirements.txt`). The gm/ID tables are made by `make gmid` into `build/gmid/`.
 
@@ -158,7 +159,7 @@ The Python scripts need numpy, scipy, pytest, matplotlib and gdstk (`requirement
 - `doc/design_review.rst`: the findings of the plan's reviews, with their fixes and the runs that cover them.
 - `doc/operating-point.md`: pair and tail operating point from the gm/ID tables.
 - `doc/layout.md`: the drawn core, its floorplan, interleaving and wiring balance.
-- `doc/layout_varactor.md`: the drawn varactor, its mirrored floorplan and extracted loads.
+- `doc/layout_bank.md`, `doc/layout_varactor.md`, `doc/layout_vdac.md`: the drawn bank, varactor and DAC, their floorplans, matching and extracted loads.
 - `doc/crossings.md`: the blocks' benches at the crossing corners.
 - `doc/time-step.md`: the transient step of the whole-macro benches, 10 ps against 5 ps and 20 ps.
 - `doc/failures/`: a short note for each design failure met, with cause and fix.

@@ -191,15 +191,30 @@ The coupling capacitance and coil Q sweeps are in doc/sweeps.md.
 
 ## Layout
 
-The core is drawn as one common-centroid array of both sections and measures 26,849 um2 (qlc_core configuration of the clean-clone run of 90e8d58). The coils, bank, varactor, bias, buffers, converters and dividers are not drawn, and are simulated as schematics with estimated wire loads.
+The core, the bank, the varactor and the tuning DAC are drawn, and every whole-macro bench simulates their extractions. The coils, bias, buffers, converters and dividers are schematics with estimated wire loads, and the top level keeps its estimate of the wiring between blocks (40 fF on each tank node).
+
+| Block | Area | Wiring capacitance, all nets | Configuration |
+|---|---|---|---|
+| qlc_core | 33,320 um2 | 1,940 fF | signoff/qlc_core.toml |
+| qlc_bank | 51,954 um2 | 3,066 fF | signoff/qlc_bank.toml |
+| qlc_varactor | 3,486 um2 | 133 fF | signoff/qlc_varactor.toml |
+| qlc_vdac | 43,126 um2 | 1,411 fF | signoff/qlc_vdac.toml |
+
+Areas and wiring are the figures (CELL.area_um2, CELL.wiring_fF) of each block's own sign-off run, signoff run signoff/qlc_*.toml, on the layouts of 30803d1. The bank's wiring on each tank node, outside its unit MIMs, is 69.9 fF to vss, 35 fF differential or 2.7% of C(0), against a budget of 5%. A further 247 fF on each tank node is the fringe of each unit's top plate over its own bottom plate, in parallel with the unit. With the tank drawn, f at code 0 at ss_hot fell from 2.003 to 1.945 GHz and f at code 255 at ff_cold from 1.330 to 1.328 GHz (clean-clone runs of 90e8d58 and 30803d1); the bank's unit MIM was cut from 3.5 to 3.4 um to hold 2% of margin at the top of the band.
 
 ![The drawn core](layout.png)
 
+![The drawn bank, units shaded by bit](layout_bank.png)
+
+![The drawn varactor](layout_varactor.png)
+
+![The drawn tuning DAC](layout_vdac.png)
+
 ## Open items
 
-The rows below miss in the clean-clone run of 90e8d58 and are listed in signoff/pending with their figures. The loop-gain rows are AC benches of the extracted core, and the bank Q is the bank's own schematic bench:
+Two rows miss and are out of reach after three recorded attempts each; they are listed in signoff/pending with their figures and stay printed as unmet. Both are from the clean-clone run of 30803d1, on the extracted core and tank.
 
-- small-signal loop gain at ss_hot, 1.82 at code 0 and 1.73 at code 255 against 2 at trim 8, and from runs outside CI that signoff/pending names, 1.97 and 1.80 at trim 15 (the trim that ss uses) and 1.75 and 1.91 at ff, 1.62 V, 105 C;
-- bank Q at code 255, 77.5 at ss_hot against 150.
+- Small-signal loop gain at ss_hot, code 255, trim 8: 1.88 against 2 (2.17 at code 0, met). The trim legs of 3, 6, 12 and 24 units were kept; larger code legs broke the amplitude ceiling at ff_cold and a wider bank switch put code 0 below the band (doc/failures/loop-gain-hot.md and the two notes beside it).
+- Bank Q at code 255: 79.9 at ss_hot against 150.
 
-The amplitude and its recovery after a code change, which the loop gain serves, are met at every corner. The stretch coverage down to 1.30 GHz misses (1.330 GHz at ff_cold, whole macro with the core extracted, same run).
+The amplitude and its recovery after a code change, which the loop gain serves, are met at every corner. The stretch coverage rows (2.00 and 1.30 GHz) miss with the tank drawn (1.945 GHz at ss_hot and 1.328 GHz at ff_cold, same run).
