@@ -142,11 +142,11 @@ $ python3 scripts/trim.py part.csv
 trim = 10
 ```
 
-More than two trims may be listed, and the two that bracket the target are used. On the whole macro with the core extracted, the procedure chooses trim 8 at tt, 15 at ss and 2 at ff (amplitude bench of the clean-clone run of 90e8d58).
+More than two trims may be listed, and the two that bracket the target are used. The trim legs are 3, 6, 12 and 24 units on a fixed 50, steps of 6%. On the whole macro with the core and tank extracted, the procedure chooses trim 3 at tt, 7 at ss and 1 at ff (amplitude bench of the clean-clone run of 970fc58).
 
 ![Amplitude against code from the model](amplitude.png)
 
-The plot is the model's amplitude at vtune vdd/2 and at the trim that the procedure chooses on the model's own amplitudes (4 at tt, 14 at ss, 0 at ff). The model reads 5 to 8% above the transistors and so chooses one to four codes lower. The steps at codes 64, 128 and 192 are the tail legs that code6 and code7 switch in. The amplitude rows are judged on transistors at codes 0, 127 and 255 only, while the extremes fall just below code 64 and just above code 192. On the extracted core these read 0.572 V at code 63 at ss_hot and 1.062 V at code 195 at ff_cold, inside the window by 22 and 38 mV (amplitude bench with those codes added, run by signoff sim on 2026-12-23 outside CI).
+The plot is the model's amplitude at vtune vdd/2 and at the trim that the procedure chooses on the model's own amplitudes (1 at tt, 4 at ss, 0 at ff, model bench of the same run). The model reads above the transistors and so chooses one to three codes lower. The steps at codes 64, 128 and 192 are the tail legs that code6 and code7 switch in, so the extremes fall just below code 64 and just above code 192, and the amplitude bench judges codes 63 and 192 as well as 0, 127 and 255. On transistors these read 0.623 V at code 63 at ss_hot and 1.072 V at code 192 at ff_cold, inside the window by 73 and 28 mV (same run).
 
 ## Band search
 
