@@ -18,16 +18,28 @@ xvari tank tank vtune_int vvar 0 qlc_varactor
 xvarq tank tank vtune_int vvar 0 qlc_varactor
 
 * CODE AND MODE
-* The code steps 0 to 255 at 1 us and back at 2.5 us in the transient; the sweeps alter the DC values.
+* The code steps 0 to 255 at 1 us and back at 2.5 us in the transient; the noise run alters the DC
+* values. The transfer is one DC sweep of vcode, whose bits each bbK adds to vbK: vcode is 0 in
+* every other run, so there the pins see vbK alone. (An op at each of the 256 codes took 32 s of
+* the deck's 42 s at tt; the sweep, which starts each code from the last, takes 3 s.)
 vfll fll 0 dc {vdd}
-vb0 dac0 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
-vb1 dac1 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
-vb2 dac2 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
-vb3 dac3 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
-vb4 dac4 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
-vb5 dac5 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
-vb6 dac6 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
-vb7 dac7 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
+vcode code 0 dc 0
+vb0 dac0s 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
+vb1 dac1s 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
+vb2 dac2s 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
+vb3 dac3s 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
+vb4 dac4s 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
+vb5 dac5s 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
+vb6 dac6s 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
+vb7 dac7s 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 2.5u {vdd} 2.5002u 0)
+bb0 dac0 dac0s v={vdd}*(floor((v(code)+0.25)/1) - 2*floor((v(code)+0.25)/2))
+bb1 dac1 dac1s v={vdd}*(floor((v(code)+0.25)/2) - 2*floor((v(code)+0.25)/4))
+bb2 dac2 dac2s v={vdd}*(floor((v(code)+0.25)/4) - 2*floor((v(code)+0.25)/8))
+bb3 dac3 dac3s v={vdd}*(floor((v(code)+0.25)/8) - 2*floor((v(code)+0.25)/16))
+bb4 dac4 dac4s v={vdd}*(floor((v(code)+0.25)/16) - 2*floor((v(code)+0.25)/32))
+bb5 dac5 dac5s v={vdd}*(floor((v(code)+0.25)/32) - 2*floor((v(code)+0.25)/64))
+bb6 dac6 dac6s v={vdd}*(floor((v(code)+0.25)/64) - 2*floor((v(code)+0.25)/128))
+bb7 dac7 dac7s v={vdd}*(floor((v(code)+0.25)/128) - 2*floor((v(code)+0.25)/256))
 
 * TEST CURRENT FOR THE SWITCH AND OUTPUT IMPEDANCE
 itest 0 vtune_int dc 0 ac 1
@@ -42,49 +54,16 @@ setplot const
 let vsup = $vsupply
 
 * TRANSFER AND CURRENT WITH FLL HIGH
-let levels = vector(256)*0
-let supply = vector(256)*0
-let code = 0
-while code < 256
-  let bit = 0
-  while bit < 8
-    let weight = 2^bit
-    let level = vsup*(floor(code/weight) - 2*floor(code/(2*weight)))
-    if bit = 0
-      alter vb0 dc = level
-    end
-    if bit = 1
-      alter vb1 dc = level
-    end
-    if bit = 2
-      alter vb2 dc = level
-    end
-    if bit = 3
-      alter vb3 dc = level
-    end
-    if bit = 4
-      alter vb4 dc = level
-    end
-    if bit = 5
-      alter vb5 dc = level
-    end
-    if bit = 6
-      alter vb6 dc = level
-    end
-    if bit = 7
-      alter vb7 dc = level
-    end
-    let bit = bit + 1
-  end
-  op
-  let vout = v(vtune_int)
-  let isup = -i(vdda)
-  set vout = "$&vout"
-  set isup = "$&isup"
-  setplot const
-  let levels[code] = $vout
-  let supply[code] = $isup
-  let code = code + 1
+dc vcode 0 255 1
+let levels_swept = v(vtune_int)
+let supply_swept = -i(vdda)
+set swept = $curplot
+setplot const
+let levels = {$swept}.levels_swept
+let supply = {$swept}.supply_swept
+if length(levels) <> 256
+  echo "transfer sweep gave $&length(levels) codes, not 256"
+  quit 1
 end
 
 * DNL AND INL, ENDPOINT LSB

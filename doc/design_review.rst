@@ -360,8 +360,8 @@ The bank, the varactor and the tuning DAC were drawn, each by a short gdstk scri
    * - 55
      - Magic's netlist of the bank has 765 switch fingers, which made one freq run take over 13 minutes; merged into one device a bit, the 127 to 128 step read 1.247 LSB against 0.997 finger by finger.
      - medium
-     - The whole-macro benches simulate the bank with its fingers merged and split again into devices of 24 fingers, the schematic's 96 um switch (scripts/split_fingers.py, doc/failures/bank-layout-merged-switch.md). The bank's own configuration simulates Magic's netlist finger by finger.
-     - ``tests/test_split_fingers.py``; row ``bank_step_127_128`` on the split netlist against ``bank_block_step_127_128`` on Magic's.
+     - The whole-macro benches simulate the bank with its fingers merged and split again into devices of 24 fingers, the schematic's 96 um switch, equal devices written once with m (scripts/merge_fingers.py --fingers 24, doc/failures/bank-layout-merged-switch.md). The bank's own configuration simulates Magic's netlist finger by finger.
+     - ``tests/test_merge_fingers_modes.py``; row ``bank_step_127_128`` on the split netlist against ``bank_block_step_127_128`` on Magic's.
    * - 56
      - Floating dummy plates in the bank were extracted as devices that LVS could not match.
      - low

@@ -7,12 +7,11 @@ extract: build/extracted/qlc_bank.merged.spice
 # Magic extracts each 4 um switch finger as its own MOSFET, which makes whole-macro transients four
 # times slower. The fingers are merged back into devices of 24 fingers, the schematic's 96 um switch:
 # one device of all 384 fingers of bit 7 gave a 127 to 128 step 0.25 LSB above the finger-by-finger
-# netlist, while 24-finger devices agree with it within 0.002 LSB.
-build/extracted/qlc_bank.merged.spice: build/gds/qlc_bank.gds scripts/merge_fingers.py scripts/split_fingers.py
+# netlist, while 24-finger devices agree with it within 0.002 LSB. Equal 24-finger devices of a bit
+# are one instance with m and mult, which ngspice evaluates once.
+build/extracted/qlc_bank.merged.spice: build/gds/qlc_bank.gds scripts/merge_fingers.py
 	signoff extract signoff/qlc_bank.toml
-	$(PYTHON) scripts/merge_fingers.py build/extracted/qlc_bank.spice --out $@.whole
-	$(PYTHON) scripts/split_fingers.py $@.whole --fingers 24 --out $@
-	rm -f $@.whole
+	$(PYTHON) scripts/merge_fingers.py build/extracted/qlc_bank.spice --fingers 24 --out $@
 
 build/gds/qlc_bank.gds: layout/bank.py layout/core.py netlist/qlc_bank.spice | pydeps
 	@mkdir -p $(@D)

@@ -85,12 +85,31 @@ def _driven_run(env, name, title, body, sensors, stop, step, header=None):
 
 # VARACTOR
 
+VTUNES_PER_DECK = 3
+
+
 def varactor_admittance(env, vtunes, amplitudes, frequency, header=None, name="varactor"):
     """Fundamental (G, C) of the varactor pair at each vtune and differential peak amplitude.
 
     The internal nodes keep the charge of their operating point for the few periods simulated,
-    as they do in the oscillator, whose bias resistors are 100 kohm.
+    as they do in the oscillator, whose bias resistors are 100 kohm. A deck holds at most
+    VTUNES_PER_DECK vtunes: each instance is independent and every deck runs the same fixed
+    step, but a deck of all 42 vtunes of the tuning grid ran 2.5 times longer than the same
+    instances in decks of 3 (243 s against 14 x 7 s).
     """
+    vtunes = list(vtunes)
+    if len(vtunes) <= VTUNES_PER_DECK:
+        return _varactor_deck(env, vtunes, amplitudes, frequency, header, name)
+    groups = [vtunes[start:start + VTUNES_PER_DECK] for start in range(0, len(vtunes), VTUNES_PER_DECK)]
+    parts = parallel(lambda item: _varactor_deck(env, item[1], amplitudes, frequency, header, f"{name}_{item[0]}"),
+                     list(enumerate(groups)))
+    result = {}
+    for part in parts:
+        result.update(part)
+    return result
+
+
+def _varactor_deck(env, vtunes, amplitudes, frequency, header, name):
     from .tank import fundamental
 
     body = bias_lines()

@@ -59,6 +59,9 @@ class Tank:
                                                      for part in (0, 1))
         self.vtunes = sorted(set(round(v, 4) for v in vtunes))
         self.varactor = {}
+        # the solves ask for the same code and vtune many times, so their arrays are built once
+        self._bank_at = {}
+        self._varactor_columns = {}
         for frequency in VARACTOR_FREQUENCIES:
             found = blocks.varactor_admittance(env, self.vtunes, VARACTOR_AMPLITUDES, frequency, header=header,
                                                name=f"varactor{tag}_{frequency / 1e9:.2f}")
@@ -70,10 +73,12 @@ class Tank:
 
     def bank(self, code, frequency):
         """Bank conductance and capacitance at a code, each bit's step and each pair's interaction added to code 0."""
-        conductance = tank.bank_value(code, self.bank_base[0], [step[0] for step in self.bank_steps],
-                                      {pair: value[0] for pair, value in self.bank_pairs.items()})
-        capacitance = tank.bank_value(code, self.bank_base[1], [step[1] for step in self.bank_steps],
-                                      {pair: value[1] for pair, value in self.bank_pairs.items()})
+        if code not in self._bank_at:
+            self._bank_at[code] = tuple(
+                tank.bank_value(code, self.bank_base[part], [step[part] for step in self.bank_steps],
+                                {pair: value[part] for pair, value in self.bank_pairs.items()})
+                for part in (0, 1))
+        conductance, capacitance = self._bank_at[code]
         return (float(np.interp(frequency, self.frequencies, conductance)),
                 float(np.interp(frequency, self.frequencies, capacitance)))
 
@@ -82,9 +87,11 @@ class Tank:
         if key not in self.vtunes:
             raise ModelError(f"the varactor bench did not run at vtune {vtune:g} V")
         amplitude = float(np.clip(amplitude, VARACTOR_AMPLITUDES[0], VARACTOR_AMPLITUDES[-1]))
+        if key not in self._varactor_columns:
+            self._varactor_columns[key] = [np.array([self.varactor[(key, a, f)] for a in VARACTOR_AMPLITUDES])
+                                           for f in VARACTOR_FREQUENCIES]
         values = []
-        for f in VARACTOR_FREQUENCIES:
-            column = np.array([self.varactor[(key, a, f)] for a in VARACTOR_AMPLITUDES])
+        for column in self._varactor_columns[key]:
             values.append([np.interp(amplitude, VARACTOR_AMPLITUDES, column[:, index]) for index in (0, 1)])
         low, high = VARACTOR_FREQUENCIES
         share = (frequency - low) / (high - low)
@@ -104,6 +111,7 @@ class Core:
         self.trim = trim
         self.grid = {}
         self.supply = {}
+        self._fits = {}
         cases = []
         for state in states:
             state_frequencies = CORE_FREQUENCIES if frequencies is None else (frequencies[state],)
@@ -123,17 +131,26 @@ class Core:
         state = leg_state(code)
         if state not in self.reference:
             raise ModelError(f"the core bench did not run with the tail legs of code {code}")
-        reference = self.reference[state]
-        by_amplitude = np.array([self.grid[(state, a, reference)] for a in CORE_AMPLITUDES])
+        if state not in self._fits:
+            self._fits[state] = self._fit(state)
+        by_amplitude, fits, at_reference = self._fits[state]
         conductance = _linear(amplitude, CORE_AMPLITUDES, by_amplitude[:, 0])
         capacitance = _linear(amplitude, CORE_AMPLITUDES, by_amplitude[:, 1])
-        frequencies = sorted(f for (s, a, f) in self.grid if s == state and a == CORE_REFERENCE[0])
-        if len(frequencies) > 1:
-            by_frequency = np.array([self.grid[(state, CORE_REFERENCE[0], f)] for f in frequencies])
-            at_reference = self.grid[(state, CORE_REFERENCE[0], reference)]
-            conductance += _quadratic(frequency, frequencies, by_frequency[:, 0]) - at_reference[0]
-            capacitance += _quadratic(frequency, frequencies, by_frequency[:, 1]) - at_reference[1]
+        if fits is not None:
+            conductance += float(np.polyval(fits[0], frequency / 1e9)) - at_reference[0]
+            capacitance += float(np.polyval(fits[1], frequency / 1e9)) - at_reference[1]
         return conductance, capacitance
+
+    def _fit(self, state):
+        """Amplitude grid, quadratic in frequency (or None on one frequency) and reference point of a state."""
+        reference = self.reference[state]
+        by_amplitude = np.array([self.grid[(state, a, reference)] for a in CORE_AMPLITUDES])
+        frequencies = sorted(f for (s, a, f) in self.grid if s == state and a == CORE_REFERENCE[0])
+        if len(frequencies) < 2:
+            return by_amplitude, None, None
+        by_frequency = np.array([self.grid[(state, CORE_REFERENCE[0], f)] for f in frequencies])
+        fits = [_quadratic_fit(frequencies, by_frequency[:, part]) for part in (0, 1)]
+        return by_amplitude, fits, self.grid[(state, CORE_REFERENCE[0], reference)]
 
     def tail_current(self, code):
         """DC current of one section (pair and coupling tails) while driven at the reference point."""
@@ -151,9 +168,9 @@ def _linear(x, points, values):
     return float(np.interp(x, points, values))
 
 
-def _quadratic(x, points, values):
-    coefficients = np.polyfit(np.asarray(points) / 1e9, values, len(points) - 1)
-    return float(np.polyval(coefficients, x / 1e9))
+def _quadratic_fit(points, values):
+    """Coefficients of the polynomial through the points, in GHz."""
+    return np.polyfit(np.asarray(points) / 1e9, values, len(points) - 1)
 
 
 # OSCILLATION
