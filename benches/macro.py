@@ -143,7 +143,8 @@ def deck(env, states, stop, vectors, extra=None, header=None, name="run", en_tim
     lines.append(f"xdut vdd 0 {PINS} pufquadlc")
     lines += list(extra)
     lines += [
-        ".option num_threads=1",
+        # KLU gave the same I/Q error and frequency as the default solver at tt, 23% sooner
+        ".option num_threads=1 klu",
         ".control",
         "save " + " ".join(vectors),
         f"tran 2p {stop:.4g} 0 {env['tmax']}",

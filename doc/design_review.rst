@@ -375,7 +375,7 @@ The bank, the varactor and the tuning DAC were drawn, each by a short gdstk scri
    * - 58
      - The netlist reader that the layout scripts share takes an end-of-line comment after ";" as nodes and model, so the first DAC and varactor drawings read a device of model "sigma" or "width".
      - low
-     - The DAC, varactor and bank scripts strip the comments before reading. The core's netlist has none (doc/failures/vdac-layout-inline-comments.md, doc/failures/varactor-layout-inline-comments.md).
+     - The shared reader drops everything after a semicolon on a line, so every layout script reads the same netlist text (doc/failures/vdac-layout-inline-comments.md, doc/failures/varactor-layout-inline-comments.md).
      - ``lvs`` of each block's configuration; ``tests/test_vdac_layout.py`` and ``tests/test_varactor_layout.py``.
    * - 59
      - The DAC rows are judged on a capacitance-only extraction, as the kit notes ask. A one-off run with Magic's resistance extraction gave a DNL of -0.40 LSB at tt and -0.45 LSB at ff_hot, against -0.05 and -0.24 LSB without, with 25 to 320 ohm at unit ends that are drawn alike. A hand estimate for the longest leg track, about 90 um of met3, is under 12 ohm, 0.07% of the leg.
@@ -407,3 +407,13 @@ The bank, the varactor and the tuning DAC were drawn, each by a short gdstk scri
      - high
      - The model's bank bench measures every pair of bits as well, and the model adds each pair's interaction. On the same extraction it then reads C(63), C(127) and C(191) within 0.9 fF of the bank's AC run at those codes (a deck run by hand on the run's cells), and the search at tt ends within 1 code (signoff sim). The same run shows a real step of only 0.16 LSB from 191 to 192, which no row judges; the table stays monotonic.
      - ``search_model`` at every corner, row ``search_code``; ``logic`` at tt, row ``logic_bench``; the faults ``search_compare``, ``track_direction`` and ``bank_msb_model``; ``tests/test_model.py``.
+   * - 65
+     - The clean-clone run of 970fc58 took 52 minutes here, and the project's CI ran the same commit in 80 minutes and failed: the transistor band search at tt and the frequency-locked loop at ss_hot hit their time-outs. A whole-macro transient that took 45 s in that sign-off here ran in 68 s alone on the next session's machine, so a core can be about 1.5 times slower, and the sign-off is bound by its 8 cores.
+     - high
+     - Equal devices in parallel in the bank's and varactor's extractions as one instance with m and mult; the DAC's transfer as one DC sweep; the varactor tables in decks of 3 vtunes; the model's fits computed once a solve. ngspice's bypass option was tried and dropped, because it moved f_code0 at tt by 0.43% (doc/failures/ci-time-80-minutes.md).
+     - The clean-clone runs of .ci/run named in the README; the mismatch bench at tt (0.371535 deg before and after), bank_large at tt (1.0016 LSB before and after).
+   * - 66
+     - The bank, varactor and DAC scripts each carried their own copy of the core's MOS drawing, tap strip, comment stripping and command line, and the four plot scripts their own reading and framing code.
+     - low
+     - One copy of each in layout/core.py and layout/plot.py; the bank's switch keeps only its half-length contact columns. The four GDS files are the same polygon for polygon as before, and the four plots the same byte for byte.
+     - ``lvs`` of each block's configuration; ``tests/test_varactor_layout.py`` and ``tests/test_vdac_layout.py``.

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import sys
-from itertools import combinations
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent

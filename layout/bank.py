@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import re
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import Drawing, Mos, Resistor, read_netlist, snap  # noqa: E402
+from core import Drawing, Mos, Resistor, command_line, read_netlist, snap, tap_strip, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -60,18 +59,8 @@ def size_of(params, key):
 
 
 # NETLIST
-class Stripped:
-    """The netlist without its end-of-line comments, which read_netlist would take for nodes."""
-
-    def __init__(self, path):
-        self.path = path
-
-    def read_text(self):
-        return "\n".join(line.split(";")[0].rstrip() for line in self.path.read_text().splitlines())
-
-
 def parse(path):
-    cells = read_netlist(Stripped(path))
+    cells = read_netlist(path)
     parts = cells["qlc_bank"]["parts"]
     units, switches, resistors, logic = {}, {}, {}, []
     for name, model, nodes, params in parts:
@@ -170,53 +159,9 @@ class Switch(Mos):
     their own strip, so that the two columns never run side by side. Full-length columns put 1.75 fF
     a unit between swp and swn, which adds to the off capacitance across the tank."""
 
-    def draw(self, art, x, y):
-        drain, gate, source = self.nets
-        w, pitch = self.finger, self.length + 0.37
-        left = snap(x + (self.width - self.diff_width) / 2)
-        art.box("diff", left, y, left + self.diff_width, y + w)
-        art.box("nsdm", left - 0.125, y - 0.125, left + self.diff_width + 0.125, y + w + 0.125)
-
-        # gates and their strap
-        strap = y + w + 1.385
-        first, last = left + 0.37, left + 0.37 + (self.fingers - 1) * pitch + self.length
-        middle = (first + last) / 2
-        x0, x1 = min(first, middle - 0.3), max(last, middle + 0.3)
-        for finger in range(self.fingers):
-            gate_x = first + finger * pitch
-            art.box("poly", gate_x, y - 0.13, gate_x + self.length, strap + 0.185)
-        art.box("poly", x0, strap - 0.185, x1, strap + 0.185)
-        art.box("npc", x0 - 0.05, strap - 0.2, x1 + 0.05, strap + 0.2)
-        art.row_of("licon", x0 + 0.1, x1 - 0.1, strap, 0.17, 0.5)
-        art.box("li", x0, strap - 0.165, x1, strap + 0.165)
-        art.row_of("mcon", x0 + 0.1, x1 - 0.1, strap, 0.17, 0.5)
-        art.box("met1", x, strap - 0.2, x + self.width, strap + 0.2)
-
-        # source and drain columns: li over the finger, met1 over the half next to the strip
-        art.box("met1", x, y - 0.9, x + self.width, y - 0.5)
-        art.box("met1", x, y + w + 0.5, x + self.width, y + w + 0.9)
-        half = snap(y + w / 2)
-        for column in range(self.fingers + 1):
-            center = left + 0.185 + column * pitch
-            low, high = art.column_of("licon", center, y + 0.12, y + w - 0.12, 0.17, 0.34)
-            art.box("li", center - 0.085, low - 0.08, center + 0.085, high + 0.08)
-            if column % 2:
-                m_low, m_high = art.column_of("mcon", center, half + 0.1, high + 0.08, 0.17, 0.36)
-                art.box("met1", center - 0.145, m_low - 0.06, center + 0.145, y + w + 0.9)
-            else:
-                m_low, m_high = art.column_of("mcon", center, low - 0.08, half - 0.1, 0.17, 0.36)
-                art.box("met1", center - 0.145, y - 0.9, center + 0.145, m_high + 0.06)
-        return [(source, "met1", x, x + self.width, y - 0.7), (drain, "met1", x, x + self.width, y + w + 0.7),
-                (gate, "met1", x, x + self.width, strap)]
-
-
-def tap_strip(art, x0, x1, tie, kind):
-    art.box("tap", x0, tie - 0.205, x1, tie + 0.205)
-    art.box("nsdm" if kind == "p" else "psdm", x0 - 0.125, tie - 0.33, x1 + 0.125, tie + 0.33)
-    art.row_of("licon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
-    art.box("li", x0, tie - 0.085, x1, tie + 0.085)
-    art.row_of("mcon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
-    art.box("met1", x0, tie - 0.2, x1, tie + 0.2)
+    def contacts(self, column, low, high, y):
+        half = snap(y + self.finger / 2)
+        return (half + 0.1, high) if column % 2 else (low, half - 0.1)
 
 
 def via12(art, x, y):
@@ -655,17 +600,12 @@ def build(netlist, out):
     for net in [f"code{bit}" for bit in bits] + ["vsw", "vdd", "vss"]:
         label(net, (70, 16), min(xs[net]), track_y[net])
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
+    write(library, out)
     return {"cells": cells, "column_x": column_x, "row_y": row_y, "side": side_w}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draws qlc_bank: two common-centroid MIM arrays about the switch column.")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "netlist/qlc_bank.spice")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/gds/qlc_bank.gds")
-    args = parser.parse_args()
-    build(args.netlist, args.out)
+    command_line("Draws qlc_bank: two common-centroid MIM arrays about the switch column.", "qlc_bank", build)
 
 
 if __name__ == "__main__":

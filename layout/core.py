@@ -80,6 +80,8 @@ def snap(value):
 def read_netlist(path):
     lines, cells, cell = [], {}, None
     for raw in path.read_text().splitlines():
+        # a sizing note follows a semicolon on its device's line
+        raw = raw.split(";")[0].rstrip()
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         elif raw.strip() and not raw.lstrip().startswith("*"):
@@ -152,6 +154,16 @@ class Drawing:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
 
 
+def tap_strip(art, x0, x1, y, kind):
+    """A tap strip: n+ to vdd under p devices, p+ to vss under n devices."""
+    art.box("tap", x0, y - 0.205, x1, y + 0.205)
+    art.box("nsdm" if kind == "p" else "psdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    art.row_of("licon", x0 + 0.1, x1 - 0.1, y, 0.17, 0.5)
+    art.box("li", x0, y - 0.085, x1, y + 0.085)
+    art.row_of("mcon", x0 + 0.1, x1 - 0.1, y, 0.17, 0.5)
+    art.box("met1", x0, y - 0.2, x1, y + 0.2)
+
+
 # ELEMENTS
 # An element is drawn with its left edge at x and its base at y. Its pins are
 # (net, layer, x0, x1, y): a strip that a stub can land on anywhere in x0..x1.
@@ -167,6 +179,21 @@ class Mos:
 
     def draw(self, art, x, y):
         drain, gate, source = self.nets
+        left, strap = self.gates(art, x, y)
+        self.columns(art, x, y, left)
+
+        if self.dummy:
+            # ties gate, drain and source to the row's tap strip
+            outer = left + SD / 2 + (0.145 if self.dummy == "left" else self.fingers * (self.length + SD) - 0.145)
+            edge = x if self.dummy == "left" else x + self.width
+            art.box("met1", edge, y - 1.5, outer, strap + 0.2)
+            return []
+        w = self.finger
+        return [(source, "met1", x, x + self.width, y - 0.7), (drain, "met1", x, x + self.width, y + w + 0.7),
+                (gate, "met1", x, x + self.width, strap)]
+
+    def gates(self, art, x, y):
+        """Diffusion, implant, gates and their strap; returns the diffusion's left edge and the strap's y."""
         w, pitch = self.finger, self.length + SD
         left = snap(x + (self.width - self.diff_width) / 2)
         art.box("diff", left, y, left + self.diff_width, y + w)
@@ -186,28 +213,26 @@ class Mos:
         art.box("li", x0, strap - 0.165, x1, strap + 0.165)
         art.row_of("mcon", x0 + 0.1, x1 - 0.1, strap, 0.17, 0.5)
         art.box("met1", x, strap - 0.2, x + self.width, strap + 0.2)
+        return left, strap
 
-        # source and drain columns
+    def columns(self, art, x, y, left):
+        """Source and drain strips, with odd columns up to the drain and even ones down to the source."""
+        w, pitch = self.finger, self.length + SD
         art.box("met1", x, y - 0.9, x + self.width, y - 0.5)
         art.box("met1", x, y + w + 0.5, x + self.width, y + w + 0.9)
         for column in range(self.fingers + 1):
             center = left + SD / 2 + column * pitch
             low, high = art.column_of("licon", center, y + 0.12, y + w - 0.12, 0.17, 0.34)
             art.box("li", center - 0.085, low - 0.08, center + 0.085, high + 0.08)
-            m_low, m_high = art.column_of("mcon", center, low - 0.08, high + 0.08, 0.17, 0.36)
+            m_low, m_high = art.column_of("mcon", center, *self.contacts(column, low - 0.08, high + 0.08, y), 0.17, 0.36)
             if column % 2:
                 art.box("met1", center - 0.145, m_low - 0.06, center + 0.145, y + w + 0.9)
             else:
                 art.box("met1", center - 0.145, y - 0.9, center + 0.145, m_high + 0.06)
 
-        if self.dummy:
-            # ties gate, drain and source to the row's tap strip
-            outer = left + SD / 2 + (0.145 if self.dummy == "left" else self.fingers * pitch - 0.145)
-            edge = x if self.dummy == "left" else x + self.width
-            art.box("met1", edge, y - 1.5, outer, strap + 0.2)
-            return []
-        return [(source, "met1", x, x + self.width, y - 0.7), (drain, "met1", x, x + self.width, y + w + 0.7),
-                (gate, "met1", x, x + self.width, strap)]
+    def contacts(self, column, low, high, y):
+        """Span of a column's mcons, the whole li strip."""
+        return low, high
 
 
 class Resistor:
@@ -438,12 +463,7 @@ def build(netlist, out):
         if not isinstance(first, Mim):
             is_p = isinstance(first, Mos) and first.kind == "p"
             tie = base - (1.3 if isinstance(first, Mos) else -min(p.bottom for p in order) + 0.9)
-            art.box("tap", x0, tie - 0.205, x1, tie + 0.205)
-            art.box("nsdm" if is_p else "psdm", x0 - 0.125, tie - 0.33, x1 + 0.125, tie + 0.33)
-            art.row_of("licon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
-            art.box("li", x0, tie - 0.085, x1, tie + 0.085)
-            art.row_of("mcon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
-            art.box("met1", x0, tie - 0.2, x1, tie + 0.2)
+            tap_strip(art, x0, x1, tie, "p" if is_p else "n")
             pins.append((("vdd" if is_p else "vss", "met1", x0, x1, tie), None))
             if is_p:
                 art.box("nwell", x0 - 0.6, tie - 0.6, x1 + 0.6, base + max(p.finger for p in order) + 0.6)
@@ -537,17 +557,26 @@ def build(netlist, out):
             xs = [sx for name, sx, _, _ in channel["stubs"] if name == net]
             art.label(net, "met3", min(xs), channel["tracks"][net])
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
+    write(library, out)
     return rows
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draws qlc_core as one common-centroid array.")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "netlist/qlc_core.spice")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/gds/qlc_core.gds")
+def write(library, out):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+
+
+def command_line(description, cell, build):
+    """Draws a cell from its netlist, with both paths the project's unless given."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--netlist", type=Path, default=ROOT / f"netlist/{cell}.spice")
+    parser.add_argument("--out", type=Path, default=ROOT / f"build/gds/{cell}.gds")
     args = parser.parse_args()
     build(args.netlist, args.out)
+
+
+def main():
+    command_line("Draws qlc_core as one common-centroid array.", "qlc_core", build)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import math
 from pathlib import Path
 
 import gdstk
 
-from core import GAP, MIM_GAP, Drawing, Mim, Mos, Resistor, flatten, read_netlist, snap
+from core import GAP, MIM_GAP, Drawing, Mim, Mos, Resistor, command_line, flatten, read_netlist, snap, tap_strip, write
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "qlc_varactor"
@@ -43,19 +42,9 @@ def pick(ranges, prefer=None):
 
 
 # NETLIST
-class Uncommented:
-    """The netlist without its end-of-line comments, which read_netlist would take for nodes."""
-
-    def __init__(self, path):
-        self.path = path
-
-    def read_text(self):
-        return "\n".join(line.split(";")[0].rstrip() for line in self.path.read_text().splitlines())
-
-
 def sections(netlist):
     """Sections of the p side, inner first: the vss-biased section sits next to the axis."""
-    cells = read_netlist(Uncommented(netlist))
+    cells = read_netlist(netlist)
     ports = cells[CELL]["ports"]
     parts = list(flatten(cells, CELL, {port: port for port in ports}))
     found = {}
@@ -243,12 +232,7 @@ def build(netlist, out):
     # Drawn whole, so that no cut row meets its own mirror image at the axis.
     whole.box("met1", -placed[0][1], strap - 0.2, placed[0][1], strap + 0.2)
     x0, x1 = row_left, -row_left
-    whole.box("tap", x0, tie - 0.205, x1, tie + 0.205)
-    whole.box("psdm", x0 - 0.125, tie - 0.33, x1 + 0.125, tie + 0.33)
-    whole.row_of("licon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
-    whole.box("li", x0, tie - 0.085, x1, tie + 0.085)
-    whole.row_of("mcon", x0 + 0.1, x1 - 0.1, tie, 0.17, 0.5)
-    whole.box("met1", x0, tie - 0.2, x1, tie + 0.2)
+    tap_strip(whole, x0, x1, tie, "n")
     vvar_x = max(abs(x0) for _, x0, _, _ in rails) + 0.2
     whole.box("met2", -vvar_x, rail_y - 0.3, vvar_x, rail_y + 0.3)
 
@@ -263,17 +247,12 @@ def build(netlist, out):
         if port not in ("p", "n", "vtune", "vss", "vvar"):
             raise SystemExit(f"port {port} has no place in the varactor layout")
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
+    write(library, out)
     return top
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draws qlc_varactor, its n side the mirror image of its p side.")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "netlist/qlc_varactor.spice")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/gds/qlc_varactor.gds")
-    args = parser.parse_args()
-    build(args.netlist, args.out)
+    command_line("Draws qlc_varactor, its n side the mirror image of its p side.", "qlc_varactor", build)
 
 
 if __name__ == "__main__":

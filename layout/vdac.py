@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import LAYER, SLOT, TRACK, Drawing, Mim, Mos, Resistor, flatten, land, read_netlist, snap  # noqa: E402
+from core import SLOT, TRACK, Drawing, Mim, Mos, Resistor, command_line, flatten, land, read_netlist, snap, tap_strip, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "qlc_vdac"
@@ -156,9 +154,7 @@ def pack_tracks(spans):
 
 
 def build(netlist, out):
-    # The netlist's sizing notes follow a semicolon on the device's line.
-    text = "\n".join(line.split(";")[0] for line in netlist.read_text().splitlines())
-    cells = read_netlist(SimpleNamespace(read_text=lambda: text))
+    cells = read_netlist(netlist)
     ports = cells[CELL]["ports"]
     devices = {name: (model, nets, sizes) for name, model, nets, sizes in flatten(cells, CELL, {p: p for p in ports})}
     usage = {}
@@ -342,10 +338,10 @@ def build(netlist, out):
         if row_name == "array":
             x0, x1 = layout[row_name][0][2], layout[row_name][-1][2] + layout[row_name][-1][1].width
             tie = y + extent[row_name][0] + 0.4
-            tap(art, x0, x1, tie, "n")
+            tap_strip(art, x0, x1, tie, "n")
             continue
         for run in groups(layout[row_name]):
-            tap(art, run["x0"], run["x1"], y - 1.3, run["kind"])
+            tap_strip(art, run["x0"], run["x1"], y - 1.3, run["kind"])
             if run["kind"] == "p":
                 art.box("nwell", run["x0"] - 0.6, y - 1.9, run["x1"] + 0.6, y + run["finger"] + 0.6)
 
@@ -373,27 +369,12 @@ def build(netlist, out):
         xs = [stub["x"] for stub in stubs[channel] if stub["net"] == net]
         art.label(net, "met3", min(xs), track_y[channel][net])
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
+    write(library, out)
     return {row: [(name, x, base[row], part) for name, part, x in layout[row]] for row in ROWS}
 
 
-def tap(art, x0, x1, y, kind):
-    """A tap strip: n+ to vdd under p devices, p+ to vss elsewhere."""
-    art.box("tap", x0, y - 0.205, x1, y + 0.205)
-    art.box("nsdm" if kind == "p" else "psdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
-    art.row_of("licon", x0 + 0.1, x1 - 0.1, y, 0.17, 0.5)
-    art.box("li", x0, y - 0.085, x1, y + 0.085)
-    art.row_of("mcon", x0 + 0.1, x1 - 0.1, y, 0.17, 0.5)
-    art.box("met1", x0, y - 0.2, x1, y + 0.2)
-
-
 def main():
-    parser = argparse.ArgumentParser(description="Draws qlc_vdac: the ladder as one mirrored array of unit resistors.")
-    parser.add_argument("--netlist", type=Path, default=ROOT / "netlist/qlc_vdac.spice")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/gds/qlc_vdac.gds")
-    args = parser.parse_args()
-    build(args.netlist, args.out)
+    command_line("Draws qlc_vdac: the ladder as one mirrored array of unit resistors.", "qlc_vdac", build)
 
 
 if __name__ == "__main__":

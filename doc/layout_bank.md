@@ -40,7 +40,7 @@ The wiring of a small bit does not shrink with its unit count, so its off capaci
 The figures of this section and the next were taken with a 3.5 um unit. The unit is now 3.4 um, which gives C(0) of 1.050 pF and C(255) of 3.372 pF at tt and steps of 0.998 and 0.996 LSB (bank bench at tt, signoff sim on the commit of the change), see the note on the top of the band with the tank drawn.
 
 
-The block's own configuration, `signoff/qlc_bank.toml`, simulates Magic's netlist finger by finger. The whole-macro configuration simulates `build/extracted/qlc_bank.merged.spice`, in which `make extract` merges the fingers of each switch and splits them again into devices of 24 fingers, the schematic's 96 um switch (`doc/failures/bank-layout-merged-switch.md`).
+The block's own configuration, `signoff/qlc_bank.toml`, simulates Magic's netlist finger by finger. The whole-macro configuration simulates `build/extracted/qlc_bank.merged.spice`, in which `make extract` merges the fingers of each switch and splits them again into devices of 24 fingers, the schematic's 96 um switch (`doc/failures/bank-layout-merged-switch.md`). A bit's equal devices are written as one instance with m and mult, which ngspice evaluates once (`doc/failures/ci-time-80-minutes.md`).
 
 | Figure | Value |
 |---|---|

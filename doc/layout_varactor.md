@@ -76,4 +76,4 @@ The whole macro with the varactor extracted (`signoff sim signoff/pufquadlc.toml
 
 The other whole-macro benches at tt also meet their rows with the varactor extracted: top (I leads Q by 90.77 deg, div16 ratio 15.999), power (13.16 mW), startup (t90 112 to 128 ns, lead 90.8 deg), amplitude (0.715 to 0.862 V, recovery 0.38%), model (phase noise -117.6 dBc/Hz, agreement 0.28%), fll_model (58.5 ppm, 74,149 cycles, no band codes, DAC noise -138.4 dBc/Hz) and dac_step (2.94% against 10%).
 
-The freq bench took 3.3 minutes with the varactor extracted and 3.5 minutes on its schematic, so its 32 MOS fingers are simulated as extracted, with no merge step.
+The freq bench took 3.3 minutes with the varactor extracted and 3.5 minutes on its schematic. The whole-macro configuration simulates `build/extracted/qlc_varactor.merged.spice`, in which `make extract` writes each set of identical fingers (the same nets and the same drain and source sizes) as one instance with m and mult, 22 instances where Magic gives 36 (`doc/failures/ci-time-80-minutes.md`). The fingers are not merged into nf devices. The varactor's own configuration simulates Magic's netlist as it is.

@@ -8,7 +8,6 @@ The clean-clone run of .ci/run on 970fc58 took 52 minutes here, but the project'
 - The DAC bench found its transfer with an op at each of the 256 codes, 32 s of its 42 s, and ran that whole deck in each of its 30 mismatch samples (29 minutes of CPU at tt).
 - The frequency-locked loop's table simulated the varactor at all 42 vtunes of its grid in one deck, which took 243 s where the same instances in 14 decks of 3 vtunes take 14 x 5 s. The ss_hot run builds two such tables.
 - The model's solve fitted the core's frequency polynomial and summed the bank's 28 bit pairs again at every admittance it evaluated, 21 ms a solve and 9,472 solves a table.
-- The loop's rows came last in the row order, so its longest run started in the last third of the spec group.
 
 ## Fixes
 
@@ -16,8 +15,10 @@ The clean-clone run of .ci/run on 970fc58 took 52 minutes here, but the project'
 - The DAC's transfer is one DC sweep of a code source whose bits are added to the bit sources, so every other run sees the bit sources alone. The deck takes 10 s at tt (DNL -0.048507 LSB against -0.048465 with an op a code), and the 30 samples 163 s of CPU.
 - The varactor decks hold 3 vtunes each and run two at a time. Each instance is independent and every deck runs the same fixed step; the loop's error at tt moved from 62.5 to 57.2 ppm with the new extraction and the split decks, within the spread that the DAC's quantisation gives a worst case.
 - The core's polynomials, the bank's value at a code and the varactor's columns are computed once. A solve takes 3 ms and gives the same frequency to the hertz.
-- The loop's configuration is included first, so its runs start with the first whole-macro benches.
+- The whole-macro transients run with ngspice's KLU solver. Run side by side on an idle machine, the mismatch deck at tt took 51 s against 67 s and the freq deck 180 s against 248 s, with the same I/Q error (0.3715350 deg) and the same f_code0 and f_code255 (2.02013 and 1.22965 GHz). The block and model decks keep the default solver: the bank's large-signal deck and the loop's table ran no faster with KLU, and KLU stops .noise with an error.
 
-The fll_model bench at tt fell from 572 s to 244 s and search_model from 136 s to 93 s, the latter two measured on the slower machine.
+The fll_model bench at tt took 244 s on the slower machine, against 572 s in the sign-off of 970fc58, and search_model 93 s against 136 s.
+
+A clean-clone run of 003ddbb (all of the above but KLU) on the slower machine reached the transistor band search 31 minutes into the sign-off, against 17 minutes in the run of 970fc58 on the faster one, and was stopped there; its figures up to that point equalled those of 970fc58 (f_code0 1.94488 GHz at ss_hot, f_code255 1.32817 GHz at ff_cold, the I/Q error's sigma 0.736 deg against 0.711 with the new mismatch draws). Listing the loop's configuration first among the includes did not move its runs forward: the rows of the locked limits file start first whatever the order.
 
 One more option was tried and dropped: ngspice's bypass (skip a device whose voltages moved less than the tolerance) cut a whole-macro run by 15%, but moved f_code0 at tt from 2.0201 to 2.0115 GHz at 10 ps, so no bench uses it.
