@@ -410,8 +410,8 @@ The bank, the varactor and the tuning DAC were drawn, each by a short gdstk scri
    * - 65
      - The clean-clone run of 970fc58 took 52 minutes here, and the project's CI ran the same commit in 80 minutes and failed: the transistor band search at tt and the frequency-locked loop at ss_hot hit their time-outs. A whole-macro transient that took 45 s in that sign-off here ran in 68 s alone on the next session's machine, so a core can be about 1.5 times slower, and the sign-off is bound by its 8 cores.
      - high
-     - Equal devices in parallel in the bank's and varactor's extractions as one instance with m and mult; the DAC's transfer as one DC sweep; the varactor tables in decks of 3 vtunes; the model's fits computed once a solve. ngspice's bypass option was tried and dropped, because it moved f_code0 at tt by 0.43% (doc/failures/ci-time-80-minutes.md).
-     - The clean-clone runs of .ci/run named in the README; the mismatch bench at tt (0.371535 deg before and after), bank_large at tt (1.0016 LSB before and after).
+     - Equal devices in parallel in the bank's and varactor's extractions as one instance with m and mult; the whole-macro transients on the KLU solver; the DAC's transfer as one DC sweep; the varactor tables in decks of 3 vtunes; the model's fits computed once a solve. ngspice's bypass option was tried and dropped, because it moved f_code0 at tt by 0.43% (doc/failures/ci-time-80-minutes.md).
+     - The clean-clone run of .ci/run named in the README; the mismatch deck at tt (0.371535 deg with and without either change), the freq deck at tt on KLU (the same 2.02013 and 1.22965 GHz), bank_large at tt (1.0016 LSB before and after).
    * - 66
      - The bank, varactor and DAC scripts each carried their own copy of the core's MOS drawing, tap strip, comment stripping and command line, and the four plot scripts their own reading and framing code.
      - low
