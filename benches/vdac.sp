@@ -62,7 +62,7 @@ setplot const
 let levels = {$swept}.levels_swept
 let supply = {$swept}.supply_swept
 if length(levels) <> 256
-  echo "transfer sweep gave $&length(levels) codes, not 256"
+  echo "transfer sweep did not give 256 codes"
   quit 1
 end
 

@@ -64,7 +64,7 @@ def merge(lines):
 def split(lines, limit):
     """Each merged MOSFET of more than limit fingers as equal shares of at most limit fingers.
 
-    Shares of the same size are one instance with m = their count.
+    Shares of the same size are one instance with m and mult = their count.
     """
     out = []
     for line in lines:
@@ -93,18 +93,14 @@ def identical(lines):
     counts, out = {}, []
     for line in lines:
         key = _device(line)
-        if key is None:
-            out.append(line)
+        if key is not None and key in counts:
+            counts[key] += 1
             continue
-        if key not in counts:
-            counts[key] = 0
-            out.append(line)
-        counts[key] += 1
-    result = []
-    for line in out:
-        key = _device(line)
-        result.append(f"{line} m={counts[key]} mult={counts[key]}" if key is not None and counts[key] > 1 else line)
-    return result
+        if key is not None:
+            counts[key] = 1
+        out.append((line, key))
+    return [f"{line} m={counts[key]} mult={counts[key]}" if key is not None and counts[key] > 1 else line
+            for line, key in out]
 
 
 def _device(line):

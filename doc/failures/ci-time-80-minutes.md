@@ -6,7 +6,7 @@ The clean-clone run of .ci/run on 970fc58 took 52 minutes here, but the project'
 
 - The whole-macro netlist carried the bank's 24-finger switch devices one by one (34 a bank) and the varactor's 36 fingers a block, each a BSIM4 instance with its own body network. The bank's equal devices and the varactor's identical fingers are the same device several times over.
 - The DAC bench found its transfer with an op at each of the 256 codes, 32 s of its 42 s, and ran that whole deck in each of its 30 mismatch samples (29 minutes of CPU at tt).
-- The frequency-locked loop's table simulated the varactor at all 42 vtunes of its grid in one deck, which took 243 s where the same instances in 14 decks of 3 vtunes take 14 x 5 s. The ss_hot run builds two such tables.
+- The frequency-locked loop's table simulated the varactor at all 42 vtunes of its grid in one deck, which took 243 s where the same instances in 14 decks of 3 vtunes take 7 s a deck run alone, and 4 to 5 s a deck in the bench. The ss_hot run builds two such tables.
 - The model's solve fitted the core's frequency polynomial and summed the bank's 28 bit pairs again at every admittance it evaluated, 21 ms a solve and 9,472 solves a table.
 
 ## Fixes
