@@ -24,3 +24,5 @@ A clean-clone run of 003ddbb (all of the above but KLU) on the slower machine re
 One more option was tried and dropped: ngspice's bypass (skip a device whose voltages moved less than the tolerance) cut a whole-macro run by 15%, but moved f_code0 at tt from 2.0201 to 2.0115 GHz at 10 ps, so no bench uses it.
 
 The clean-clone run of .ci/run on 19ad863, with all of these, took 53 minutes (3,160 s) on the slower machine: 157 s of tests, 2,471 s for the spec group and 442 s for the planted faults, against the 80 minutes in which the project's CI ran 970fc58. Every figure equals the run of 970fc58 within the solver's roundoff, except the mismatch samples, whose draws changed with mult (sigma 0.736 deg for the I/Q error, 0.049 LSB for the DAC's DNL). The transistor band search is still the longest run, 1,269 s from minute 20 of the sign-off, and the last 5 minutes of the spec group run it alone. Its deck takes 110,853 time points for 1,425 ns where the chained trials take 20 ps a point, because each edge of the reference clock and each event of the cosimulation bridges is a breakpoint. The aim of 30 minutes is not met.
+
+The clean-clone run of the next commit, 74bcdef, whose only code changes write the same merged netlists and the same DAC figures, took 50 minutes (2,998 s) on the same machine: 141 s of tests, 2,307 s for the spec group and 454 s for the planted faults.
