@@ -417,3 +417,8 @@ The bank, the varactor and the tuning DAC were drawn, each by a short gdstk scri
      - low
      - One copy of each in layout/core.py and layout/plot.py; the bank's switch keeps only its half-length contact columns. The four GDS files are the same polygon for polygon as before, and the four plots the same byte for byte.
      - ``lvs`` of each block's configuration; ``tests/test_varactor_layout.py`` and ``tests/test_vdac_layout.py``.
+   * - 67
+     - The datasheet's loop section copied its figures from a run before the tank was drawn, against the generated results table.
+     - low
+     - The section points to the generated rows.
+     - None; a document.

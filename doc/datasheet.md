@@ -158,24 +158,11 @@ With fll high the varactors of both tanks are driven by the on-chip 8-bit DAC in
 
 The DAC's legs switch between vdd and vss only, and the vtune pin reaches the varactors through a mode switch of low-threshold devices, which is on while fll is low. With fll low the ladder floats and draws no current, and the macro behaves as a plain VCO on vtune. Each tank's varactor is split into two sections biased about 0.6 V apart, so that no DAC step moves the frequency by more than two counts of the tracking window.
 
-| Figure | Limit | Value | From |
-|---|---|---|---|
-| Locked frequency from target | at most 200 ppm | 46.6 to 59.0 ppm (ss_hot) | model and RTL in Icarus, every corner |
-| Reference cycles from start to locked | at most 100,000 | 74,149 to 74,157 (ss_cold) | model and RTL in Icarus, every corner |
-| Bank codes with a count that no DAC code holds within one | 0 | 0 at every corner | model, every corner |
-| Margin to a DAC end when a lock is held at the other temperature end | at least 0 LSB | 4.1 LSB | model, ss at -40 C and 105 C |
-| DAC noise at 1 MHz from 1.90 GHz (estimate) | at most -126 dBc/Hz | -135.5 dBc/Hz (ss_hot) | model from .noise of the DAC |
-| DAC steps 128 to 64 and to 192 against the model | at most 10% | 1.82% | whole macro with the core extracted, tt |
-| DAC DNL, sigma over 30 mismatch samples | at least -0.5 LSB, at most 0.15 LSB | -0.056 LSB (ss_cold), sigma 0.039 LSB | DAC schematic |
-| DAC settling into both tanks' varactors, 320 ns | at most 0.5 LSB | 0.0035 LSB (ss_hot) | DAC schematic |
-| DAC current with fll high, fll low | at most 100 uA, under 1 uA | 79.6 uA (ff_cold), 0.044 uA (ss_hot) | DAC schematic |
-| Mode switch, 0.1 V to vdd - 0.1 V | under 5 kohm | 1.26 kohm (ss_cold) | DAC schematic |
-
-The figures come from the clean-clone run of .ci/run on commit 90e8d58 on 2026-12-24. On transistors at tt the steps from DAC code 128 read +4.234 MHz to code 64 and -4.126 MHz to code 192, against +4.313 and -4.101 MHz on the model.
+The limits and figures of the loop and the DAC are those of the results table above: the seven rows that begin 'Tuning DAC' and the six that follow them, from the distance of the locked frequency from the target to the DAC steps on the whole macro.
 
 ![One lock of the frequency-locked loop on the model](fll_lock.png)
 
-The plot is the target whose lock took longest at the corner with the slowest lock (target 1461, 1.1414 GHz at ss_cold, below the band), run again alone from reset, from the same run. The first 4,200 cycles are the bank search, the DAC search on 4,096-cycle windows follows, and tracking then holds the count. Run alone it locked in 41,226 cycles, against 74,157 in the run of the whole target list, where it started after other locks.
+The plot is the target whose lock took longest at the corner with the slowest lock, run again alone from reset, from the run of the results table; its title names the corner and its legend the target. The first 4,200 cycles are the bank search, the DAC search on 4,096-cycle windows follows, and tracking then holds the count.
 
 ## Phase noise and quadrature
 
